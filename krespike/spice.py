@@ -5,15 +5,13 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+from krespike.measure import MeasureError, check_log
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "krespikeamp.limits.toml"
 
 PROCESS_LIBS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 PASSIVE_LIBS = {"typ": ("res_typ", "cap_typ"), "bcs": ("res_bcs", "cap_bcs"), "wcs": ("res_wcs", "cap_wcs")}
-
-# Transient fallback notes of ngspice's operating point
-FALLBACK_MARKERS = ("transient op started", "transient operating point")
-
 
 class SpiceError(RuntimeError):
     pass
@@ -87,23 +85,9 @@ def header(process="tt", vdd=1.2, temp=37.0, passives="typ", mismatch=False, see
 def spiceinit():
     osdi = kit_root() / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "r3_cmc.osdi")]
+    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
     lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
     return "\n".join(lines) + "\n"
-
-
-def check_log(text, source="ngspice log"):
-    """Raise when a run failed or its operating point fell back to a transient."""
-    if not text.strip():
-        raise SpiceError(f"{source}: empty")
-    lowered = text.lower()
-    for marker in FALLBACK_MARKERS:
-        if marker in lowered:
-            raise SpiceError(f"{source}: operating point fell back to a transient ('{marker}')")
-    for line in text.splitlines():
-        stripped = line.strip().lower()
-        if stripped.startswith("error") or " failed!" in stripped or "simulation(s) aborted" in stripped:
-            raise SpiceError(f"{source}: {line.strip()}")
 
 
 def run(deck, folder, name="run", timeout=1800):
@@ -125,7 +109,10 @@ def run(deck, folder, name="run", timeout=1800):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise SpiceError(f"{path}: ngspice exited with {result.returncode}")
-    check_log(log, str(folder / f"{name}.log"))
+    try:
+        check_log(log, str(folder / f"{name}.log"))
+    except MeasureError as error:
+        raise SpiceError(str(error)) from error
     return log
 
 

@@ -1,0 +1,34 @@
+PYTHON ?= python3
+CORNER ?= tt
+TEMP ?=
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TEMP_FLAG := $(if $(TEMP),--temp $(TEMP))
+
+.PHONY: all channel noise bench devices sizing test signoff clean
+
+all: test
+
+channel:
+	signoff sim signoff/krespikeamp.toml channel --corner tt_1v20_37C
+
+noise:
+	$(PYTHON) -m krespike.bench noise --corner $(CORNER) $(TEMP_FLAG)
+
+# Any bench at any corner, for example make bench BENCH=ac CORNER=ff TEMP=0
+bench:
+	$(PYTHON) -m krespike.bench $(BENCH) --corner $(CORNER) $(TEMP_FLAG)
+
+devices:
+	$(PYTHON) -m krespike.devices --table
+
+sizing:
+	$(PYTHON) -m krespike.sizing
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

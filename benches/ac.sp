@@ -1,0 +1,37 @@
+krespikeamp ac response, site source to output
+.include circuits/krespike_input.sp
+.include circuits/krespike_ota.sp
+.include circuits/krespike_servo.sp
+.include circuits/krespike_bias.sp
+.include circuits/krespike_midrail.sp
+.include circuits/krespike_channel.sp
+.include benches/parts.sp
+
+vdd vdd 0 {vdd}
+vsite site 0 dc 0 ac 1
+vbath bath 0 dc 0
+Xbench site bath out sample vref vdd 0 krespike_bench_site
+
+.control
+op
+let tail_vsd = v(vdd) - v(xbench.xchannel.xota.cs)
+echo "tail_vsd_v = $&tail_vsd"
+
+ac dec 20 1e-4 1e6
+let gain = vdb(out)
+meas ac gain_mid find gain at=1e3
+meas ac gain_first find gain at=1e-4
+let level = gain_mid - 3
+meas ac f_low when gain=level rise=1
+meas ac f_high when gain=level fall=last
+echo "gain_db = $&gain_mid"
+
+* A sweep that starts inside the band cannot show the lower corner, so no corner is printed then.
+if gain_first < gain_mid - 10
+  echo "f_low_hz = $&f_low"
+else
+  echo "ac sweep starts within 10 dB of midband, f_low_hz not printed"
+end
+echo "f_high_hz = $&f_high"
+.endc
+.end

@@ -1,0 +1,30 @@
+krespikeamp whole channel, 1 kHz tone and synthetic spike
+.include circuits/krespike_input.sp
+.include circuits/krespike_ota.sp
+.include circuits/krespike_servo.sp
+.include circuits/krespike_bias.sp
+.include circuits/krespike_midrail.sp
+.include circuits/krespike_channel.sp
+.include benches/parts.sp
+
+* Tone of 100 uV peak with a spike whose trough is 60 uV at 25.5 ms, half width 0.4 ms, and a positive
+* phase of a quarter of the trough 0.5 ms later.
+.param tspike=25.5m
+vdd vdd 0 {vdd}
+Bsite site 0 V = 100u*sin(2*pi*1k*time) - 60u*exp(-pow((time-tspike)/0.24m, 2)) + 15u*exp(-pow((time-tspike-0.5m)/0.3m, 2))
+vbath bath 0 dc 0
+Xbench site bath out sample vref vdd 0 krespike_bench_site
+
+.control
+option method=gear
+op
+let shift = 1000 * (v(xbench.xchannel.inp) - v(vref))
+echo "input_shift_mv = $&shift"
+let offset = 1000 * (v(out) - v(vref))
+echo "output_offset_mv = $&offset"
+echo "spike_time_s = 25.5e-3"
+save v(site) v(out) v(vref)
+tran 2u 30m 0 2u
+write channel.raw v(site) v(out) v(vref)
+.endc
+.end

@@ -1,0 +1,26 @@
+krespikeamp common-mode rejection at 1 kHz
+.include circuits/krespike_input.sp
+.include circuits/krespike_ota.sp
+.include circuits/krespike_servo.sp
+.include circuits/krespike_bias.sp
+.include circuits/krespike_midrail.sp
+.include circuits/krespike_channel.sp
+.include benches/parts.sp
+
+vdd vdd 0 {vdd}
+vsite site 0 dc 0 ac 1
+vbath bath 0 dc 0 ac 0
+Xbench site bath out sample vref vdd 0 krespike_bench_site
+
+.control
+op
+ac lin 1 1k 1k
+let differential = mag(v(out))
+set differential_v = "$&differential"
+alter vbath ac = 1
+ac lin 1 1k 1k
+let common = mag(v(out))
+let cmrr = 20 * log10($differential_v / common)
+echo "cmrr_db = $&cmrr"
+.endc
+.end

@@ -1,0 +1,33 @@
+* BENCH PARTS
+
+* Electrode of a coated site, about 160 kOhm at 1 kHz. Resistors are noiseless so that .noise
+* reports the channel alone.
+.subckt krespike_bench_electrode source electrode bath
+Rseal source seal 100k noisy=0
+Re seal layer 100meg noisy=0
+Ce seal layer 1n
+Rspread layer electrode 10k noisy=0
+Cshunt electrode bath 2p
+.ends krespike_bench_electrode
+
+* Site multiplexer: a closed kit switch into the sampling capacitor
+.subckt krespike_bench_mux out sample vdd vss
+XMswitch out vdd sample vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMswitchp out vss sample vdd sg13_lv_pmos w=4u l=0.13u ng=1
+Csample sample vss 2p
+.ends krespike_bench_mux
+
+* Reference current, 1 uA at 37 C, proportional to absolute temperature, sunk from iref
+.subckt krespike_bench_iref iref vss scale=1
+Bref iref vss I={scale*1u}*(temper+273.15)/310.15
+.ends krespike_bench_iref
+
+* Channel with both electrodes, the reference current and the multiplexer load. The site source drives
+* the site electrode and the bath source the reference electrode. Shunt capacitors return to vss.
+.subckt krespike_bench_site site bath out sample vref vdd vss iscale=1
+Xsite site electrode vss krespike_bench_electrode
+Xbath bath reference vss krespike_bench_electrode
+Xchannel electrode reference out vref iref vdd vss krespike_channel
+Xiref iref vss krespike_bench_iref scale={iscale}
+Xmux out sample vdd vss krespike_bench_mux
+.ends krespike_bench_site

@@ -1,0 +1,21 @@
+krespikeamp distortion at 4 mVpp and 1 kHz
+.include circuits/krespike_input.sp
+.include circuits/krespike_ota.sp
+.include circuits/krespike_servo.sp
+.include circuits/krespike_bias.sp
+.include circuits/krespike_midrail.sp
+.include circuits/krespike_channel.sp
+.include benches/parts.sp
+
+vdd vdd 0 {vdd}
+vsite site 0 dc 0 sin(0 2m 1k)
+vbath bath 0 dc 0
+Xbench site bath out sample vref vdd 0 krespike_bench_site
+
+.control
+option method=gear
+save v(out) v(vref)
+tran 2u 30m 0 2u
+write thd.raw v(out) v(vref)
+.endc
+.end

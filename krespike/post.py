@@ -1,0 +1,336 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from krespike import measure
+from krespike.measure import MeasureError
+from krespike.rawfile import RawFileError, read_raw
+
+TONE_HZ = 1e3
+SETTLE_S = 20e-3
+BAND_HZ = (50.0, 5e3)
+SUM_LIMIT_DB = 0.1
+PARTS_TOLERANCE = 1e-6         # relative, parts of a device against its total
+SPIKE_BEFORE_S = 1.5e-3
+SPIKE_AFTER_S = 3e-3
+TONE_GAP_S = 1e-3              # tone fit stops this long before the spike trough
+
+LOG_ONLY = ("ac", "loop", "follower_loop", "servo_loop", "cmrr", "power", "startup")
+KINDS = ("thermal", "flicker", "shot", "other")
+THERMAL_LABELS = {"idid", "ididedge", "rdrain", "rsource", "rgate", "rbulk", "rwell", "rjund", "rjuns"}
+SHOT_LABELS = {"igs", "igd", "igig", "ibs", "ibd"}
+
+
+class PostError(RuntimeError):
+    pass
+
+
+# VECTORS
+
+def bare(name):
+    """Vector name without the v( ) that ngspice puts around some of them."""
+    name = name.strip().lower()
+    if name.startswith("v(") and name.endswith(")"):
+        return name[2:-1]
+    return name
+
+
+def columns(plot):
+    """(bare name, vector) for every column of a plot, duplicates included."""
+    return [(bare(written), plot.vectors[key]) for key, written in zip(plot.variables, plot.names)]
+
+
+def vector(plot, name, path):
+    found = [values for written, values in columns(plot) if written == bare(name)]
+    if not found:
+        raise PostError(f"{path}: plot '{plot.plotname}' has no vector '{name}'")
+    if len(found) > 1:
+        raise PostError(f"{path}: plot '{plot.plotname}' holds '{name}' {len(found)} times")
+    return found[0]
+
+
+def plot_holding(path, name):
+    plots = read_raw(path)
+    for plot in plots:
+        if any(written == bare(name) for written, _ in columns(plot)):
+            return plot
+    raise PostError(f"{path}: no plot holds a vector '{name}'")
+
+
+def log_figure(text, name, path):
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", re.MULTILINE)
+    values = set()
+    for match in pattern.finditer(text):
+        try:
+            values.add(float(match.group(1)))
+        except ValueError:
+            raise PostError(f"{path}: unparsable line '{match.group(0).strip()}'") from None
+    if not values:
+        raise PostError(f"{path}: no line '{name} = ...'")
+    if len(values) > 1:
+        raise PostError(f"{path}: '{name}' is given {len(values)} different values")
+    return values.pop()
+
+
+# THD
+
+def thd(folder, log):
+    path = folder / "thd.raw"
+    plot = plot_holding(path, "time")
+    time = vector(plot, "time", path)
+    output = vector(plot, "v(out)", path) - vector(plot, "v(vref)", path)
+    try:
+        terms = measure.tone(time, output, TONE_HZ, SETTLE_S)
+        distortion = measure.thd_pct(time, output, TONE_HZ, SETTLE_S)
+    except MeasureError as error:
+        raise PostError(f"{path}: {error}") from error
+    return {"thd_pct": distortion, "thd_fundamental_mv": 1e3 * terms.amplitude[1]}
+
+
+# NOISE
+
+def kind_of(label):
+    label = label.strip().lower()
+    if label in THERMAL_LABELS or "thermal" in label:
+        return "thermal"
+    if label == "flicker" or "flicker" in label or "1/f" in label:
+        return "flicker"
+    if label in SHOT_LABELS or "shot" in label:
+        return "shot"
+    return "other"
+
+
+def split_devices(entries, path):
+    """Device totals and their labelled parts from (name, values) pairs of one prefix.
+
+    A name is a device when no other name is a prefix of it followed by '_'.
+    Every other name is a part of the device it starts with.
+    """
+    names = {name for name, _ in entries}
+    devices = {}
+    for name, values in entries:
+        if any(name.startswith(other + "_") for other in names if other != name):
+            continue
+        if name in devices:
+            raise PostError(f"{path}: device noise '{name}' is written twice")
+        devices[name] = {"total": values, "parts": []}
+    for name, values in entries:
+        if name in devices:
+            continue
+        owner = [device for device in devices if name.startswith(device + "_")]
+        devices[owner[0]]["parts"].append((name[len(owner[0]) + 1:], values))
+    return devices
+
+
+def safe(name):
+    return re.sub(r"[^A-Za-z0-9_]", "_", name)
+
+
+def kind_densities(device, total, parts, path):
+    """Input-referred density (V^2/Hz) of each source kind of one device.
+
+    PSP writes the label flicker twice for one device. Both copies are summed,
+    so nothing is dropped, and the parts are then checked against the device
+    total at every frequency. When they disagree the flicker share is
+    taken as the total less the other kinds, since the total is the reliable
+    figure.
+    """
+    densities = {kind: np.zeros_like(total) for kind in KINDS}
+    if not parts:
+        densities["other"] = total.copy()
+        return densities, None
+    for label, density in parts:
+        densities[kind_of(label)] += density
+    summed = sum(densities.values())
+    if np.all(np.abs(summed - total) <= PARTS_TOLERANCE * total):
+        return densities, None
+    flicker = total - (densities["thermal"] + densities["shot"] + densities["other"])
+    if np.any(flicker < -PARTS_TOLERANCE * total):
+        raise PostError(f"{path}: parts of {device} other than flicker exceed its total")
+    densities["flicker"] = np.maximum(flicker, 0.0)
+    worst = np.max(np.abs(np.sqrt(summed / total) - 1))
+    note = f"{device}: parts differ from the total by up to {100 * worst:.3g} %, flicker taken as the remainder"
+    return densities, note
+
+
+def noise(folder, log):
+    density_path = folder / "noise1.raw"
+    total_path = folder / "noise2.raw"
+    f_low, f_high = BAND_HZ
+
+    # Densities and gain
+    density = plot_holding(density_path, "inoise_spectrum")
+    frequency = vector(density, "frequency", density_path)
+    inoise = vector(density, "inoise_spectrum", density_path)
+    onoise = vector(density, "onoise_spectrum", density_path)
+    if np.any(inoise <= 0) or np.any(onoise <= 0):
+        raise PostError(f"{density_path}: inoise_spectrum or onoise_spectrum is not positive at every frequency")
+    gain_squared = onoise**2 / inoise**2
+
+    def band_power(input_density):
+        try:
+            return measure.integrate_psd(frequency, input_density, f_low, f_high)
+        except MeasureError as error:
+            raise PostError(f"{density_path}: {error}") from error
+
+    entries = [(name[len("onoise_"):], values) for name, values in columns(density)
+               if name.startswith("onoise_") and name != "onoise_spectrum"]
+    devices = split_devices(entries, density_path)
+    if not devices:
+        raise PostError(f"{density_path}: no per-device onoise_ vectors (is points per summary set?)")
+
+    # Integrated totals
+    totals = plot_holding(total_path, "inoise_total")
+    input_total = vector(totals, "inoise_total", total_path)
+    output_total = vector(totals, "onoise_total", total_path)
+    if len(input_total) != 1 or len(output_total) != 1:
+        raise PostError(f"{total_path}: integrated noise should hold one point, holds {len(input_total)}")
+    output_entries = [(name[len("onoise_total_"):], values) for name, values in columns(totals)
+                      if name.startswith("onoise_total_")]
+    output_devices = split_devices(output_entries, total_path)
+    if set(output_devices) != set(devices):
+        missing = sorted(set(devices) ^ set(output_devices))
+        raise PostError(f"{density_path} and {total_path} list different devices: {', '.join(missing)}")
+
+    # Per device, referred to the input
+    rows = []
+    notes = []
+    for device, found in devices.items():
+        total = found["total"] ** 2 / gain_squared
+        parts = [(label, values**2 / gain_squared) for label, values in found["parts"]]
+        densities, note = kind_densities(device, total, parts, density_path)
+        if note:
+            notes.append(note)
+        powers = {kind: band_power(densities[kind]) for kind in KINDS}
+        rows.append((device, band_power(total), powers))
+    names = [safe(device) for device, _, _ in rows]
+    if len(set(names)) != len(names):
+        raise PostError(f"{density_path}: device names collide once made safe: {', '.join(sorted(names))}")
+
+    input_uvrms = 1e6 * float(input_total[0])
+    integrated_uvrms = 1e6 * np.sqrt(band_power(inoise**2))
+    parts_sum_uvrms = 1e6 * np.sqrt(sum(total for _, total, _ in rows))
+    output_sum = np.sqrt(sum(float(found["total"][0]) ** 2 for found in output_devices.values()))
+    if input_uvrms <= 0 or output_total[0] <= 0:
+        raise PostError(f"{total_path}: integrated noise is not positive")
+    parts_error_db = 20 * np.log10(parts_sum_uvrms / input_uvrms)
+    sum_error_db = 20 * np.log10(output_sum / float(output_total[0]))
+
+    figures = {"input_uvrms": input_uvrms, "input_integrated_uvrms": integrated_uvrms}
+    for name, (device, total, powers) in zip(names, rows):
+        figures[f"part_{name}_uvrms"] = 1e6 * np.sqrt(total)
+        for kind in KINDS:
+            figures[f"part_{name}_{kind}_uvrms"] = 1e6 * np.sqrt(powers[kind])
+    figures.update(parts_sum_uvrms=parts_sum_uvrms, parts_error_db=parts_error_db, sum_error_db=sum_error_db)
+
+    # Table for post.log
+    print(f"input-referred noise, {f_low:g} Hz to {f_high:g} Hz (uVrms)", file=sys.stderr)
+    print(f"{'device':40s} {'total':>9s} {'share':>7s}" + "".join(f" {kind:>9s}" for kind in KINDS), file=sys.stderr)
+    for device, total, powers in sorted(rows, key=lambda row: -row[1]):
+        share = 100 * total / (parts_sum_uvrms * 1e-6) ** 2 if parts_sum_uvrms > 0 else 0.0
+        cells = "".join(f" {1e6 * np.sqrt(powers[kind]):9.4g}" for kind in KINDS)
+        print(f"{device:40s} {1e6 * np.sqrt(total):9.4g} {share:6.2f}%{cells}", file=sys.stderr)
+    for note in notes:
+        print(f"note: {note}", file=sys.stderr)
+
+    if abs(parts_error_db) > SUM_LIMIT_DB:
+        raise PostError(
+            f"{density_path}: devices sum to {parts_sum_uvrms:.4g} uVrms against inoise_total "
+            f"{input_uvrms:.4g} uVrms of {total_path} (parts_error_db = {parts_error_db:.3g})")
+    if abs(sum_error_db) > SUM_LIMIT_DB:
+        raise PostError(
+            f"{total_path}: devices sum to {output_sum:.4g} Vrms against onoise_total "
+            f"{float(output_total[0]):.4g} Vrms (sum_error_db = {sum_error_db:.3g})")
+    return figures
+
+
+# CHANNEL
+
+def residual_trough(time, values, fit, start, stop, path, name):
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 3:
+        raise PostError(f"{path}: fewer than 3 points of {name} from {start:g} s to {stop:g} s")
+    return float(np.min(values[window] - fit(time[window])))
+
+
+def channel(folder, log):
+    path = folder / "channel.raw"
+    spike_time = log_figure(log, "spike_time_s", folder / "run.log")
+    plot = plot_holding(path, "time")
+    time = vector(plot, "time", path)
+    site = vector(plot, "v(site)", path)
+    output = vector(plot, "v(out)", path) - vector(plot, "v(vref)", path)
+
+    start, stop = spike_time - SPIKE_BEFORE_S, spike_time + SPIKE_AFTER_S
+    if start < SETTLE_S or stop > time[-1]:
+        raise PostError(f"{path}: spike window {start:g} s to {stop:g} s is not inside {SETTLE_S:g} s to {time[-1]:g} s")
+    try:
+        site_fit = measure.fit_sine(time, site, TONE_HZ, SETTLE_S, spike_time - TONE_GAP_S)
+        output_fit = measure.fit_sine(time, output, TONE_HZ, SETTLE_S, spike_time - TONE_GAP_S)
+    except MeasureError as error:
+        raise PostError(f"{path}: {error}") from error
+    if site_fit.amplitude <= 0 or output_fit.amplitude <= 0:
+        raise PostError(f"{path}: no {TONE_HZ:g} Hz tone in v(site) or at the output")
+
+    site_trough = residual_trough(time, site, site_fit, start, stop, path, "v(site)")
+    output_trough = residual_trough(time, output, output_fit, start, stop, path, "v(out) - v(vref)")
+    if site_trough >= 0:
+        raise PostError(f"{path}: v(site) has no spike trough near {spike_time:g} s")
+    return {
+        "tone_gain_db": 20 * np.log10(output_fit.amplitude / site_fit.amplitude),
+        "spike_gain": output_trough / site_trough,
+        "spike_in_uv": 1e6 * site_trough,
+        "spike_out_mv": 1e3 * output_trough,
+    }
+
+
+# MAIN
+
+BENCHES = {"thd": thd, "noise": noise, "channel": channel}
+
+
+def figures(bench, folder):
+    """Figures of one bench run folder, after its log has been checked."""
+    if bench not in BENCHES and bench not in LOG_ONLY:
+        raise PostError(f"unknown bench '{bench}' (known: {', '.join(sorted([*BENCHES, *LOG_ONLY]))})")
+    folder = Path(folder)
+    log_path = folder / "run.log"
+    try:
+        log = log_path.read_text(errors="replace")
+    except OSError as error:
+        raise PostError(f"{log_path}: cannot be read ({error.strerror or error})") from error
+    measure.check_log(log, str(log_path))
+    if bench in LOG_ONLY:
+        return {}
+    return BENCHES[bench](folder, log)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m krespike.post BENCH", file=sys.stderr)
+        return 2
+    bench = argv[0]
+    folder = os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise PostError("SIGNOFF_DIR is not set")
+        if not Path(folder).is_dir():
+            raise PostError(f"{folder}: SIGNOFF_DIR is not a folder")
+        found = figures(bench, folder)
+        for name, value in found.items():
+            if not np.isfinite(value):
+                raise PostError(f"{folder}: figure {name} is not finite ({value})")
+    except (PostError, MeasureError, RawFileError) as error:
+        print(f"post {bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
