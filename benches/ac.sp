@@ -16,6 +16,10 @@ Xbench site bath out sample vref vdd 0 krespike_bench_site
 op
 let tail_vsd = v(vdd) - v(xbench.xchannel.xota.cs)
 echo "tail_vsd_v = $&tail_vsd"
+let shift = 1000 * (v(xbench.xchannel.inp) - v(vref))
+echo "input_shift_mv = $&shift"
+let offset = 1000 * (v(out) - v(vref))
+echo "output_offset_mv = $&offset"
 
 ac dec 20 1e-4 1e6
 let gain = vdb(out)

@@ -33,7 +33,6 @@ let loop_deg = 180 / pi * cph(loop)
 meas ac unity_gain when loop_db=0 fall=last
 meas ac phase_at_unity find loop_deg at=unity_gain
 meas ac loop_dc find loop_db at=1e-3
-print loop_db loop_deg > servo_loop.txt
 let margin = 180 + phase_at_unity
 echo "phase_margin_deg = $&margin"
 echo "unity_gain_hz = $&unity_gain"

@@ -2,10 +2,10 @@
 .subckt krespike_input electrode reference inp inn out vref vc vss
 
 * COUPLING AND FEEDBACK CAPACITORS
-XCinp inp electrode cap_cmim w=224u l=224u                 ; 75 pF, gate shot noise falls as 1/Cin
-XCinn inn reference cap_cmim w=224u l=224u                 ; matched to XCinp
-XCfp inp vref cap_cmim w=21.2u l=21.2u                     ; 0.68 pF, Cin/Cf of 111 makes up the electrode divider and the loop gain
-XCfn inn out cap_cmim w=21.2u l=21.2u                      ; matched to XCfp
+XCinp inp electrode cap_cmim w=258u l=258u                 ; 100 pF, gate shot noise falls as 1/Cin, and 10 % of Ce
+XCinn inn reference cap_cmim w=258u l=258u                 ; matched to XCinp
+XCfp inp vref cap_cmim w=24.5u l=24.5u                     ; 0.90 pF, Cin/Cf of 111 makes up the electrode divider and the loop gain
+XCfn inn out cap_cmim w=24.5u l=24.5u                      ; matched to XCfp
 
 * PSEUDO-RESISTORS
 Xprp inp vref krespike_input_pseudo
@@ -20,8 +20,8 @@ XSn vss vc inn inn sg13_lv_pmos w=8u l=10u ng=8            ; matched to XSp
 * WIRE ESTIMATES
 Cw_inp inp vss 30f                                         ; wire estimate, Cin top plate to the pair
 Cw_inn inn vss 30f                                         ; wire estimate
-Cw_ep electrode vss 1.5p                                   ; Cin bottom plate to substrate, 0.03 fF/um2
-Cw_en reference vss 1.5p                                   ; Cin bottom plate to substrate
+Cw_ep electrode vss 2p                                     ; Cin bottom plate to substrate, 0.03 fF/um2
+Cw_en reference vss 2p                                     ; Cin bottom plate to substrate
 .ends krespike_input
 
 * Four stages of two diode-connected PMOS in antiparallel, each in its own well on its source. Antiparallel

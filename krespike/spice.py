@@ -63,6 +63,18 @@ def corner(process, temp=None, vdd=None):
     return chosen
 
 
+def project_options(path=ROOT / "signoff" / "krespikeamp.toml"):
+    """The [spice] options of the sign-off configuration, so that own runs solve alike."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path}: missing")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SpiceError(f"{path}: {error}") from error
+    return table.get("spice", {}).get("options", "")
+
+
 def header(process="tt", vdd=1.2, temp=37.0, passives="typ", mismatch=False, seed=1):
     models = kit_root() / "libs.tech" / "ngspice" / "models"
     if process not in PROCESS_LIBS:
@@ -76,6 +88,11 @@ def header(process="tt", vdd=1.2, temp=37.0, passives="typ", mismatch=False, see
         f".lib {models}/cornerRES.lib {res}{suffix}",
         f".lib {models}/cornerCAP.lib {cap}{suffix}",
         f".option seed={int(seed)}",
+    ]
+    options = project_options()
+    if options:
+        lines.append(f".option {options}")
+    lines += [
         f".temp {temp:g}",
         f".param vdd={vdd:g}",
     ]

@@ -1,0 +1,37 @@
+krespikeamp start-up from a supply ramp
+.include circuits/krespike_input.sp
+.include circuits/krespike_ota.sp
+.include circuits/krespike_servo.sp
+.include circuits/krespike_bias.sp
+.include circuits/krespike_midrail.sp
+.include circuits/krespike_channel.sp
+.include benches/parts.sp
+
+* Every node starts at zero and the supply ramps in 100 us. The run is long because the input nodes
+* finish on the pseudo-resistors, whose resistance rises as they approach balance.
+vdd vdd 0 pwl(0 0 100u {vdd})
+vsite site 0 dc 0
+vbath bath 0 dc 0
+Xbench site bath out sample vref vdd 0 krespike_bench_site
+
+.control
+option method=gear
+save v(out) v(vref) v(xbench.xchannel.inp) v(xbench.xchannel.inn) v(xbench.xchannel.vc)
+tran 10u 4 0 20m
+let input_error = v(xbench.xchannel.inp) - v(vref)
+let output_error = v(out) - v(vref)
+meas tran input_end find input_error at=4
+meas tran input_before find input_error at=3
+meas tran output_end find output_error at=4
+meas tran output_before find output_error at=3
+let input_drift = 1000 * abs(input_end - input_before)
+let output_drift = 1000 * abs(output_end - output_before)
+let output_end_mv = 1000 * output_end
+let input_end_mv = 1000 * input_end
+echo "startup_input_mv = $&input_end_mv"
+echo "startup_output_mv = $&output_end_mv"
+echo "startup_input_drift_mv = $&input_drift"
+echo "startup_output_drift_mv = $&output_drift"
+write startup.raw v(out) v(vref) v(xbench.xchannel.inp) v(xbench.xchannel.inn) v(xbench.xchannel.vc)
+.endc
+.end
