@@ -20,7 +20,7 @@ Xmidrail vref vbn vdd 0 krespike_midrail
 Xinput electrode reference inp inn out vref vc 0 krespike_input
 Xota inp inn drive vbp vbpc vdd 0 krespike_ota
 Xservo vref vc vbp vdd 0 krespike_servo
-Xiref iref 0 krespike_bench_iref
+Xiref iref vdd 0 krespike_bench_iref
 Xmux out sample vdd 0 krespike_bench_mux
 vinject out drive dc 0 ac 1
 

@@ -17,9 +17,11 @@ XMswitchp out vss sample vdd sg13_lv_pmos w=4u l=0.13u ng=1
 Csample sample vss 2p
 .ends krespike_bench_mux
 
-* Reference current, 1 uA at 37 C, proportional to absolute temperature, sunk from iref
-.subckt krespike_bench_iref iref vss scale=1
-Bref iref vss I={scale*1u}*(temper+273.15)/310.15
+* Reference current, 1 uA at 37 C, proportional to absolute temperature, sunk from iref. Below 0.9 V
+* of supply it falls with the supply, as a real generator's does, so that source stepping of the
+* operating point scales it with every other source.
+.subckt krespike_bench_iref iref vdd vss scale=1
+Bref iref vss I={scale*1u}*(temper+273.15)/310.15*min(max(v(vdd,vss)/0.9,0),1)
 .ends krespike_bench_iref
 
 * Channel with both electrodes, the reference current and the multiplexer load. The site source drives
@@ -28,6 +30,6 @@ Bref iref vss I={scale*1u}*(temper+273.15)/310.15
 Xsite site electrode vss krespike_bench_electrode
 Xbath bath reference vss krespike_bench_electrode
 Xchannel electrode reference out vref iref vdd vss krespike_channel
-Xiref iref vss krespike_bench_iref scale={iscale}
+Xiref iref vdd vss krespike_bench_iref scale={iscale}
 Xmux out sample vdd vss krespike_bench_mux
 .ends krespike_bench_site

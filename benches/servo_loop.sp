@@ -20,7 +20,7 @@ Xinput electrode reference inp inn out vref vc 0 krespike_input
 Xota inp inn out vbp vbpc vdd 0 krespike_ota
 Xreplica gate vcreplica vbp vdd 0 krespike_servo_replica
 Xamp gate vref vc vbp vdd 0 krespike_servo_amp
-Xiref iref 0 krespike_bench_iref
+Xiref iref vdd 0 krespike_bench_iref
 Xmux out sample vdd 0 krespike_bench_mux
 vinject vcreplica vc dc 0 ac 1
 

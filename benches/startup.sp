@@ -17,7 +17,7 @@ Xbench site bath out sample vref vdd 0 krespike_bench_site
 .control
 option method=gear
 save v(out) v(vref) v(xbench.xchannel.inp) v(xbench.xchannel.inn) v(xbench.xchannel.vc)
-tran 10u 4 0 20m
+tran 10u 4 0 1m
 let input_error = v(xbench.xchannel.inp) - v(vref)
 let output_error = v(out) - v(vref)
 meas tran input_end find input_error at=4

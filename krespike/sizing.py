@@ -112,6 +112,10 @@ def plot(rows, corner, path=PLOT, source=GRID):
                           if row["served"] and row["cin_pf"] == cin and row["area_um2"] == area]
             noise.append(min(candidates) if candidates else np.nan)
         axes.semilogx(areas, noise, marker="o", label=f"Cin {cin:g} pF")
+    areas = sorted({row["area_um2"] for row in rows})
+    axes.set_xticks(areas)
+    axes.set_xticks([], minor=True)
+    axes.set_xticklabels([f"{area:g}" for area in areas])
     axes.axhline(6.0, color="black", linestyle="--", linewidth=1, label="limit 6 uVrms")
     axes.set_xlabel("input gate area per device (um2)")
     axes.set_ylabel("input-referred noise, 50 Hz to 5 kHz (uVrms)")
