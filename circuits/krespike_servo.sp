@@ -8,8 +8,8 @@ Xamp gate vref vc vbp vdd vss krespike_servo_amp
 * integrates gate current less sink current, so the amplifier holds it at vref by moving vc.
 .subckt krespike_servo_replica gate vc vbp vdd vss
 XMsrc src vbp vdd vdd sg13_lv_pmos w=30u l=2u ng=1          ; one bias unit, 1 uA, a tail finger's current
-XMrep drain gate src src sg13_lv_pmos w=125u l=4u ng=5     ; five fingers of the pair's ten
-XMload drain drain vss vss sg13_lv_nmos w=4u l=20u ng=4    ; half the mirror diode, same Vgs, so the same Vgd
+XMrep drain gate src src sg13_lv_pmos w=62.5u l=4u ng=5    ; five fingers of the pair's ten
+XMload drain drain vss vss sg13_lv_nmos w=4u l=40u ng=4    ; half the mirror diode, same Vgs, so the same Vgd
 XMsink vss vc gate gate sg13_lv_pmos w=4u l=10u ng=4       ; half of each input sink
 XCint gate vss cap_cmim w=36u l=36u                        ; 2 pF, sets the loop crossover with the amplifier gain
 Cw_gate gate vss 10f                                       ; wire estimate
