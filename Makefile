@@ -3,8 +3,9 @@ CORNER ?= tt
 TEMP ?=
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TEMP_FLAG := $(if $(TEMP),--temp $(TEMP))
+IREF_FLAG := $(if $(IREF),--iref-scale $(IREF))
 
-.PHONY: all channel noise bench devices sizing test signoff clean
+.PHONY: all channel noise bench plots devices sizing test signoff clean
 
 all: test
 
@@ -14,9 +15,12 @@ channel:
 noise:
 	$(PYTHON) -m krespike.bench noise --corner $(CORNER) $(TEMP_FLAG)
 
-# Any bench at any corner, for example make bench BENCH=ac CORNER=ff TEMP=0
+# Any bench at any corner, for example make bench BENCH=ac CORNER=ff TEMP=0 IREF=0.9
 bench:
-	$(PYTHON) -m krespike.bench $(BENCH) --corner $(CORNER) $(TEMP_FLAG)
+	$(PYTHON) -m krespike.bench $(BENCH) --corner $(CORNER) $(TEMP_FLAG) $(IREF_FLAG)
+
+plots:
+	$(PYTHON) -m krespike.plots
 
 devices:
 	$(PYTHON) -m krespike.devices --table

@@ -22,6 +22,7 @@ let offset = 1000 * (v(out) - v(vref))
 echo "output_offset_mv = $&offset"
 
 ac dec 20 1e-4 1e6
+write ac.raw v(out)
 let gain = vdb(out)
 meas ac gain_mid find gain at=1e3
 meas ac gain_first find gain at=1e-4

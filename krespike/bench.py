@@ -22,12 +22,27 @@ def deck_text(bench):
     return path, lines
 
 
-def run(bench, process, temp=None, vdd=None, folder=None):
+def scaled_reference(lines, scale, path):
+    """Set the reference-current scale of the bench's channel instance."""
+    instances = [index for index, line in enumerate(lines) if line.split()[-1:] == ["krespike_bench_site"]]
+    if not instances:
+        raise spice.SpiceError(f"{path}: no krespike_bench_site instance to scale iref in")
+    lines = list(lines)
+    for index in instances:
+        lines[index] = f"{lines[index]} iscale={scale:g}"
+    return lines
+
+
+def run(bench, process, temp=None, vdd=None, folder=None, iref_scale=None):
     corner = spice.corner(process, temp=temp, vdd=vdd)
     path, lines = deck_text(bench)
+    if iref_scale is not None:
+        lines = scaled_reference(lines, iref_scale, path)
     header = spice.header(corner["process"], corner["vdd"], corner["temp"], corner["passives"])
     deck = "\n".join([lines[0], header] + lines[1:]) + "\n"
     label = f"{corner['process']}_{corner['vdd']:g}v_{corner['temp']:g}c"
+    if iref_scale is not None:
+        label += f"_iref{iref_scale:g}"
     folder = Path(folder) if folder else spice.ROOT / "build" / "bench" / bench / label
     log = spice.run(deck, folder)
     found = spice.figures(log)
@@ -41,14 +56,15 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", help="process corner of the locked limits: tt, ss or ff")
     parser.add_argument("--temp", type=float, help="temperature in C, in place of the corner's")
     parser.add_argument("--vdd", type=float, help="supply in V, in place of the corner's")
+    parser.add_argument("--iref-scale", type=float, help="reference current as a share of nominal, for example 0.9")
     args = parser.parse_args(argv)
     try:
-        corner, found = run(args.bench, args.corner, args.temp, args.vdd)
+        corner, found = run(args.bench, args.corner, args.temp, args.vdd, iref_scale=args.iref_scale)
     except (spice.SpiceError, post.PostError, MeasureError, RawFileError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
     print(f"# {args.bench} at {corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, "
-          f"{corner['passives']} passives, schematic")
+          f"{corner['passives']} passives, iref x{args.iref_scale or 1:g}, schematic")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0

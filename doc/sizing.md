@@ -1,0 +1,87 @@
+# Input pair sizing
+
+We size the input pair and the coupling capacitors by the closed-form noise integration of Noise
+Performance Design of CMOS Preamplifier for the Active Semiconductor Neural Probe (Section II.2,
+equations 12 to 14), carried over to a closed loop. `krespike/model.py` integrates each input noise
+density over the two-pole, one-zero response from 50 Hz to 5 kHz and multiplies the OTA's own noise by
+the noise gain (Cin + Cf + Cp) / Cin and by the electrode divider. The currents at the input nodes (gate
+current noise, sink shot noise, pseudo-resistor noise) are referred to the site as i / (omega Cin).
+
+## Device data
+
+Every device figure comes from the single-device benches (`python3 -m krespike.devices --grid --corner
+ff`, schematic, pair drain held at 0.4 V). The pair's gate current noise is taken from the simulated
+gate-lead noise, not from 2 q Ig, because the source-side and drain-side gate currents partly cancel in
+the net current while their noise adds. At ff that noise is up to 13 times 2 q abs(Ig). K and alpha are
+fitted from the total drain noise less its white floor (doc/devices.md).
+
+| figure (ff, 70 C) | pair, 1000 um2, L 4 um, 2 uA | load, L 20 um, W/L 0.5, 2 uA |
+|---|---|---|
+| K (V2 F) | 1.05e-23 | about 4e-24 |
+| alpha | 1.00 | 1.00 |
+| net gate current | +118 pA | |
+| gate noise as 2 q I | 352 pA | |
+
+## Sweep
+
+`python3 -m krespike.sizing` sweeps gate area (250 to 4000 um2), length at each area (0.5 to 4 um), pair
+current (1 to 3 uA per side) and Cin (40 to 100 pF) at ff and 70 C. Cf follows Cin at a ratio of 111. The
+second stage, bias, vref and servo are a budget line of 1.0 uVrms. A point whose net gate current enters
+the gate is not served, because the PMOS sinks can only draw current from the inputs.
+
+![noise against gate area](plots/noise_vs_area.png)
+
+| area (um2) | L (um) | id (uA) | Cin (pF) | Ig (pA) | gm3/gm1 | model noise (uVrms) |
+|---|---|---|---|---|---|---|
+| 500 | 2 | 3 | 100 | 68 | 0.35 | 5.86 |
+| 500 | 2 | 2 | 100 | 44 | 0.40 | 5.90 |
+| 1000 | 4 | 2 | 100 | 118 | 0.42 | 5.97 |
+| 1000 | 2 | 2 | 100 | 25 | 0.39 | 6.01 |
+
+No point meets 6 uVrms at ff with margin. The best model figure is 5.86 uVrms. Cin is held at 100 pF,
+because above that the electrode divider costs more than 0.9 dB. Below 500 um2 flicker rises faster than
+gate noise falls, and above 1000 um2 the gate noise dominates.
+
+## Chosen point and transistor results
+
+The pair is 500 um2 at L = 4 um (w=125u l=4u ng=10) with 2 uA per side. L = 4 um is kept in place of the
+model's best L = 2 um because the grid holds the drain at 0.4 V, and the mirror holds it near 0.3 V. A
+1000 um2 pair at L = 2 um draws a net -58 pA into its gate at ff with the drain at 0.3 V (single-device
+sweep, schematic), which the sinks cannot serve. At L = 4 um the net current leaves the gate at every
+corner for drains down to 0.2 V. Cin is 100 pF and Cf
+0.90 pF.
+
+The schematic .noise of the whole channel (noise bench, `signoff run signoff/krespikeamp.toml`) reads
+4.87 uVrms at tt and 6.23 uVrms at ff. The ss corner has no operating point yet
+(doc/failures/ss_operating_point.md).
+
+| part at ff, 70 C (schematic noise bench) | uVrms |
+|---|---|
+| each input device, total | 3.66 |
+| of which gate current | 2.40 |
+| of which flicker | 2.41 |
+| of which thermal | 1.35 |
+| each sink | 2.16 |
+| each mirror device | 0.95 |
+| each pseudo-resistor device | 0.26 |
+| whole channel | 6.23 |
+
+The model reads lower than the transistors for two reasons. Each sink has its own gate and junction
+noise (1.25 uVrms of its 2.16), which the model does not count, and the grid holds the pair's drain at
+0.4 V, while the mirror holds it near 0.35 V. The model bench that compares the two is not built yet.
+
+## Attempts at ff
+
+The noise row is unmet at ff. Each attempt below was run on the noise bench at ff_1v32_70C with
+`signoff sim signoff/krespikeamp.toml ac noise --corner ff_1v32_70C`, schematic.
+
+| attempt | change | noise at ff (uVrms) |
+|---|---|---|
+| 1 | pair 1000 um2 (w=250u l=4u), mirror w=8u l=20u, Cin 100 pF | 6.59 |
+| 2 | pair 500 um2 (w=125u l=4u) | 6.35 |
+| 3 | mirror lengthened to l=40u (320 um2) | 6.23 |
+| 4 | sinks narrowed to 0.5 um fingers, reverted | 6.25 |
+
+The best figure is 6.23 uVrms with attempt 3, which is the design as it stands. The next step is in the
+DC path of the inputs rather than in the pair. Gate current and sink noise are 40 % of the noise power
+at ff, and both fall as the square of Cin, which the electrode divider caps at 100 pF.
