@@ -27,15 +27,19 @@ def kit_root():
     return kit
 
 
-def locked_corners(path=LIMITS):
-    """Corners of the locked limits, by process name (tt, ss, ff)."""
+def read_toml(path):
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"{path}: missing")
     try:
-        table = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SpiceError(f"{path}: {error}") from error
+
+
+def locked_corners(path=LIMITS):
+    """Corners of the locked limits, by process name (tt, ss, ff)."""
+    table = read_toml(path)
     corners = {}
     for corner in table.get("corner", []):
         corners[corner["process"]] = {
@@ -65,14 +69,7 @@ def corner(process, temp=None, vdd=None):
 
 def project_options(path=ROOT / "signoff" / "krespikeamp.toml"):
     """The [spice] options of the sign-off configuration, so that own runs solve alike."""
-    path = Path(path)
-    if not path.is_file():
-        raise SpiceError(f"{path}: missing")
-    try:
-        table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SpiceError(f"{path}: {error}") from error
-    return table.get("spice", {}).get("options", "")
+    return read_toml(path).get("spice", {}).get("options", "")
 
 
 def header(process="tt", vdd=1.2, temp=37.0, passives="typ", mismatch=False, seed=1):
