@@ -37,11 +37,50 @@ residual through the strings, and Newton's method finds no stable point with the
 The circuit fix above (strings whose resistance tracks the corners less) stands, together with a DC
 path that sets the output level, for example the servo sensing out against vref through the inn sink.
 
+## Third look: a bias-tracked pseudo-resistor
+
+The fix named above was drawn and tried in one-off copies of the channel (schematic, decks not kept in
+the repository). Figures below are from those runs.
+
+- Attempt 1, an ideal 50 GOhm resistor beside each string (inp to vref, inn to out): the ac bench at ss
+  converges (gain 39.72 dB, f_low 3.0 Hz, f_high 5.50 kHz), f_low at ff rises from 38 to 41.9 Hz, and 6
+  of 10 ss mismatch samples converge. 250 GOhm and above do not converge. This only shows how much
+  conductance the input nodes need; an ideal resistor has no place in the product.
+- Attempt 2, a transistor in place of the ideal resistor: one sg13_lv_pmos unit (w=0.15u l=40u) per
+  input, gated from a diode of 640 such units at vref fed about 4 nA from six series NMOS on vbn, so
+  its conductance is a PTAT current over UT. Its zero-bias conductance is 227, 246 and 281 pS at ss, tt
+  and ff (1 pA injected, DC). Units of other widths than the diode's track far worse (1.3 to 5.9 nS for
+  0.3u units against a 14u-finger diode). On the inn side the unit returns to a tap at a fifth or a
+  tenth of the output swing, so that 200 mV at out puts 20 to 40 mV across it. With the strings removed
+  and an ideal 9 + 1 MOhm divider for the tap, ac, noise, thd, servo_loop, follower_loop, cmrr, power,
+  channel and startup converge at ss, tt and ff. With the divider at a tenth: input noise 4.32, 4.96
+  and 6.25 uVrms at ss, tt and ff; THD 0.076, 0.075 and 0.073 %; f_low 3.1, 3.7 and 4.6 Hz; start-up
+  drift at ss 0.07 mV; servo phase margin 133, 129 and 125 degrees; output offset over 10 ff mismatch
+  samples -104 to +37 mV (sigma 35 mV). With an ideal 8 + 2 MOhm divider (a fifth): THD 0.16, 0.16 and
+  0.15 %, f_low 8.7 Hz at ff, offset sigma 18 mV. The loop bench, whose 0 V injection source splits the
+  OTA output from its loads, falls back at tt and ss; with the injection moved to the gate of the
+  inverting input (Middlebrook's two injections) it converges at all three corners with a phase margin
+  of 120 to 122 degrees.
+- Attempt 3, with two antiparallel diode-connected units beside each pseudo-resistor unit for fast
+  recovery from large steps, and the divider drawn in rhigh (w=0.5u, 8 + 2 MOhm, body on vss, vref or
+  its own ends, one piece or five equal pieces, and 2.5 to 20 MOhm in all): the operating point falls
+  back at tt and ss in every form, and at ff in some. The same circuit with ideal resistors of 7.9 to
+  8.2 and 1.95 to 2.1 MOhm, with or without 160 Ohm contact resistors in series, converges at all three
+  corners. One rhigh in either place is enough to fail. KLU, gmin of 1e-14 and 1e-15, abstol of 1e-14
+  and 1e-15, pivrel of 1e-6, rshunt, 5000 iterations, no gmin stepping and no initial Newton step were
+  tried on it at tt, and none converged; reltol of 1e-2 converged at tt and ff but not at ss. Source
+  stepping stops at a fold near 82.5 % of the supply. A DC sweep of vdd from 0 V converges at every
+  point but alternates between the settled state and states with vc at 0.72 to 0.89 V and the inputs
+  0.07 to 0.3 V below vref. A 2 s transient started from such a state at tt returns to the settled
+  state (servo within 50 ms, inputs within about 1 s), so these are not stable points of the circuit
+  but points that Newton's test accepts.
+
 ## Status
 
-Not fixed. The rows that need an operating point at ss stay on the pending list. Starting guesses on
-every high-impedance node taken from the end of the start-up run, more iterations, a lower gmin and
-skipping the plain Newton step were each tried on the ac bench at ss and none converged. The fix we
-expect to work is in the circuit: bias the pseudo-resistor devices from a replica so that their
-resistance follows temperature and process far less than a diode-connected device does, which also
-lowers the 38 Hz f_low at ff.
+Not fixed. The rows that need an operating point at ss stay on the pending list with the schematic
+figures of tt and ff. The design in the repository is the one with the antiparallel strings; the
+bias-tracked pseudo-resistor is not adopted, because with a kit resistor for its tap it loses the
+operating point at tt as well. What is left to find is why the rhigh divider, linear and without bulk
+current at DC (single-resistor sweeps), defeats the operating point where an ideal resistor of the same
+value does not. The next tries are a tap that needs no resistor in the loop from out to inn, and the
+size of the pseudo-states' residual currents, measured at the points the DC sweep accepts.
