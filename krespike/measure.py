@@ -114,12 +114,16 @@ def tone(t, y, f0, t_start, harmonics=10):
     )
 
 
+def distortion_pct(terms):
+    """100 * root of the summed powers of harmonics 2..N over the fundamental, from a Tone."""
+    if terms.amplitude[1] == 0:
+        raise MeasureError(f"no fundamental at {terms.f0:g} Hz")
+    return 100 * np.sqrt(np.sum(terms.amplitude[2:] ** 2)) / terms.amplitude[1]
+
+
 def thd_pct(t, y, f0, t_start, harmonics=10):
     """100 * root of the summed powers of harmonics 2..N over the fundamental."""
-    terms = tone(t, y, f0, t_start, harmonics)
-    if terms.amplitude[1] == 0:
-        raise MeasureError(f"no fundamental at {f0:g} Hz")
-    return 100 * np.sqrt(np.sum(terms.amplitude[2:] ** 2)) / terms.amplitude[1]
+    return distortion_pct(tone(t, y, f0, t_start, harmonics))
 
 
 @dataclass

@@ -84,7 +84,7 @@ def thd(folder, log):
     output = vector(plot, "v(out)", path) - vector(plot, "v(vref)", path)
     try:
         terms = measure.tone(time, output, TONE_HZ, SETTLE_S)
-        distortion = measure.thd_pct(time, output, TONE_HZ, SETTLE_S)
+        distortion = measure.distortion_pct(terms)
     except MeasureError as error:
         raise PostError(f"{path}: {error}") from error
     return {"thd_pct": distortion, "thd_fundamental_mv": 1e3 * terms.amplitude[1]}
