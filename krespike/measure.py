@@ -46,6 +46,14 @@ def samples(x, y, name="x"):
     return x, y
 
 
+def frequency_samples(f, y):
+    """Frequencies and their values, checked as samples() does, with f positive and strictly increasing."""
+    f, y = samples(f, y, "frequency")
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise MeasureError("frequencies must be positive and strictly increasing")
+    return f, y
+
+
 # TONES
 
 @dataclass
@@ -177,10 +185,8 @@ def integrate_psd(f, psd, f_low, f_high):
     of ngspice's own integrated noise. An interval with a zero end is
     integrated by the trapezoid rule.
     """
-    f, psd = samples(f, psd, "frequency")
+    f, psd = frequency_samples(f, psd)
     psd = psd.astype(float)
-    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
-        raise MeasureError("frequencies must be positive and strictly increasing")
     if np.any(psd < 0):
         raise MeasureError("density is negative")
     if not f_low < f_high:
@@ -238,10 +244,8 @@ def crossing(x, y, level, direction):
 
 def corners_3db(f, gain_db, f_mid):
     """Lower and upper -3 dB frequencies around f_mid, interpolated in log f."""
-    f, gain_db = samples(f, gain_db, "frequency")
+    f, gain_db = frequency_samples(f, gain_db)
     gain_db = gain_db.astype(float)
-    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
-        raise MeasureError("frequencies must be positive and strictly increasing")
     if not f[0] < f_mid < f[-1]:
         raise MeasureError(f"midband {f_mid:g} Hz is not inside the sweep {f[0]:g} to {f[-1]:g} Hz")
     log_f = np.log10(f)
@@ -278,9 +282,7 @@ def phase_margin(f, loop_gain):
     |T| = 1, with the angle unwrapped along the sweep from its first point.
     A return ratio measured as -A*beta must be negated before the call.
     """
-    f, loop_gain = samples(f, loop_gain, "frequency")
-    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
-        raise MeasureError("frequencies must be positive and strictly increasing")
+    f, loop_gain = frequency_samples(f, loop_gain)
     loop_gain = np.asarray(loop_gain, dtype=complex)
     if np.any(loop_gain == 0):
         raise MeasureError("loop gain is zero at some frequency")
