@@ -1,5 +1,6 @@
 krespikeamp ac response, site source to output
 .include circuits/krespike_input.sp
+.include circuits/krespike_ota_core.sp
 .include circuits/krespike_ota.sp
 .include circuits/krespike_servo.sp
 .include circuits/krespike_bias.sp
@@ -14,7 +15,7 @@ Xbench site bath out sample vref vdd 0 krespike_bench_site
 
 .control
 op
-let tail_vsd = v(vdd) - v(xbench.xchannel.xota.cs)
+let tail_vsd = v(vdd) - v(xbench.xchannel.xota.xcore.cs)
 echo "tail_vsd_v = $&tail_vsd"
 let shift = 1000 * (v(xbench.xchannel.inp) - v(vref))
 echo "input_shift_mv = $&shift"

@@ -1,0 +1,20 @@
+* krespike_ota_core
+.subckt krespike_ota_core inp inn d1 vbp vdd vss
+
+* TAIL
+XMtail cs vbp vdd vdd sg13_lv_pmos w=120u l=2u ng=4        ; four bias units, 4 uA, W/L 60 keeps it in weak inversion with 0.12 V at ss
+
+* INPUT PAIR
+* The pair sits in its own n-well on the common source, so its Vsg is not raised by a body effect.
+XM1 d1 inp cs cs sg13_lv_pmos w=125u l=4u ng=10            ; 500 um2 from the area sweep, L of 4 um keeps the gate current leaving the gate
+XM2 d2 inn cs cs sg13_lv_pmos w=125u l=4u ng=10            ; matched to XM1
+
+* MIRROR LOAD
+XM3 d1 d2 vss vss sg13_lv_nmos w=8u l=40u ng=8             ; W/L 0.2 keeps gm3/gm1 low, 320 um2 against its flicker
+XM4 d2 d2 vss vss sg13_lv_nmos w=8u l=40u ng=8             ; diode on the inn side, output taken at d1
+
+* WIRE ESTIMATES
+Cw_cs cs vss 20f                                           ; common source
+Cw_d1 d1 vss 10f
+Cw_d2 d2 vss 10f
+.ends krespike_ota_core
