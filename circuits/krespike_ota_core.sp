@@ -13,8 +13,4 @@ XM2 d2 inn cs cs sg13_lv_pmos w=125u l=4u ng=10            ; matched to XM1
 XM3 d1 d2 vss vss sg13_lv_nmos w=8u l=40u ng=8             ; W/L 0.2 keeps gm3/gm1 low, 320 um2 against its flicker
 XM4 d2 d2 vss vss sg13_lv_nmos w=8u l=40u ng=8             ; diode on the inn side, output taken at d1
 
-* WIRE ESTIMATES
-Cw_cs cs vss 20f                                           ; common source
-Cw_d1 d1 vss 10f
-Cw_d2 d2 vss 10f
 .ends krespike_ota_core
