@@ -7,6 +7,7 @@ krespikeamp ac response, site source to output
 .include circuits/krespike_midrail.sp
 .include circuits/krespike_channel.sp
 .include benches/parts.sp
+.include benches/opcheck.sp
 
 vdd vdd 0 {vdd}
 vsite site 0 dc 0 ac 1
@@ -21,6 +22,16 @@ let shift = 1000 * (v(xbench.xchannel.inp) - v(vref))
 echo "input_shift_mv = $&shift"
 let offset = 1000 * (v(out) - v(vref))
 echo "output_offset_mv = $&offset"
+let drains = 1000 * (v(xbench.xchannel.xota.d1) - v(xbench.xchannel.xota.xcore.d2))
+echo "pair_drains_mv = $&drains"
+
+* Conductance at inn: the sink's own source conductance against the two pseudo-resistor units.
+let sink_gs = @n.xbench.xchannel.xinput.xsn.nsg13_lv_pmos[gm] + @n.xbench.xchannel.xinput.xsn.nsg13_lv_pmos[gds]
+let unit_g0 = @n.xbench.xchannel.xinput.xmprn1.nsg13_lv_pmos[gds] + @n.xbench.xchannel.xinput.xmprn2.nsg13_lv_pmos[gds]
+let gs_over_g0 = sink_gs / unit_g0
+let unit_g0_ns = 1e9 * unit_g0
+echo "gs_over_g0 = $&gs_over_g0"
+echo "pseudo_g0_ns = $&unit_g0_ns"
 
 ac dec 20 1e-4 1e6
 write ac.raw v(out)

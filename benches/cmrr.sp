@@ -7,6 +7,7 @@ krespikeamp common-mode rejection at 1 kHz
 .include circuits/krespike_midrail.sp
 .include circuits/krespike_channel.sp
 .include benches/parts.sp
+.include benches/opcheck.sp
 
 vdd vdd 0 {vdd}
 vsite site 0 dc 0 ac 1

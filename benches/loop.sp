@@ -1,42 +1,44 @@
-krespikeamp OTA loop gain, broken at the OTA output
+krespikeamp OTA loop gain, broken at the gate of the inverting input
 .include circuits/krespike_input.sp
 .include circuits/krespike_ota_core.sp
 .include circuits/krespike_ota.sp
 .include circuits/krespike_servo.sp
 .include circuits/krespike_bias.sp
 .include circuits/krespike_midrail.sp
-.include circuits/krespike_channel.sp
 .include benches/parts.sp
 
-* The loop is opened by a series voltage injection between the OTA output and its loads. The OTA
-* output impedance is far below that of the feedback capacitor and the multiplexer, so the voltage
-* ratio is the loop gain.
+* CHANNEL WITH THE OTA LOOP OPENED
+* The loop is broken between the feedback node inn and the OTA's inverting gate. A 0 V source there
+* keeps the operating point, where one between the OTA output and its loads lost it. Middlebrook's
+* voltage and current injections together account for the gate's loading of inn.
+.subckt loop_channel electrode reference out vref iref vdd vss
+Xbias iref vbp vbpc vbn vdd vss krespike_bias
+Xmidrail vref vbn vdd vss krespike_midrail
+Xinput electrode reference inp inn out vref vc vpr vss krespike_input
+Xota inp gate out vbp vbpc vdd vss krespike_ota
+Xservo vref vc vpr vbp vbn vdd vss krespike_servo
+Vinject inn gate dc 0 ac 0
+Iinject 0 gate dc 0 ac 0
+.ends loop_channel
+
+.subckt loop_site site bath out sample vref vdd vss
+Xsurround site bath electrode reference out sample iref vdd vss krespike_bench_surround
+Xchannel electrode reference out vref iref vdd vss loop_channel
+.ends loop_site
+
 vdd vdd 0 {vdd}
 vsite site 0 dc 0
 vbath bath 0 dc 0
-Xsite site electrode 0 krespike_bench_electrode
-Xbath bath reference 0 krespike_bench_electrode
-Xbias iref vbp vbpc vbn vdd 0 krespike_bias
-Xmidrail vref vbn vdd 0 krespike_midrail
-Xinput electrode reference inp inn out vref vc 0 krespike_input
-Xota inp inn drive vbp vbpc vdd 0 krespike_ota
-Xservo vref vc vbp vdd 0 krespike_servo
-Xiref iref vdd 0 krespike_bench_iref
-Xmux out sample vdd 0 krespike_bench_mux
-vinject out drive dc 0 ac 1
+Xbench site bath out sample vref vdd 0 loop_site
 
+.include benches/opcheck.sp
 .control
-op
+alter @v.xbench.xchannel.vinject[acmag] = 1
 ac dec 20 1 100meg
-let loop = -v(drive) / v(out)
-let loop_db = db(loop)
-let loop_deg = 180 / pi * cph(loop)
-meas ac unity_gain when loop_db=0 fall=1
-meas ac phase_at_unity find loop_deg at=unity_gain
-meas ac loop_1k find loop_db at=1k
-let margin = 180 + phase_at_unity
-echo "phase_margin_deg = $&margin"
-echo "unity_gain_hz = $&unity_gain"
-echo "loop_gain_1k_db = $&loop_1k"
+write loop_voltage.raw v(xbench.xchannel.inn) v(xbench.xchannel.gate)
+alter @v.xbench.xchannel.vinject[acmag] = 0
+alter @i.xbench.xchannel.iinject[acmag] = 1
+ac dec 20 1 100meg
+write loop_current.raw i(v.xbench.xchannel.vinject)
 .endc
 .end

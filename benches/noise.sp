@@ -7,6 +7,7 @@ krespikeamp input-referred noise, 50 Hz to 5 kHz
 .include circuits/krespike_midrail.sp
 .include circuits/krespike_channel.sp
 .include benches/parts.sp
+.include benches/opcheck.sp
 
 vdd vdd 0 {vdd}
 vsite site 0 dc 0 ac 1
@@ -16,9 +17,10 @@ Xbench site bath out sample vref vdd 0 krespike_bench_site
 .control
 op
 noise v(out) vsite dec 40 50 5k 1
-setplot noise1
+set integrated_plot = $curplot
+setplot previous
 write noise1.raw all
-setplot noise2
+setplot $integrated_plot
 write noise2.raw all
 let input_uv = inoise_total * 1e6
 let output_uv = onoise_total * 1e6

@@ -24,12 +24,17 @@ Csample sample vss 2p
 Bref iref vss I={scale*1u}*(temper+273.15)/310.15*min(max(v(vdd,vss)/0.9,0),1)
 .ends krespike_bench_iref
 
-* Channel with both electrodes, the reference current and the multiplexer load. The site source drives
-* the site electrode and the bath source the reference electrode. Shunt capacitors return to vss.
-.subckt krespike_bench_site site bath out sample vref vdd vss iscale=1
+* Everything around the channel: both electrodes, the reference current and the multiplexer load. The
+* site source drives the site electrode and the bath source the reference electrode. Shunt capacitors
+* return to vss.
+.subckt krespike_bench_surround site bath electrode reference out sample iref vdd vss iscale=1
 Xsite site electrode vss krespike_bench_electrode
 Xbath bath reference vss krespike_bench_electrode
-Xchannel electrode reference out vref iref vdd vss krespike_channel
 Xiref iref vdd vss krespike_bench_iref scale={iscale}
 Xmux out sample vdd vss krespike_bench_mux
+.ends krespike_bench_surround
+
+.subckt krespike_bench_site site bath out sample vref vdd vss iscale=1
+Xsurround site bath electrode reference out sample iref vdd vss krespike_bench_surround iscale={iscale}
+Xchannel electrode reference out vref iref vdd vss krespike_channel
 .ends krespike_bench_site

@@ -7,6 +7,7 @@ krespikeamp idle supply power
 .include circuits/krespike_midrail.sp
 .include circuits/krespike_channel.sp
 .include benches/parts.sp
+.include benches/opcheck.sp
 
 vdd vdd 0 {vdd}
 vsite site 0 dc 0

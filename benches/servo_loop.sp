@@ -5,30 +5,40 @@ krespikeamp gate-current servo loop gain
 .include circuits/krespike_servo.sp
 .include circuits/krespike_bias.sp
 .include circuits/krespike_midrail.sp
-.include circuits/krespike_channel.sp
 .include benches/parts.sp
 
-* The servo loop is opened between the amplifier output, which also drives both input sinks, and the
-* replica sink gate.
+* SERVO WITH ITS LOOP OPENED
+* The loop is opened between the amplifier output, which still drives both input sinks, and the
+* replica sink gate. That gate is a light load, so the voltage ratio is the loop gain.
+.subckt servo_opened vref vc vpr vbp vbn vdd vss
+Xreplica gate replica_vc vbp vdd vss krespike_servo_replica
+Xamp gate vref vc vbp vdd vss krespike_servo_amp
+Xpseudo vref vpr vbn vss krespike_servo_pseudo
+Vinject replica_vc vc dc 0 ac 1
+.ends servo_opened
+
+.subckt servo_channel electrode reference out vref iref vdd vss
+Xbias iref vbp vbpc vbn vdd vss krespike_bias
+Xmidrail vref vbn vdd vss krespike_midrail
+Xinput electrode reference inp inn out vref vc vpr vss krespike_input
+Xota inp inn out vbp vbpc vdd vss krespike_ota
+Xservo vref vc vpr vbp vbn vdd vss servo_opened
+.ends servo_channel
+
+.subckt servo_site site bath out sample vref vdd vss
+Xsurround site bath electrode reference out sample iref vdd vss krespike_bench_surround
+Xchannel electrode reference out vref iref vdd vss servo_channel
+.ends servo_site
+
 vdd vdd 0 {vdd}
 vsite site 0 dc 0
 vbath bath 0 dc 0
-Xsite site electrode 0 krespike_bench_electrode
-Xbath bath reference 0 krespike_bench_electrode
-Xbias iref vbp vbpc vbn vdd 0 krespike_bias
-Xmidrail vref vbn vdd 0 krespike_midrail
-Xinput electrode reference inp inn out vref vc 0 krespike_input
-Xota inp inn out vbp vbpc vdd 0 krespike_ota
-Xreplica gate vcreplica vbp vdd 0 krespike_servo_replica
-Xamp gate vref vc vbp vdd 0 krespike_servo_amp
-Xiref iref vdd 0 krespike_bench_iref
-Xmux out sample vdd 0 krespike_bench_mux
-vinject vcreplica vc dc 0 ac 1
+Xbench site bath out sample vref vdd 0 servo_site
 
+.include benches/opcheck.sp
 .control
-op
 ac dec 20 1e-3 1meg
-let loop = -v(vc) / v(vcreplica)
+let loop = -v(xbench.xchannel.vc) / v(xbench.xchannel.xservo.replica_vc)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
 meas ac unity_gain when loop_db=0 fall=last

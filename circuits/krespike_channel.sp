@@ -2,7 +2,7 @@
 .subckt krespike_channel electrode reference out vref iref vdd vss
 Xbias iref vbp vbpc vbn vdd vss krespike_bias
 Xmidrail vref vbn vdd vss krespike_midrail
-Xinput electrode reference inp inn out vref vc vss krespike_input
+Xinput electrode reference inp inn out vref vc vpr vss krespike_input
 Xota inp inn out vbp vbpc vdd vss krespike_ota
-Xservo vref vc vbp vdd vss krespike_servo
+Xservo vref vc vpr vbp vbn vdd vss krespike_servo
 .ends krespike_channel

@@ -2,7 +2,7 @@
 .subckt krespike_ota_core inp inn d1 vbp vdd vss
 
 * TAIL
-XMtail cs vbp vdd vdd sg13_lv_pmos w=120u l=2u ng=4        ; four bias units, 4 uA, W/L 60 keeps it in weak inversion with 0.12 V at ss
+XMtail cs vbp vdd vdd sg13_lv_pmos w=60u l=2u ng=2         ; two bias units, 2 uA, W/L 30 in weak inversion with 0.18 V at ss
 
 * INPUT PAIR
 * The pair sits in its own n-well on the common source, so its Vsg is not raised by a body effect.

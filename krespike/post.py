@@ -14,14 +14,30 @@ SETTLE_S = 20e-3
 BAND_HZ = (50.0, 5e3)
 SUM_LIMIT_DB = 0.1
 PARTS_TOLERANCE = 1e-6         # relative, parts of a device against its total
+SETTLE_BAND_V = 10e-3         # start-up: out within this of its final level
 SPIKE_BEFORE_S = 1.5e-3
 SPIKE_AFTER_S = 3e-3
 TONE_GAP_S = 1e-3              # tone fit stops this long before the spike trough
 
-LOG_ONLY = ("ac", "loop", "follower_loop", "servo_loop", "cmrr", "power", "startup")
+LOG_ONLY = ("ac", "follower_loop", "servo_loop", "cmrr", "power")
 KINDS = ("thermal", "flicker", "shot", "other")
 THERMAL_LABELS = {"idid", "ididedge", "rdrain", "rsource", "rgate", "rbulk", "rwell", "rjund", "rjuns"}
 SHOT_LABELS = {"igs", "igd", "igig", "ibs", "ibd"}
+
+# Operating-point bounds of the channel benches (benches/opcheck.sp prints the figures)
+OPERATING_POINT_BENCHES = ("ac", "noise", "thd", "loop", "servo_loop", "cmrr", "power", "channel")
+REPLICA_MV = 10.0              # replica gate from vref
+INPUT_MV = 30.0                # inp from vref
+INVERTING_MV = 1.0             # inn from inp
+SERVO_MARGIN_V = 0.1           # vc from either end of the servo amplifier's range
+OFFSET_BUDGET_MV = ((1.08, 70.0), (1.2, 130.0), (1.32, 150.0))     # room for 0.4 Vpp at out, by supply
+STILLNESS = {                  # largest move over the 20 ms transient that follows the operating point
+    "still_start_out_mv": 1.0,
+    "still_inp_uv": 500.0,
+    "still_out_mv": 10.0,
+    "still_replica_uv": 500.0,
+    "still_vc_mv": 5.0,
+}
 
 
 class PostError(RuntimeError):
@@ -75,13 +91,75 @@ def log_figure(text, name, path):
     return values.pop()
 
 
+# OPERATING POINT
+
+def offset_budget_mv(vdd):
+    """Output offset that leaves room for a 0.4 Vpp swing at this supply, held flat beyond the corners."""
+    supplies, budgets = zip(*OFFSET_BUDGET_MV)
+    return float(np.interp(vdd, supplies, budgets))
+
+
+def check_operating_point(log, path):
+    """Raise PostError when the operating point that the bench printed lies outside its bounds."""
+    names = ("op_vdd_v", "op_inp_mv", "op_inn_mv", "op_out_mv", "op_replica_mv", "op_vc_v", "op_servo_tail_v")
+    point = {name: log_figure(log, name, path) for name in (*names, *STILLNESS)}
+    budget = offset_budget_mv(point["op_vdd_v"])
+    bounds = (
+        ("replica gate - vref", point["op_replica_mv"], REPLICA_MV, "mV"),
+        ("inp - vref", point["op_inp_mv"], INPUT_MV, "mV"),
+        ("inn - inp", point["op_inn_mv"], INVERTING_MV, "mV"),
+        ("out - vref", point["op_out_mv"], budget, "mV"),
+    )
+    faults = [f"{name} = {value:.4g} {unit} (bound {bound:g})" for name, value, bound, unit in bounds
+              if not abs(value) <= bound]
+    low, high = SERVO_MARGIN_V, point["op_servo_tail_v"] - SERVO_MARGIN_V
+    if not low <= point["op_vc_v"] <= high:
+        faults.append(f"vc = {point['op_vc_v']:.4g} V (servo range {low:g} to {high:.4g} V)")
+    faults += [f"{name} = {point[name]:.4g} (bound {bound:g})" for name, bound in STILLNESS.items()
+               if not abs(point[name]) <= bound]
+    if faults:
+        raise PostError(f"{path}: operating point outside its bounds: {'; '.join(faults)}")
+
+
+# LOOP
+
+def loop(folder, log):
+    """Phase margin of the OTA loop from Middlebrook's voltage and current injections."""
+    voltage_path = folder / "loop_voltage.raw"
+    current_path = folder / "loop_current.raw"
+    voltage = plot_holding(voltage_path, "frequency")
+    current = plot_holding(current_path, "frequency")
+    frequency = np.real(vector(voltage, "frequency", voltage_path))
+    if not np.array_equal(frequency, np.real(vector(current, "frequency", current_path))):
+        raise PostError(f"{voltage_path} and {current_path} hold different frequencies")
+    returned = vector(voltage, "v(xbench.xchannel.inn)", voltage_path)
+    forward = vector(voltage, "v(xbench.xchannel.gate)", voltage_path)
+    through = vector(current, "i(v.xbench.xchannel.vinject)", current_path)
+    if np.any(forward == 0) or np.any(through == -1):
+        raise PostError(f"{voltage_path}: an injection ratio has a zero denominator")
+    voltage_ratio = -returned / forward
+    current_ratio = -through / (1 + through)
+    gain = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+    try:
+        margin = measure.phase_margin(frequency, gain)
+        unity = 10 ** measure.crossing(np.log10(frequency), 20 * np.log10(np.abs(gain)), 0.0, "falling")
+    except MeasureError as error:
+        raise PostError(f"{voltage_path}: {error}") from error
+    return {"phase_margin_deg": margin, "unity_gain_hz": unity}
+
+
 # THD
+
+def output_record(path):
+    """Time and out - vref of a transient raw file."""
+    plot = plot_holding(path, "time")
+    time = vector(plot, "time", path)
+    return time, vector(plot, "v(out)", path) - vector(plot, "v(vref)", path)
+
 
 def thd(folder, log):
     path = folder / "thd.raw"
-    plot = plot_holding(path, "time")
-    time = vector(plot, "time", path)
-    output = vector(plot, "v(out)", path) - vector(plot, "v(vref)", path)
+    time, output = output_record(path)
     try:
         terms = measure.tone(time, output, TONE_HZ, SETTLE_S)
         distortion = measure.distortion_pct(terms)
@@ -287,9 +365,25 @@ def channel(folder, log):
     }
 
 
+# START-UP
+
+def startup(folder, log):
+    """Time after which out - vref stays within SETTLE_BAND_V of its level at the end of the run."""
+    path = folder / "startup.raw"
+    time, output = output_record(path)
+    try:
+        time, output = measure.samples(time, output, "time")
+    except MeasureError as error:
+        raise PostError(f"{path}: {error}") from error
+    outside = np.flatnonzero(np.abs(output - output[-1]) > SETTLE_BAND_V)
+    if not len(outside):
+        raise PostError(f"{path}: out is within {SETTLE_BAND_V * 1e3:g} mV of its final level from the first point")
+    return {"startup_settle_s": float(time[outside[-1] + 1])}
+
+
 # MAIN
 
-BENCHES = {"thd": thd, "noise": noise, "channel": channel}
+BENCHES = {"thd": thd, "noise": noise, "channel": channel, "loop": loop, "startup": startup}
 
 
 def figures(bench, folder):
@@ -303,6 +397,8 @@ def figures(bench, folder):
     except OSError as error:
         raise PostError(f"{log_path}: cannot be read ({error.strerror or error})") from error
     measure.check_log(log, str(log_path))
+    if bench in OPERATING_POINT_BENCHES:
+        check_operating_point(log, log_path)
     if bench in LOG_ONLY:
         return {}
     return BENCHES[bench](folder, log)

@@ -9,18 +9,32 @@ import pytest
 from krespike import post, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-CLEAN_LOG = "Circuit: bench\n\nNo. of Data Rows : 1000\nNote: Simulation executed from .control section\n"
+# A point inside every bound of post.check_operating_point, at the typical supply
+GOOD_POINT = {
+    "op_vdd_v": 1.2, "op_inp_mv": -3.4, "op_inn_mv": -0.02, "op_out_mv": -2.0, "op_replica_mv": -1.6,
+    "op_vc_v": 0.53, "op_servo_tail_v": 0.93, "still_start_out_mv": 4e-7, "still_inp_uv": 6.5,
+    "still_out_mv": 0.5, "still_replica_uv": 6.1, "still_vc_mv": 0.007,
+}
+
+
+def point_lines(point):
+    return "".join(f"{name} = {value}\n" for name, value in point.items())
+
+
+CLEAN_LOG = ("Circuit: bench\n\nNo. of Data Rows : 1000\n" + point_lines(GOOD_POINT)
+             + "Note: Simulation executed from .control section\n")
 F0 = 1e3
 
 
-def write_raw(path, plotname, columns):
-    """Binary real raw file of one plot from (name, type, values) columns, as ngspice writes it."""
-    table = np.column_stack([np.asarray(values, dtype=float) for _, _, values in columns])
-    lines = ["Title: synthetic bench", f"Plotname: {plotname}", "Flags: real",
+def write_raw(path, plotname, columns, complex_values=False):
+    """Binary raw file of one plot from (name, type, values) columns, as ngspice writes it."""
+    kind, dtype = ("complex", "<c16") if complex_values else ("real", "<f8")
+    table = np.column_stack([np.asarray(values, dtype=kind if complex_values else float) for _, _, values in columns])
+    lines = ["Title: synthetic bench", f"Plotname: {plotname}", f"Flags: {kind}",
              f"No. Variables: {len(columns)}", f"No. Points: {len(table)}", "Variables:"]
     lines += [f"\t{index}\t{name}\t{kind}" for index, (name, kind, _) in enumerate(columns)]
     lines.append("Binary:")
-    path.write_bytes(("\n".join(lines) + "\n").encode() + table.astype("<f8").tobytes())
+    path.write_bytes(("\n".join(lines) + "\n").encode() + table.astype(dtype).tobytes())
 
 
 def run_post(bench, folder, monkeypatch, capsys):
@@ -264,3 +278,144 @@ def test_channel_without_spike_time_fails(tmp_path, monkeypatch, capsys):
     code, found, out, err = run_post("channel", tmp_path, monkeypatch, capsys)
     assert code != 0 and out == ""
     assert "spike_time_s" in err and "run.log" in err
+
+
+# OPERATING POINT
+
+@pytest.mark.parametrize("vdd, budget", [(1.0, 70), (1.08, 70), (1.14, 100), (1.2, 130), (1.26, 140), (1.32, 150), (1.4, 150)])
+def test_offset_budget_follows_the_supply(vdd, budget):
+    assert post.offset_budget_mv(vdd) == pytest.approx(budget)
+
+
+def test_good_point_passes():
+    post.check_operating_point(point_lines(GOOD_POINT), "run.log")
+
+
+@pytest.mark.parametrize("name, value", [
+    ("op_replica_mv", 10.5), ("op_replica_mv", -10.5), ("op_inp_mv", 31), ("op_inp_mv", -31),
+    ("op_inn_mv", 1.2), ("op_inn_mv", -1.2), ("op_out_mv", 131), ("op_out_mv", -131),
+    ("op_vc_v", 0.09), ("op_vc_v", 0.84), ("still_start_out_mv", -1.5), ("still_inp_uv", 600),
+    ("still_inp_uv", -600), ("still_out_mv", 12), ("still_replica_uv", -700), ("still_vc_mv", 6),
+])
+def test_point_outside_a_bound_fails(name, value):
+    point = dict(GOOD_POINT, **{name: value})
+    with pytest.raises(post.PostError, match="run.log: operating point outside its bounds"):
+        post.check_operating_point(point_lines(point), "run.log")
+
+
+def test_offset_bound_is_taken_at_the_printed_supply():
+    point = dict(GOOD_POINT, op_vdd_v=1.08, op_out_mv=-75)
+    with pytest.raises(post.PostError, match="out - vref = -75 mV \\(bound 70\\)"):
+        post.check_operating_point(point_lines(point), "run.log")
+    post.check_operating_point(point_lines(dict(point, op_vdd_v=1.32)), "run.log")
+
+
+def test_point_of_a_false_solution_fails():
+    # a point that Newton accepted at ss, with the servo railed and the inputs 0.5 V low
+    point = dict(GOOD_POINT, op_vdd_v=1.08, op_inp_mv=-492.9, op_out_mv=-305.9, op_replica_mv=-212.8,
+                 op_vc_v=0.928, op_servo_tail_v=0.93)
+    with pytest.raises(post.PostError) as caught:
+        post.check_operating_point(point_lines(point), "run.log")
+    for item in ("replica gate - vref", "inp - vref", "out - vref", "vc ="):
+        assert item in str(caught.value)
+
+
+def test_missing_point_line_fails():
+    point = dict(GOOD_POINT)
+    del point["still_vc_mv"]
+    with pytest.raises(post.PostError, match="no line 'still_vc_mv = ...'"):
+        post.check_operating_point(point_lines(point), "run.log")
+
+
+def test_unparsed_point_line_fails():
+    with pytest.raises(post.PostError, match="unparsable line"):
+        post.check_operating_point(point_lines(GOOD_POINT) + "op_inp_mv = nan3\n", "run.log")
+
+
+def test_bench_with_a_bad_point_prints_nothing(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text(point_lines(dict(GOOD_POINT, op_inp_mv=-40)))
+    code, found, out, err = run_post("cmrr", tmp_path, monkeypatch, capsys)
+    assert code != 0 and out == ""
+    assert "inp - vref = -40 mV" in err
+
+
+# LOOP
+
+LOOP_FREQUENCY = np.logspace(0, 8, 161)
+
+
+def make_loop(folder, gain, current_ratio=1e9):
+    """Injection records whose Middlebrook loop gain is gain, for a forward side of unit voltage."""
+    through = -current_ratio / (1 + current_ratio)
+    write_raw(folder / "loop_voltage.raw", "AC Analysis",
+              [("frequency", "frequency", LOOP_FREQUENCY), ("v(xbench.xchannel.inn)", "voltage", -gain),
+               ("v(xbench.xchannel.gate)", "voltage", np.ones_like(gain))], complex_values=True)
+    write_raw(folder / "loop_current.raw", "AC Analysis",
+              [("frequency", "frequency", LOOP_FREQUENCY),
+               ("i(v.xbench.xchannel.vinject)", "current", np.full_like(gain, through))], complex_values=True)
+    (folder / "run.log").write_text(CLEAN_LOG)
+
+
+@pytest.mark.parametrize("second_pole, margin", [(1e5, 90 - np.degrees(np.arctan(0.1))), (1e4, 45.0)])
+def test_loop_margin_of_a_two_pole_gain(tmp_path, monkeypatch, capsys, second_pole, margin):
+    # integrator crossing at 10 kHz times a second pole; for the 10 kHz pole the crossing moves down
+    frequency = LOOP_FREQUENCY
+    gain = 1e4 / (1j * frequency) / (1 + 1j * frequency / second_pole)
+    make_loop(tmp_path, gain)
+    code, found, out, err = run_post("loop", tmp_path, monkeypatch, capsys)
+    assert code == 0, err
+    unity = found["unity_gain_hz"]
+    expected = 180 - 90 - np.degrees(np.arctan(unity / second_pole))
+    assert found["phase_margin_deg"] == pytest.approx(expected, abs=0.3)
+    if second_pole == 1e5:
+        assert found["phase_margin_deg"] == pytest.approx(margin, abs=0.3)
+        assert unity == pytest.approx(1e4, rel=0.01)
+
+
+def test_loop_takes_the_current_injection_into_account(tmp_path, monkeypatch, capsys):
+    # with a finite current ratio the voltage ratio alone would read another loop gain
+    gain = 1e4 / (1j * LOOP_FREQUENCY)
+    current_ratio = 3.0
+    voltage_ratio = (1 + 2 * gain + gain * current_ratio) / (current_ratio - gain)
+    make_loop(tmp_path, voltage_ratio, current_ratio)
+    code, found, out, err = run_post("loop", tmp_path, monkeypatch, capsys)
+    assert code == 0, err
+    assert found["unity_gain_hz"] == pytest.approx(1e4, rel=0.01)
+    assert found["phase_margin_deg"] == pytest.approx(90, abs=0.3)
+
+
+def test_loop_without_its_current_record_fails(tmp_path, monkeypatch, capsys):
+    make_loop(tmp_path, 1e4 / (1j * LOOP_FREQUENCY))
+    (tmp_path / "loop_current.raw").unlink()
+    code, found, out, err = run_post("loop", tmp_path, monkeypatch, capsys)
+    assert code != 0 and out == ""
+    assert "loop_current.raw" in err
+
+
+# START-UP
+
+def make_startup(folder, settle):
+    time = np.linspace(0, 4, 4001)
+    vref = np.full_like(time, 0.6)
+    out = vref - 0.3 * np.exp(-time / (settle / np.log(30)))    # 300 mV falling to 10 mV at settle
+    write_raw(folder / "startup.raw", "Transient Analysis",
+              [("time", "time", time), ("v(out)", "voltage", out), ("v(vref)", "voltage", vref)])
+    (folder / "run.log").write_text(CLEAN_LOG)
+
+
+@pytest.mark.parametrize("settle", [0.35, 1.2])
+def test_startup_settle_time(tmp_path, monkeypatch, capsys, settle):
+    make_startup(tmp_path, settle)
+    code, found, out, err = run_post("startup", tmp_path, monkeypatch, capsys)
+    assert code == 0, err
+    assert found["startup_settle_s"] == pytest.approx(settle, abs=2e-3)
+
+
+def test_startup_without_the_output_fails(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 4, 401)
+    write_raw(tmp_path / "startup.raw", "Transient Analysis",
+              [("time", "time", time), ("v(vref)", "voltage", np.full_like(time, 0.6))])
+    (tmp_path / "run.log").write_text(CLEAN_LOG)
+    code, found, out, err = run_post("startup", tmp_path, monkeypatch, capsys)
+    assert code != 0 and out == ""
+    assert "startup.raw" in err and "v(out)" in err
