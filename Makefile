@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TEMP_FLAG := $(if $(TEMP),--temp $(TEMP))
 IREF_FLAG := $(if $(IREF),--iref-scale $(IREF))
 
-.PHONY: all channel noise bench plots devices sizing test signoff clean
+.PHONY: all channel noise bench plots devices sizing test signoff layout pex rules clean
 
 all: test
 
@@ -30,6 +30,15 @@ sizing:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/krespike_ota_core.py
+
+pex:
+	signoff extract signoff/krespike_ota_core.toml
+
+rules:
+	$(PYTHON) -m krespike.layout_rules build/layout/krespike_ota_core.gds
 
 signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -1,0 +1,127 @@
+# OTA core layout
+
+The first stage of the OTA (krespike_ota_core: tail, input pair and mirror load) is drawn by
+`layout/krespike_ota_core.py` from the kit's PCells (SG13_dev pmos, nmos, ptap1, ntap1). Every finger is
+its own single-gate device, so the finger order is set by the script, and the wiring is straight Metal1
+and Metal2 straps placed by hand. The second stage and the Miller capacitor stay schematic in
+krespike_ota. Finger counts and sizes are constants at the top of the script, so a change of the tail
+(from 4 to 2 fingers of 30u x 2u when the tail current went to 2 uA) is one edit there and one in
+circuits/krespike_ota_core.sp.
+
+![layout of krespike_ota_core](plots/krespike_ota_core_layout.png)
+
+## Floorplan
+
+The cell is 121.3 x 65.4 um. The pair lies in one row along the top, the tail sits below it on the left
+and the mirror below it on the right, next to the drain straps that come down the right-hand side.
+
+- Input pair: 20 fingers of 12.5u x 4u in one row, with one dummy at each end. With A for XM1 (inp, d1)
+  and B for XM2 (inn, d2) the order is D ABBAABBAAB BAABBAABBA D. The row is mirror-symmetric, so both
+  devices have their centroid at the middle. Sources face left and drains right on every finger.
+- Mirror load: 16 fingers of 1u x 40u, stacked in y with the gates running along x. With A for XM4
+  (diode, d2) and B for XM3 (d1), the stack from the bottom is tie, D, ABBAABBA, tie, ABBAABBA, D, tie.
+  All 16 gates are joined by one Metal2 bar in the middle of the fingers, which is strapped to d2 at the
+  top.
+- Tail: 2 fingers of 30u x 2u with one dummy at each end, gates down to the vbp strap.
+- Dummies have gate, source and drain shorted on Metal1 to their row's source net (cs for the pair, vss
+  for the mirror, vdd for the tail), so the extraction drops them.
+
+## Wells and ties
+
+- The pair has its own n-well, tied to cs by an ntap strip under the whole row. The pair's sources run
+  down to it, so this strip is also the cs strap.
+- The tail's n-well is on vdd, with ntap strips above the fingers and at both sides, so no part of the
+  30 um fingers is more than about 11 um from a well tie. The two wells are 5.8 um apart.
+- The mirror is the only N+ outside a well. Substrate ties (ptap) run the full finger length below,
+  between the two halves and above the stack, and join the vss strap on the left. The worst LU.b distance
+  is 10.4 um against the 20 um of the rule.
+
+## Ports
+
+Every port is labelled on metal in the top cell, and so are the inner nets cs and d2 for benches.
+
+| net | layer | strap |
+|---|---|---|
+| inp, inn | Metal2 | horizontal buses above the pair row |
+| d1 | Metal2 | outer vertical on the right, to the XM3 drains |
+| d2 | Metal2 | inner vertical on the right, to the XM4 drains and the mirror gates |
+| vbp | Metal2 | bus under the tail |
+| vdd | Metal1 | tail well tie |
+| vss | Metal1 | strap left of the mirror, joined to the substrate ties |
+| cs | Metal1 | pair well tie, reached by the tail drains through a Metal2 riser |
+
+## Building
+
+```
+make layout    # build/layout/krespike_ota_core.gds
+make rules     # LU.b and wide-line spacing on that GDS
+make pex       # signoff extract, build/extracted/krespike_ota_core.spice
+signoff run signoff/krespike_ota_core.toml
+python3 -m krespike.layout_plot build/layout/krespike_ota_core.gds doc/plots/krespike_ota_core_layout.png
+```
+
+`make layout` runs `klayout -zz` with KLAYOUT_PATH pointed at the kit, and stops with an error if a PCell
+comes back empty, because KLayout itself carries on after a PCell error.
+
+## Sign-off row
+
+signoff/krespike_ota_core.toml holds one row on the core alone (benches/core/gm.sp). The core is biased by
+the bench reference current into one 30u x 2u PMOS unit for vbp, so the tail carries 2 uA at 37 C. The
+inputs sit at mid-rail, d1 is held at the level of d2, and the current into that source per volt of
+differential input is gm1. The channel's upper corner is f_H = beta gm1 / (2 pi Cc), and the channel
+gives 6.28 kHz at tt with a gm1 of 27.3 uS. Scaling gm1 with f_H over the 5 to 8 kHz band gives 21.7 to
+34.8 uS, so the row holds gm1 between 22 and 34 uS.
+
+## Results
+
+Each figure below is from the extracted layout.
+
+| figure | value | command |
+|---|---|---|
+| DRC errors, kit KLayout deck | 0 | `signoff run signoff/krespike_ota_core.toml` |
+| LVS | match, 5 devices and 6 ports | same run |
+| area | 7934 um2 | same run |
+| extracted wiring capacitance | 348 fF | same run |
+| gm1 at tt / ss / ff | 27.3 / 27.0 / 27.4 uS | same run |
+| planted fault pair_finger_gate_on_other_input | caught by LVS | same run |
+| LU.b worst distance (lu_b_worst_um) | 10.400 um | `make rules` |
+| Metal1 wide-line margin (m1_e_margin_um) | 0.520 um over 14 pairs | `make rules` |
+| Metal2 to Metal5 wide-line margin (mn_e_margin_um) | 0.360 um over 2 pairs | `make rules` |
+| 10 um rules and TopMetal2 | no pair in the search window | `make rules` |
+
+The channel's own rows simulate this extracted core (signoff/krespikeamp.toml gives it its layout key),
+and the datasheet compares them with the all-schematic netlist.
+
+## Rule script
+
+`krespike/layout_rules.py` measures the two kit rules that the project checks by its own script, with the
+layer numbers of the kit's layer map.
+
+- LU.b takes N+ as Activ outside pSD and NWell, and a substrate tie as Activ inside pSD, outside NWell
+  and not under GatPoly. The farthest N+ point from any tie is found by a branch-and-bound search over the
+  N+ rectangles to 1 nm, so a worst point inside an area is found as well as one at a corner. Only
+  Manhattan shapes are measured, and anything else is refused.
+- A line is wide where it is strictly wider than the rule's width (an opening by half that width). For
+  each pair of facing edges, the run is the part of a wide edge that the other edge faces, and the rule
+  applies when that run strictly exceeds its bound. Pairs are searched up to 1 um (or one more space,
+  where that is larger) beyond the rule, and a rule with no pair in that window prints the window as its
+  margin.
+
+| rule | width above | run above | space |
+|---|---|---|---|
+| m1_e (Metal1) | 0.30 um | 1 um | 0.22 um |
+| mn_e (Metal2 to Metal5) | 0.39 um | 1 um | 0.24 um |
+| m1_f, mn_f | 10 um | 10 um | 0.60 um |
+| tm2_br (TopMetal2) | 5 um | 50 um | 5 um |
+
+The script exits with 1 on a violation and with 2 on a missing, empty or unreadable GDS, naming the file
+and printing no figure. tests/test_layout_rules.py writes small GDS cases at each limit and just past it,
+for LU.b and for every spacing rule in width, run and space.
+
+## Open points
+
+- About 50 x 45 um between the tail and the mirror is empty. A later pass can move the mirror under the
+  middle of the pair row once the d1 and d2 straps are rerouted.
+- Neither the pair nor the mirror has a guard ring, and the fingers have no shared diffusion, so the rows
+  are longer than a merged-finger layout would be.
+- Density and antenna rules are not run on this cell, as the sign-off run notes.
