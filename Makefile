@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TEMP_FLAG := $(if $(TEMP),--temp $(TEMP))
 IREF_FLAG := $(if $(IREF),--iref-scale $(IREF))
 
-.PHONY: all channel noise bench plots devices sizing test signoff layout pex rules clean
+.PHONY: all channel noise bench crossings plots devices sizing test signoff layout pex rules clean
 
 all: test
 
@@ -18,6 +18,10 @@ noise:
 # Any bench at any corner, for example make bench BENCH=ac CORNER=ff TEMP=0 IREF=0.9
 bench:
 	$(PYTHON) -m krespike.bench $(BENCH) --corner $(CORNER) $(TEMP_FLAG) $(IREF_FLAG)
+
+# Each block's shortest bench at the crossings, outside CI, into doc/crossings.md
+crossings:
+	$(PYTHON) -m krespike.crossings
 
 plots:
 	$(PYTHON) -m krespike.plots

@@ -9,6 +9,7 @@ from krespike.measure import MeasureError
 from krespike.rawfile import RawFileError
 
 BENCHES = spice.ROOT / "benches"
+BLOCK_CHECKS = "blocks/"
 
 
 def deck_text(bench):
@@ -33,20 +34,25 @@ def scaled_reference(lines, scale, path):
     return lines
 
 
-def run(bench, process, temp=None, vdd=None, folder=None, iref_scale=None):
-    corner = spice.corner(process, temp=temp, vdd=vdd)
+def run(bench, process, temp=None, vdd=None, folder=None, iref_scale=None, passives=None):
+    corner = spice.corner(process, temp=temp, vdd=vdd, passives=passives)
     path, lines = deck_text(bench)
     if iref_scale is not None:
         lines = scaled_reference(lines, iref_scale, path)
     header = spice.header(corner["process"], corner["vdd"], corner["temp"], corner["passives"])
     deck = "\n".join([lines[0], header] + lines[1:]) + "\n"
     label = f"{corner['process']}_{corner['vdd']:g}v_{corner['temp']:g}c"
+    if passives is not None:
+        label += f"_{corner['passives']}"
     if iref_scale is not None:
         label += f"_iref{iref_scale:g}"
     folder = Path(folder) if folder else spice.ROOT / "build" / "bench" / bench / label
     log = spice.run(deck, folder)
     found = spice.figures(log)
-    found.update(post.figures(bench, folder))
+
+    # Block checks print every figure from the deck and have no post script
+    if not bench.startswith(BLOCK_CHECKS):
+        found.update(post.figures(bench, folder))
     return corner, found
 
 
@@ -57,9 +63,11 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, help="temperature in C, in place of the corner's")
     parser.add_argument("--vdd", type=float, help="supply in V, in place of the corner's")
     parser.add_argument("--iref-scale", type=float, help="reference current as a share of nominal, for example 0.9")
+    parser.add_argument("--passives", help="passive corner in place of the corner's: typ, bcs or wcs")
     args = parser.parse_args(argv)
     try:
-        corner, found = run(args.bench, args.corner, args.temp, args.vdd, iref_scale=args.iref_scale)
+        corner, found = run(args.bench, args.corner, args.temp, args.vdd, iref_scale=args.iref_scale,
+                            passives=args.passives)
     except (spice.SpiceError, post.PostError, MeasureError, RawFileError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1

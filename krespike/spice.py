@@ -54,8 +54,8 @@ def locked_corners(path=LIMITS):
     return corners
 
 
-def corner(process, temp=None, vdd=None):
-    """A locked corner by process name, with temperature or supply overridden."""
+def corner(process, temp=None, vdd=None, passives=None):
+    """A locked corner by process name, with temperature, supply or passive corner overridden."""
     corners = locked_corners()
     if process not in corners:
         raise SpiceError(f"unknown process corner '{process}' (have {', '.join(sorted(corners))})")
@@ -64,6 +64,10 @@ def corner(process, temp=None, vdd=None):
         chosen["temp"] = float(temp)
     if vdd is not None:
         chosen["vdd"] = float(vdd)
+    if passives is not None:
+        if passives not in PASSIVE_LIBS:
+            raise SpiceError(f"unknown passive corner '{passives}' (have {', '.join(sorted(PASSIVE_LIBS))})")
+        chosen["passives"] = passives
     return chosen
 
 

@@ -36,3 +36,15 @@ def test_wrong_kit_in_limits_has_no_corners(tmp_path):
     limits.write_text('kind = "models"\nkit = "nokit"\n')
     with pytest.raises(spice.SpiceError, match="no \\[\\[corner\\]\\] entries"):
         spice.locked_corners(limits)
+
+
+def test_passive_corner_overrides_the_locked_one():
+    assert spice.corner("ss")["passives"] == "wcs"
+    assert spice.corner("ss", passives="bcs")["passives"] == "bcs"
+
+
+def test_unknown_passive_corner_is_named(capsys):
+    with pytest.raises(spice.SpiceError, match="unknown passive corner 'nopassive'"):
+        spice.corner("ff", passives="nopassive")
+    assert bench.main(["ac", "--corner", "ff", "--passives", "nopassive"]) == 1
+    assert "nopassive" in capsys.readouterr().err
