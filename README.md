@@ -14,38 +14,47 @@ Its main figure is 6 uVrms input-referred noise from 50 Hz to 5 kHz on a 1.2 V s
                                           |  PMOS gate-current sinks     |
                                           |     inp, inn         out     |
                                           +--> krespike_ota -------------+
-                                vc <-- krespike_servo (replica of one input, held at vref)
+                                          (drawn krespike_ota_core,
+                                           second stage and Cc)
+                           vc, vpr <-- krespike_servo (replica of one input held at vref, pseudo-resistor bias)
  iref (1 uA PTAT, sunk) --> krespike_bias --> vbp, vbpc, vbn
                             krespike_midrail (rhigh divider, follower) --> vref (mid-rail)
 ```
 
 ## Results
 
-All figures are from `signoff run signoff/krespikeamp.toml` on the schematic netlists, with the
-electrode model in place and its resistors noiseless. No block is drawn yet. "n/r" means the bench ran
-but gave no figure because its operating point fell back to a transient (doc/failures/ss_operating_point.md).
+Every figure is from one run of each netlist at commit 4913340, with the electrode model in place and its
+resistors noiseless. "Extracted core" is `signoff run signoff/krespikeamp.toml`, where the OTA core is
+simulated from its extracted layout and the other blocks from their schematics. "Schematic" is
+`signoff sim signoff/krespikeamp.toml BENCH --schematic` for each bench, where every block is schematic.
+Mismatch rows give the worst of their fixed-seed samples.
 
 | row | limit | tt, 1.2 V, 37 C | ss, 1.08 V, 0 C | ff, 1.32 V, 70 C | status |
 |---|---|---|---|---|---|
-| gain (dB) | 39 to 41 | 39.81 | n/r | 39.92 | pending (ss) |
-| lower corner (Hz) | at most 50 | 1.10 | n/r | 38.0 | pending (ss) |
-| upper corner (kHz) | 5 to 8 | 5.99 | n/r | 6.57 | pending (ss) |
-| input noise (uVrms) | at most 6 | 4.87 | n/r | 6.23 | unmet at ff, pending |
-| THD at 4 mVpp (%) | at most 1 | 0.048 | n/r | 0.103 | pending (ss) |
-| OTA phase margin (deg) | at least 55 | 120.1 | n/r | 119.6 | pending (ss) |
-| follower phase margin (deg) | at least 55 | 72.8 | 74.5 | 71.8 | met |
-| CMRR, worst of 30 samples (dB) | at least 50 | 79.7 of 29 | | | pending (one sample) |
-| power (uW) | at most 45 | 19.6 | | | met |
-| channel tone gain (dB) | 39 to 41 | 39.76 | | | met |
-| channel spike gain (V/V) | 85 to 112 | 88.8 | n/r | 94.5 | pending (ss) |
-| servo phase margin (deg) | at least 55 | 128.7 | n/r | 125.4 | pending (ss) |
-| start-up drift, last second of 4 s (mV) | at most 1 | 0.003 | 0.18 | 0.032 | met |
-| lower corner over 10 samples (Hz) | at most 50 | 2.0 | 0.9 of 1 | 39.0 | pending (ss) |
+| gain (dB), extracted core / schematic | 39 to 41 | 39.92 / 39.92 | 39.81 / 39.81 | 40.03 / 40.03 | met |
+| lower corner (Hz) | at most 50 | 19.8 / 19.9 | 17.8 / 17.8 | 22.7 / 22.6 | met |
+| upper corner (kHz) | 5 to 8 | 6.28 / 6.28 | 5.79 / 5.79 | 6.86 / 6.86 | met |
+| input noise (uVrms) | at most 6 | 5.46 / 5.51 | 4.94 / 4.96 | 6.29 / 6.43 | unmet at ff, pending |
+| THD at 4 mVpp (%) | at most 1 | 0.152 / 0.150 | 0.157 / 0.156 | 0.148 / 0.147 | met |
+| OTA phase margin (deg) | at least 55 | 120.3 / 120.4 | 121.1 / 121.2 | 119.0 / 119.2 | met |
+| follower phase margin (deg) | at least 55 | 72.8 / 72.8 | 74.5 / 74.5 | 71.8 / 71.8 | met |
+| servo phase margin (deg) | at least 55 | 116.5 / 116.5 | 119.1 / 119.2 | 114.7 / 114.7 | met |
+| CMRR, worst of 30 samples (dB) | at least 50 | 70.5 / 69.8 | | | met |
+| power (uW) | at most 45 | 14.7 / 14.7 | | | met |
+| channel tone gain (dB) | 39 to 41 | 39.82 / 39.82 | | | met |
+| channel spike gain (V/V) | 85 to 112 | 95.7 / 95.3 | 94.6 / 95.0 | 95.7 / 96.1 | met |
+| start-up drift, last second of 4 s (mV) | at most 1 | 0.11 / 0.16 | 0.02 / 0.09 | 0.53 / 0.33 | met |
+| lower corner, worst of 10 samples (Hz) | at most 50 | 20.9 / 21.2 | 19.2 / 19.5 | 23.3 / 23.6 | met |
+| output offset, worst of 10 samples (mV) | within 130, 70, 150 | 9.6 / -6.1 | 6.4 / 3.3 | -13.7 / -12.8 | met |
+| THD, worst of 10 samples (%) | at most 1 | 0.156 / 0.156 | 0.163 / 0.164 | 0.151 / 0.151 | met |
 | model agreement, spike SNR, dynamic range | | | | | not built |
 
-Every open item is listed with its reason in signoff/pending, which CI prints. The design notes are in
-doc/: the datasheet (doc/datasheet.md), the sizing (doc/sizing.md), the design review (doc/design_review.rst)
-and one note per design failure (doc/failures/).
+The drawn core passes its own sign-off (`signoff run signoff/krespike_ota_core.toml`: zero DRC errors,
+LVS match, gm1 of 27.0 to 27.4 uS, and the planted layout fault is caught). Every open item is listed
+with its reason in signoff/pending, which CI prints. The design notes are in doc/: the datasheet
+(doc/datasheet.md), the sizing (doc/sizing.md), the layout (doc/layout.md), the crossings
+(doc/crossings.md), the design review (doc/design_review.rst) and one note per design failure
+(doc/failures/).
 
 ## Set-up
 
@@ -56,7 +65,8 @@ The project needs these tools on PATH:
 | signoff | the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending |
 | ngspice 45 | every bench, with the kit's OSDI models |
 | IHP SG13G2 under $PDK_ROOT | models for sg13_lv MOS, cap_cmim and rhigh |
-| python3 with the packages of requirements.txt | measurement code, model and tests |
+| python3 with the packages of requirements.txt | measurement code, model, layout rules and tests |
+| KLayout with Python | the drawn core, from the kit's PCells |
 
 ```
 make channel    # whole-channel transient at typical, with its figures
@@ -72,22 +82,24 @@ More targets:
 | make devices | the single-device table at the three corners |
 | make sizing | the model sweep and its plot (needs the device grid at ff) |
 | make plots | the gain response plot of the datasheet |
+| make layout | the OTA core's GDS in build/layout/ (never committed) |
+| make pex | `signoff extract` of the drawn core |
+| make rules | LU.b and the wide-line spacing rules measured on the drawn core |
+| make crossings | each block's shortest bench at the crossings, outside CI, into doc/crossings.md |
 | make signoff | `signoff run` on every configuration in signoff/ |
 
-`make noise CORNER=ss TEMP=0` runs, but at ss the channel has no operating point yet, so it stops with
-the fallback message.
-
-CI runs `.ci/run`, which installs what it uses, runs `make test` and `signoff run` on every
-configuration, and prints signoff/pending.
+CI runs `.ci/run`, which installs what it uses, runs `make test`, builds the layout and measures its
+rules, runs `signoff run` on every configuration, and prints signoff/pending.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit per block, krespike_channel on top |
+| layout/ | the KLayout script that draws the OTA core |
 | benches/ | the sign-off decks, bench-only parts (electrode, reference current, multiplexer) and block checks |
 | devices/ | single-device decks of the input pair and the mirror load |
 | krespike/ | runner, measurement code, post scripts, device fits, noise model and sweep |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (channel, drawn core), the locked limits and the pending list |
 | tests/ | pytest tests and the planted faults (tests/faults/) |
 | doc/ | datasheet, sizing, design review, failure notes and plots |

@@ -85,3 +85,34 @@ The noise row is unmet at ff. Each attempt below was run on the noise bench at f
 The best figure is 6.23 uVrms with attempt 3, which is the design as it stands. The next step is in the
 DC path of the inputs rather than in the pair. Gate current and sink noise are 40 % of the noise power
 at ff, and both fall as the square of Cin, which the electrode divider caps at 100 pF.
+
+## Noise at ff with the revised DC path
+
+The bias-tracked pseudo-resistors replaced the antiparallel strings (doc/failures/ss_operating_point.md),
+and the noise at ff was measured again while the tail and the sinks were sized. Every figure below is
+the noise bench at ff_1v32_70C, `signoff sim signoff/krespikeamp.toml noise --corner ff_1v32_70C
+--samples 0`, on the all-schematic netlist unless the row says extracted core.
+
+| change | pseudo-resistor conductance per side | noise at ff (uVrms) |
+|---|---|---|
+| revised DC path, tail 4 uA, sinks w=8u l=10u ng=8 | 0.5 nS | 6.49 |
+| sinks' wells on vdd in place of the inputs | 0.5 nS | 6.59 |
+| sinks w=4u l=5u ng=4 (a quarter of the area) | 0.5 nS | 6.52 |
+| sinks w=2u l=2.5u ng=2 | 0.5 nS | 6.61 |
+| tail 3 uA, Cc 4.9 pF (replica source 22.5 um, see doc/failures/pmos_unit_width.md) | 0.5 nS | 6.36 |
+| tail 2 uA, Cc 4.2 pF, replica a whole pair device | 0.5 nS | 6.26 |
+| as above, units at twice the current for the operating point | 1 nS | 6.43 |
+| the same, extracted core (`signoff run signoff/krespikeamp.toml`) | 1 nS | 6.29 |
+
+- The sinks' own gate and junction parts did not fall with their area, and a well on vdd raised their
+  gate current through the body effect, so the sinks stay at w=8u l=10u ng=8.
+- A lower tail current lowers the pair's Vsg and with it the source-side gate current, which falls
+  faster than the thermal noise rises. At 2 uA the split at ff (all-schematic, 1 nS) is 3.79 uVrms per
+  input device (flicker 2.38, gate current 2.36, thermal 1.77), 1.41 per sink, 1.27 per mirror device
+  and 1.16 per pseudo-resistor unit.
+- The units' conductance was doubled so that the operating point is found at every ss sample, which
+  costs about 0.17 uVrms at ff.
+
+The noise row stays unmet at ff, with 6.29 uVrms on the extracted core, and is listed in
+signoff/pending. tt and ss are met.
+

@@ -75,12 +75,39 @@ the repository). Figures below are from those runs.
   state (servo within 50 ms, inputs within about 1 s), so these are not stable points of the circuit
   but points that Newton's test accepts.
 
+## Fix: bias-tracked pseudo-resistors and a stiffer DC feedback
+
+The antiparallel strings are gone. Each input is held by whole copies of a pseudo-resistor unit
+(sg13_lv_pmos w=0.15u l=40u) gated from vpr, the gate of a 1280-unit diode at vref fed from vbn
+(krespike_servo_pseudo), so the conductance follows a PTAT current and not the off-current. On inn the
+units return to a tap at a tenth of out - vref on an rhigh divider of 9 and 1 MOhm. Three things were
+needed beyond the third attempt above.
+
+- abstol = 1e-10 for every bench ([spice] options of signoff/krespikeamp.toml). The R3-CMC rhigh flags
+  non-convergence while its current changes by more than abstol between iterations, which a divider
+  between nodes behind tera-ohm elements never settles to at 1 pA. This removes the flag that had lost
+  the point at tt in the third attempt.
+- Because abstol no longer checks the pA nodes, each channel bench prints its operating point and a
+  20 ms transient from it (benches/opcheck.sp), and the post script fails the bench outside the bounds
+  (replica gate within 10 mV of vref, inp within 30 mV, inn within 1 mV of inp, out within the offset
+  budget of the supply, vc inside the servo's range, and small moves in the transient). On one ss sample
+  ngspice converged directly to a point with inp 30 mV above vref, out 619 mV above vref and vpr at 67 mV,
+  which the check rejects.
+- Two units per side at 13 pA each (a 16 nA feed), about 1 nS per side. With less, the first Newton pass
+  never converged and dynamic gmin stepping ended at a fold near 7 pS on some ss samples. Counted on 90
+  mismatch samples (30 per corner, operating point only, all failures at ss): two units at 6.5 pA per
+  side failed 4 to 7, one unit at 13 pA failed 2, two units at 13 pA with the tap at a twentieth failed
+  3, and two units at 13 pA with the tap at a tenth failed none. The margin follows the conductance and
+  the DC transresistance from a current at inn to out, N / g0 with N the tap ratio. Nodesets at
+  mid-rail, rshunt, vntol, more gmin steps and noopiter each moved the failures to other samples and
+  were not kept.
+
+f_L is now 16 to 23 Hz over corners and mismatch, and every bench finds its point at every corner and
+every mismatch sample of the sign-off run. The price is the units' noise, 1.2 uVrms for each of the four
+at ff, against 0.9 uVrms at 0.25 nS.
+
 ## Status
 
-Not fixed. The rows that need an operating point at ss stay on the pending list with the schematic
-figures of tt and ff. The design in the repository is the one with the antiparallel strings; the
-bias-tracked pseudo-resistor is not adopted, because with a kit resistor for its tap it loses the
-operating point at tt as well. What is left to find is why the rhigh divider, linear and without bulk
-current at DC (single-resistor sweeps), defeats the operating point where an ideal resistor of the same
-value does not. The next tries are a tap that needs no resistor in the loop from out to inn, and the
-size of the pseudo-states' residual currents, measured at the points the DC sweep accepts.
+Fixed. Every channel bench at tt, ss and ff and at every mismatch sample of `signoff run
+signoff/krespikeamp.toml` reaches its operating point without the transient fallback and inside the
+bounds of benches/opcheck.sp.
