@@ -220,7 +220,7 @@ def document(results, crossings, tolerance, seconds):
         "f_low at most 50 Hz",
         "f_high 5 to 8 kHz",
         "phase margins at least 55 deg",
-        "output offset within 70 mV at 1.08 V, 130 mV at 1.2 V and 150 mV at 1.32 V",
+        "output offset within " + ", ".join(f"{budget:g} mV at {vdd:g} V" for vdd, budget in post.OFFSET_BUDGET_MV),
     ])
     lines = [
         "# Crossings",
