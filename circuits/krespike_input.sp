@@ -29,6 +29,8 @@ XRtop out tap vss rhigh w=0.5u l=3044u                     ; 9 MOhm
 XRbottom tap vref vss rhigh w=0.5u l=338u                  ; 1 MOhm, tap at a tenth of out - vref
 
 * GATE-CURRENT SINKS
+* PMOS in their own wells on the input nodes, because an NMOS sink leaks more than the gate current at
+* tt and ff even with its gate at vss.
 XSp vss vc inp inp sg13_lv_pmos w=8u l=10u ng=8            ; eight replica units, subthreshold, carries the pair's gate current
 XSn vss vc inn inn sg13_lv_pmos w=8u l=10u ng=8            ; matched to XSp
 

@@ -32,21 +32,16 @@ def nplus_and_tie(nplus, tie):
     return {ACTIV: [nplus, tie], PSD: [tie]}
 
 
-@pytest.mark.parametrize("tie_x, code, reach", [(20.0, 0, 20.0), (20.01, 1, 20.01)])
-def test_lu_b_straight(tmp_path, capsys, tie_x, code, reach):
-    path = write_gds(tmp_path / "lu.gds", nplus_and_tie((0, 0, 1, 1), (tie_x, 0, tie_x + 1, 1)))
+# A tie in line with the N+ square, and one diagonal to it, where the reach must be Euclidean
+@pytest.mark.parametrize("tie_x, tie_y, code, reach", [
+    (20.0, 0, 0, 20.0), (20.01, 0, 1, 20.01), (12.0, 16, 0, 20.0), (12.01, 16, 1, 20.006),
+])
+def test_lu_b_single_tie(tmp_path, capsys, tie_x, tie_y, code, reach):
+    path = write_gds(tmp_path / "lu.gds", nplus_and_tie((0, 0, 1, 1), (tie_x, tie_y, tie_x + 1, tie_y + 1)))
     result, figures, _ = check(path, capsys)
     assert result == code
     assert figures["lu_b_worst_um"] == pytest.approx(reach, abs=1e-3)
     assert figures["lu_b_nplus_um2"] == pytest.approx(1.0)
-
-
-@pytest.mark.parametrize("tie_x, code, reach", [(12.0, 0, 20.0), (12.01, 1, 20.006)])
-def test_lu_b_diagonal_is_euclidean(tmp_path, capsys, tie_x, code, reach):
-    path = write_gds(tmp_path / "lu.gds", nplus_and_tie((0, 0, 1, 1), (tie_x, 16, tie_x + 1, 17)))
-    result, figures, _ = check(path, capsys)
-    assert result == code
-    assert figures["lu_b_worst_um"] == pytest.approx(reach, abs=1e-3)
 
 
 @pytest.mark.parametrize("length, code, reach", [(40.0, 0, 20.0), (40.02, 1, 20.01)])

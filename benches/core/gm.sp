@@ -25,7 +25,6 @@ Xdut inp inn d1 vbp vdd 0 krespike_ota_core
 op
 let tail_ua = 1e6 * (-i(vdd) - i(vref_supply))
 let d2_v = v(xdut.d2)
-let cs_v = v(xdut.cs)
 let tail_vsd_v = v(vdd) - v(xdut.cs)
 echo "tail_ua = $&tail_ua"
 echo "d2_v = $&d2_v"
