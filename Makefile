@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TEMP_FLAG := $(if $(TEMP),--temp $(TEMP))
 IREF_FLAG := $(if $(IREF),--iref-scale $(IREF))
 
-.PHONY: all channel noise bench crossings plots devices sizing test signoff layout pex rules clean
+.PHONY: all channel noise model thd-sweep bench crossings plots devices sizing test signoff layout pex rules clean
 
 all: test
 
@@ -15,6 +15,13 @@ channel:
 noise:
 	$(PYTHON) -m krespike.bench noise --corner $(CORNER) $(TEMP_FLAG)
 
+model:
+	$(PYTHON) -m krespike.modelbench --corner $(CORNER) $(TEMP_FLAG)
+
+# THD against amplitude at the three corners, outside CI, into doc/thd_sweep.md
+thd-sweep:
+	$(PYTHON) -m krespike.thdsweep
+
 # Any bench at any corner, for example make bench BENCH=ac CORNER=ff TEMP=0 IREF=0.9
 bench:
 	$(PYTHON) -m krespike.bench $(BENCH) --corner $(CORNER) $(TEMP_FLAG) $(IREF_FLAG)
@@ -23,8 +30,9 @@ bench:
 crossings:
 	$(PYTHON) -m krespike.crossings
 
+# Datasheet curves from the schematic benches, outside sign-off, into doc/plots/
 plots:
-	$(PYTHON) -m krespike.plots
+	$(PYTHON) -m krespike.curves
 
 devices:
 	$(PYTHON) -m krespike.devices --table

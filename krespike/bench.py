@@ -34,18 +34,26 @@ def scaled_reference(lines, scale, path):
     return lines
 
 
-def run(bench, process, temp=None, vdd=None, folder=None, iref_scale=None, passives=None):
+def run_label(corner, passives=False, iref_scale=None, mismatch=False, seed=1):
+    """Folder name of one run, distinct for every corner, reference scale and mismatch seed."""
+    label = f"{corner['process']}_{corner['vdd']:g}v_{corner['temp']:g}c"
+    if passives:
+        label += f"_{corner['passives']}"
+    if iref_scale is not None:
+        label += f"_iref{iref_scale:g}"
+    if mismatch:
+        label += f"_seed{int(seed)}"
+    return label
+
+
+def run(bench, process, temp=None, vdd=None, folder=None, iref_scale=None, passives=None, mismatch=False, seed=1):
     corner = spice.corner(process, temp=temp, vdd=vdd, passives=passives)
     path, lines = deck_text(bench)
     if iref_scale is not None:
         lines = scaled_reference(lines, iref_scale, path)
-    header = spice.header(corner["process"], corner["vdd"], corner["temp"], corner["passives"])
+    header = spice.header(corner["process"], corner["vdd"], corner["temp"], corner["passives"], mismatch, seed)
     deck = "\n".join([lines[0], header] + lines[1:]) + "\n"
-    label = f"{corner['process']}_{corner['vdd']:g}v_{corner['temp']:g}c"
-    if passives is not None:
-        label += f"_{corner['passives']}"
-    if iref_scale is not None:
-        label += f"_iref{iref_scale:g}"
+    label = run_label(corner, passives is not None, iref_scale, mismatch, seed)
     folder = Path(folder) if folder else spice.ROOT / "build" / "bench" / bench / label
     log = spice.run(deck, folder)
     found = spice.figures(log)

@@ -108,11 +108,14 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def run(deck, folder, name="run", timeout=1800):
-    """Write deck and .spiceinit into folder, run ngspice in batch mode, return the log."""
+def run(deck, folder, name="run", timeout=1800, init=True):
+    """Write deck and .spiceinit into folder, run ngspice in batch mode, return the log.
+
+    Under sign-off, init is False, so that ngspice reads the start-up file that sign-off gives it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
+    if init:
+        (folder / ".spiceinit").write_text(spiceinit())
     path = folder / f"{name}.sp"
     path.write_text(deck)
     try:

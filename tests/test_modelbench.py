@@ -1,0 +1,86 @@
+import numpy as np
+import pytest
+
+from krespike import modelbench
+
+CORE = """* krespike_ota_core
+.subckt krespike_ota_core inp inn d1 vbp vdd vss
+XM1 d1 inp cs cs sg13_lv_pmos w=125u l=4u ng=10
+XM2 d2 inn cs cs sg13_lv_pmos w=125u l=4u
++ ng=10
+XM3 d2 d2 vss vss sg13_lv_nmos w=8u l=40u ng=8
+XM4 d1 d2 vss vss sg13_lv_nmos w=8u l=40u ng=8
+.ends krespike_ota_core
+"""
+
+
+def test_subcircuits_join_continuations_and_find_devices():
+    cells = modelbench.subcircuits(CORE, "core.sp")
+    devices = modelbench.mos_lines(cells["krespike_ota_core"])
+    assert [device[1:] for device in devices][:2] == [("pmos", "d1", "inp", "cs", "cs"), ("pmos", "d2", "inn", "cs", "cs")]
+    assert "ng=10" in devices[1][0]
+    pair = modelbench.pick(devices, "core.sp", "input device", kind="pmos", gate="inp")
+    assert modelbench.area(pair) == pytest.approx(125e-6 * 4e-6)
+
+
+def test_a_netlist_without_subcircuits_fails_naming_it():
+    with pytest.raises(modelbench.ModelBenchError, match="empty.sp"):
+        modelbench.subcircuits("* nothing here\nR1 a b 1k\n", "empty.sp")
+
+
+def test_a_missing_device_fails_naming_the_netlist():
+    devices = modelbench.mos_lines(modelbench.subcircuits(CORE, "core.sp")["krespike_ota_core"])
+    with pytest.raises(modelbench.ModelBenchError, match="core.sp"):
+        modelbench.pick(devices, "core.sp", "second-stage source", kind="pmos", drain="src7")
+
+
+def test_sign_off_setting_with_a_missing_header_fails(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CORE)
+    for name, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"), ("SIGNOFF_NETLIST", netlist),
+                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_CORNER", "tt_1v20_37C"),
+                        ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_TEMP", "37")):
+        monkeypatch.setenv(name, str(value))
+    with pytest.raises(modelbench.ModelBenchError, match="header.spice"):
+        modelbench.Setting()
+
+
+def test_command_prints_nothing_on_a_missing_input(tmp_path, monkeypatch, capsys):
+    for name, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"), ("SIGNOFF_NETLIST", tmp_path / "cells.spice"),
+                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_CORNER", "tt_1v20_37C"),
+                        ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_TEMP", "37")):
+        monkeypatch.setenv(name, str(value))
+    assert modelbench.main([]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "header.spice" in captured.err
+
+
+def test_fit_response_recovers_a_pole():
+    frequency = np.logspace(-1, 8, 181)
+    gain = 100 / (1 + 1j * frequency / 6.3e3) * (1j * frequency / 20) / (1 + 1j * frequency / 20)
+    (f1, f2, fz), misfit = modelbench.fit_response(frequency, gain)
+    assert f1 == pytest.approx(6.3e3, rel=0.01)
+    assert misfit < 0.01
+
+
+def test_fit_response_rejects_a_response_with_no_upper_corner():
+    frequency = np.logspace(-1, 8, 181)
+    with pytest.raises(modelbench.ModelBenchError):
+        modelbench.fit_response(frequency, 100 * np.ones_like(frequency, dtype=complex))
+
+
+def test_missing_or_short_spectrum_fails(tmp_path):
+    with pytest.raises(modelbench.ModelBenchError, match="pair_p_d1.txt"):
+        modelbench.spectrum(tmp_path, "pair_p_d1")
+    (tmp_path / "pair_p_d1.txt").write_text("1 2\n3 4\n")
+    with pytest.raises(modelbench.ModelBenchError, match="too few"):
+        modelbench.spectrum(tmp_path, "pair_p_d1")
+    (tmp_path / "pair_p_d1.txt").write_text("1 x\n" * 30)
+    with pytest.raises(modelbench.ModelBenchError):
+        modelbench.spectrum(tmp_path, "pair_p_d1")
+
+
+def test_transistor_split_without_a_raw_file_fails(tmp_path):
+    with pytest.raises(modelbench.ModelBenchError, match="noise1.raw"):
+        modelbench.transistor_split(tmp_path)
