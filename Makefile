@@ -33,6 +33,7 @@ crossings:
 # Datasheet curves from the schematic benches, outside sign-off, into doc/plots/
 plots:
 	$(PYTHON) -m krespike.curves
+	$(PYTHON) -m krespike.noisedensity
 
 devices:
 	$(PYTHON) -m krespike.devices --table

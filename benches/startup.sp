@@ -17,8 +17,10 @@ Xbench site bath out sample vref vdd 0 krespike_bench_site
 
 .control
 option method=gear
+* ngspice takes its first step from the printing step, and at ss the extracted core stalls in the ramp
+* when that step is 10 us.
 save v(out) v(vref) v(xbench.xchannel.inp) v(xbench.xchannel.inn) v(xbench.xchannel.vc)
-tran 10u 4 0 1m
+tran 1u 4 0 1m
 let input_error = v(xbench.xchannel.inp) - v(vref)
 let output_error = v(out) - v(vref)
 meas tran input_end find input_error at=4

@@ -3,8 +3,8 @@ import os
 import pya
 
 # FINGERS
-PAIR_FINGERS = 10              # per side, even
-PAIR_W, PAIR_L = 12.5, 4.0
+PAIR_FINGERS = 18              # per side, even
+PAIR_W, PAIR_L = 12.5, 3.0
 MIRROR_FINGERS = 8             # per side, even
 MIRROR_W, MIRROR_L = 1.0, 40.0
 TAIL_FINGERS = 2

@@ -116,3 +116,45 @@ the noise bench at ff_1v32_70C, `signoff sim signoff/krespikeamp.toml noise --co
 The noise row stays unmet at ff, with 6.29 uVrms on the extracted core, and is listed in
 signoff/pending. tt and ss are met.
 
+
+## Attempts at ff with the model bench
+
+With the model bench in place (`make model CORNER=ff`), the split at ff of the design above, all
+schematic, was pair thermal 2.91, pair flicker 3.29, pair gate current 2.93, mirror 1.74, sinks 1.95 and
+pseudo-resistor units 2.38 uVrms, which the transistor .noise matched part by part within 0.1 dB once
+PSP's induced gate noise (igig) is counted with the channel's thermal noise. Earlier runs had shown that
+a larger tail raises the gate current faster than it lowers the thermal noise, and the units' conductance
+is held at 1 nS per side by the ss operating point. That left the pair's Vsg at fixed area, where the
+model separates the two sides of the gate current: the source side Is falls with Vsg, the drain side Id
+grows with the width, the pair's gate noise goes as Is + abs(Id) and the sinks carry Is - abs(Id).
+
+Each run below is `python3 -m krespike.bench noise --corner ff` on the all-schematic netlist, with the
+servo's replica resized with the pair. The last row is the sign-off netlist with the core redrawn.
+
+| attempt | pair per side | noise at ff (uVrms) | vc at ff (V, servo range to 0.82) |
+|---|---|---|---|
+| design above | 125u/4u ng=10, 500 um2 | 6.43 | 0.68 |
+| 5, lower Vsg at 500 um2 | 150u/3.33u ng=12 | 6.27 | 0.70 |
+| 5 | 200u/2.5u ng=16 | 6.15 | 0.79 |
+| 5 | 250u/2u ng=20 | no operating point within bounds | 0.88 |
+| 6, area at L = 3 um | 150u/3u ng=12, 450 um2 | 6.28 | 0.71 |
+| 6 | 175u/3u ng=14, 525 um2 | 6.18 | 0.72 |
+| 6 | 200u/3u ng=16, 600 um2 | 6.12 | 0.74 |
+| 6 | 225u/3u ng=18, 675 um2 | 6.09 | 0.76 |
+| 6 | 250u/3u ng=20, 750 um2 | 6.07 | 0.81 |
+| 6 | 200u/3.5u ng=16, 700 um2 | 6.16 | 0.71 |
+| 7, 225u/3u drawn and extracted | 225u/3u ng=18 | 5.85 (extracted core) | 0.76 |
+
+- At W/L of 125 the net gate current falls under the sinks' own leakage, so the servo runs vc out of its
+  range and the operating-point check fails. The floor of this lever is the sinks' own leakage.
+- 250u/3u reads lowest but leaves vc 10 mV from the top of the servo's range, so 225u/3u was taken,
+  with vc 53 mV inside it (mismatch moves vc by about 4 mV at ff).
+- The extracted core reads 0.24 uVrms under the schematic. The extractor writes pre_layout=0 on every
+  device, and the kit then shortens the gate overlap (lov) by 9 nm, because the extraction supplies the
+  overlap capacitance itself. PSP takes its drain-side and source-side overlap tunnelling current from
+  that overlap, so the schematic's pre-layout devices carry about 20 % more gate-current noise at the
+  same bias (7.45 against 8.94 fA/rtHz per input at ff, model bench). The extracted figure is the one
+  that the specification holds.
+
+The noise row is met at every corner with the extracted core (5.85 uVrms at ff). The schematic still
+reads 6.09 uVrms at ff.
