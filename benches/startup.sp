@@ -16,11 +16,11 @@ vbath bath 0 dc 0
 Xbench site bath out sample vref vdd 0 krespike_bench_site
 
 .control
-option method=gear
-* ngspice takes its first step from the printing step, and at ss the extracted core stalls in the ramp
-* when that step is 10 us.
+* The operating point at zero supply is trivial, so abstol goes back to 1 pA here. At the 0.1 nA that the
+* other benches need, the nodes behind tera-ohm elements wander during the ramp and the step collapses.
+option method=gear abstol=1e-12
 save v(out) v(vref) v(xbench.xchannel.inp) v(xbench.xchannel.inn) v(xbench.xchannel.vc)
-tran 1u 4 0 1m
+tran 10u 4 0 1m
 let input_error = v(xbench.xchannel.inp) - v(vref)
 let output_error = v(out) - v(vref)
 meas tran input_end find input_error at=4

@@ -10,7 +10,7 @@ Xpseudo vref vpr vbn vss krespike_servo_pseudo
 * vref by moving vc.
 .subckt krespike_servo_replica gate vc vbp vdd vss
 XMsrc src vbp vdd vdd sg13_lv_pmos w=30u l=2u ng=1          ; one bias unit, the current of one pair device
-XMrep drain gate src src sg13_lv_pmos w=225u l=3u ng=18   ; copy of XM1
+XMrep drain gate src src sg13_lv_pmos w=200u l=3u ng=16   ; copy of XM1
 XMload drain drain vss vss sg13_lv_nmos w=8u l=40u ng=8    ; copy of the mirror diode, so the drain sits where d2 does
 XMsink vss vc gate gate sg13_lv_pmos w=8u l=10u ng=8       ; copy of each input sink
 XCint gate vss cap_cmim w=36u l=36u                        ; 2 pF, sets the loop crossover with the amplifier gain

@@ -3,7 +3,7 @@ import os
 import pya
 
 # FINGERS
-PAIR_FINGERS = 18              # per side, even
+PAIR_FINGERS = 16              # per side, even
 PAIR_W, PAIR_L = 12.5, 3.0
 MIRROR_FINGERS = 8             # per side, even
 MIRROR_W, MIRROR_L = 1.0, 40.0

@@ -44,7 +44,8 @@ gate noise falls, and above 1000 um2 the gate noise dominates.
 
 ## Chosen point and transistor results
 
-The pair is 500 um2 at L = 4 um (w=125u l=4u ng=10) with 2 uA per side. L = 4 um is kept in place of the
+The first cut took the pair at 500 um2 and L = 4 um (w=125u l=4u ng=10) with 2 uA per side, until the last
+section below moved it to 200u/3u. L = 4 um was kept in place of the
 model's best L = 2 um because the grid holds the drain at 0.4 V, and the mirror holds it near 0.3 V. A
 1000 um2 pair at L = 2 um draws a net -58 pA into its gate at ff with the drain at 0.3 V (single-device
 sweep, schematic), which the sinks cannot serve. At L = 4 um the net current leaves the gate at every
@@ -143,18 +144,23 @@ servo's replica resized with the pair. The last row is the sign-off netlist with
 | 6 | 225u/3u ng=18, 675 um2 | 6.09 | 0.76 |
 | 6 | 250u/3u ng=20, 750 um2 | 6.07 | 0.81 |
 | 6 | 200u/3.5u ng=16, 700 um2 | 6.16 | 0.71 |
-| 7, 225u/3u drawn and extracted | 225u/3u ng=18 | 5.85 (extracted core) | 0.76 |
+| 7, drawn and extracted | 225u/3u ng=18 | 5.85 (extracted core) | 0.76 |
+| 7, drawn and extracted | 200u/3u ng=16 | 5.91 (extracted core) | 0.74 |
 
 - At W/L of 125 the net gate current falls under the sinks' own leakage, so the servo runs vc out of its
   range and the operating-point check fails. The floor of this lever is the sinks' own leakage.
-- 250u/3u reads lowest but leaves vc 10 mV from the top of the servo's range, so 225u/3u was taken,
-  with vc 53 mV inside it (mismatch moves vc by about 4 mV at ff).
-- The extracted core reads 0.24 uVrms under the schematic. The extractor writes pre_layout=0 on every
+- 250u/3u reads lowest but leaves vc 10 mV from the top of the servo's range. 225u/3u, drawn and
+  extracted, met the noise row at every corner with sign-off passing, but at the crossing of ff with
+  iref at 0.9 of nominal the smaller tail lowered the pair's gate current until vc stood at 0.830 V,
+  past the servo's range (0.811 V), and the operating-point check failed. Sinks of a quarter of the area
+  left vc 1 mV inside the range there, so the pair was taken back to 200u/3u, where vc is 0.782 V at
+  that crossing and 0.738 V at ff (mismatch moves vc by about 4 mV at ff).
+- The extracted core reads 0.2 uVrms under the schematic. The extractor writes pre_layout=0 on every
   device, and the kit then shortens the gate overlap (lov) by 9 nm, because the extraction supplies the
   overlap capacitance itself. PSP takes its drain-side and source-side overlap tunnelling current from
   that overlap, so the schematic's pre-layout devices carry about 20 % more gate-current noise at the
-  same bias (7.45 against 8.94 fA/rtHz per input at ff, model bench). The extracted figure is the one
+  same bias (7.45 against 8.94 fA/rtHz per input at ff with the 225u/3u pair, model bench). The extracted figure is the one
   that the specification holds.
 
-The noise row is met at every corner with the extracted core (5.85 uVrms at ff). The schematic still
-reads 6.09 uVrms at ff.
+The noise row is met at every corner with the extracted core (5.91 uVrms at ff, sign-off run). The
+all-schematic netlist still reads 6.12 uVrms at ff, for the reason above.

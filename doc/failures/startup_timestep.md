@@ -1,19 +1,25 @@
 # Start-up transient stopped at ss with the 675 um2 pair
 
-After the pair was redrawn at 225u/3u, the start-up bench at ss_1v08_0C with the extracted core stopped
-6.3 us into the 100 us supply ramp with "Timestep too small", naming the site electrode's seal node. The
-all-schematic netlist ran through at the same corner.
+After the pair was redrawn at 225u/3u, the start-up bench at ss_1v08_0C stopped 6 to 40 us into the
+100 us supply ramp with "Timestep too small", naming the site electrode's seal node. Which netlist
+stopped depended on the printing step: the extracted core at 10 us, the all-schematic netlist at 1 us, and
+one or the other at 2 and 5 us. The log of the stopped runs also showed the tap divider's rhigh devices
+warning that a terminal had passed their vmax.
 
 ## Cause
 
-ngspice takes its first timestep from the printing step of the tran line, which was 10 us. With every
-node at zero and the supply at 70 mV, the extracted core's 36 pair fingers with their own junction areas
-and the large dummy junction on cs put the solver on a step that it then could not cut its way out of.
-The circuit itself had no fault: the same netlist starts from a finer first step, and the schematic
-starts from either.
+The project runs ngspice at abstol = 0.1 nA, because the kit's R3-CMC resistors otherwise hold the
+operating point of the tap divider to a current step that the nodes behind tera-ohm elements never
+settle to (signoff/krespikeamp.toml). During the first microseconds of the ramp the pseudo-resistor bias
+is not up yet, so the inputs, the tap and the output hang on junction leakage alone. With KCL held only to
+0.1 nA there, the accepted solution of those nodes wandered from step to step, far enough to push the
+rhigh terminals past vmax, and the step control collapsed. The circuit itself had no fault: every run
+that passed the ramp settled to the same level.
 
 ## Fix
 
-The bench's printing step is 1 us (tran 1u 4 0 1m), so the ramp is entered finer. The maximum step of
-1 ms is unchanged, and the bench's run time is unchanged (about 2 s per corner). The start-up row then
-reads 0.05 to 0.16 mV of drift at the three corners.
+The start-up bench sets abstol back to 1 pA in its own transient. Its operating point is the trivial one
+at zero supply, so the R3-CMC flag that made the other benches raise abstol does not arise. With that
+option the bench ran through the ramp at printing steps of 5 and 10 us on both netlists at all three
+corners (signoff sim signoff/krespikeamp.toml startup, with and without --schematic), and keeps its
+10 us step. A 1 us step still stopped once, on the all-schematic netlist at ss, and is not used.
