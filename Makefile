@@ -32,8 +32,8 @@ crossings:
 
 # Datasheet curves from the schematic benches, outside sign-off, into doc/plots/
 plots:
-	$(PYTHON) -m krespike.curves
 	$(PYTHON) -m krespike.noisedensity
+	$(PYTHON) -m krespike.curves
 
 devices:
 	$(PYTHON) -m krespike.devices --table

@@ -168,9 +168,11 @@ def run_all(runs):
             for future in futures:
                 future.cancel()
             raise
-    if failures:
+    # A mismatch sample whose operating point fails its check is drawn as a failed seed, not dropped
+    tolerated = [run for run in runs if run not in results and run.seed is not None and run.bench == "ac"]
+    if len(failures) > len(tolerated):
         raise CurvesError(f"{len(failures)} of {len(runs)} runs failed:\n  " + "\n  ".join(sorted(failures)))
-    return results
+    return results, sorted(failures)
 
 
 # DATA
@@ -215,10 +217,14 @@ def mismatch_data(results):
         values = []
         for seed in OFFSET_SEEDS:
             run = Run("ac", process, seed=seed)
+            if run not in results:
+                values.append(np.nan)
+                print(f"{process} offset_seed{seed}_mv = failed", file=sys.stderr)
+                continue
             values.append(read_figure(results[run][1], "output_offset_mv", run.log()))
             show(process, f"offset_seed{seed}_mv", values[-1], ".3g")
         budget = post.offset_budget_mv(results[nominal("ac", process)][0]["vdd"])
-        show(process, "offset_worst_mv", farthest_from_zero(values, f"{process} output offsets"), ".3g")
+        show(process, "offset_worst_mv", farthest_from_zero([v for v in values if np.isfinite(v)], f"{process} output offsets"), ".3g")
         show(process, "offset_budget_mv", budget, "g")
         offsets[process] = (values, budget)
     cmrr = []
@@ -328,14 +334,20 @@ def draw_mismatch(plt, corners, offsets, cmrr):
     figure, (offset_axes, cmrr_axes) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
     for shift, (process, (values, budget)) in zip((-0.2, 0.0, 0.2), offsets.items()):
         colour = COLOURS[process]
-        label = (f"{process}, {corners[process]['vdd']:g} V: worst {farthest_from_zero(values):.1f} mV, "
+        ran = [value for value in values if np.isfinite(value)]
+        failed = [seed for seed, value in zip(OFFSET_SEEDS, values) if not np.isfinite(value)]
+        label = (f"{process}, {corners[process]['vdd']:g} V: worst {farthest_from_zero(ran):.1f} mV, "
                  f"budget {budget:g} mV")
+        if failed:
+            label += f", seed {', '.join(map(str, failed))} failed its operating-point check"
         offset_axes.plot(np.add(OFFSET_SEEDS, shift), values, marker="o", markersize=3, linestyle="none",
                          color=colour, label=label)
+        offset_axes.plot(np.add(failed, shift), [0.0] * len(failed), marker="x", markersize=7, linestyle="none",
+                         color=colour)
         for bound in (-budget, budget):
             offset_axes.axhline(bound, color=colour, linestyle="--", linewidth=0.8)
     largest = max(budget for _, budget in offsets.values())
-    every = [value for values, _ in offsets.values() for value in values]
+    every = [value for values, _ in offsets.values() for value in values if np.isfinite(value)]
     offset_axes.set_ylim(*span(every, -1.1 * largest, 1.75 * largest, 0.1 * largest))
     offset_axes.set_xticks(OFFSET_SEEDS)
     offset_axes.set_xlabel("mismatch seed", fontsize=8)
@@ -394,7 +406,7 @@ def main():
         runs = plan()
         FOLDER.mkdir(parents=True, exist_ok=True)
         print(f"curves: {len(runs)} runs, {WORKERS} at once, in {FOLDER.relative_to(spice.ROOT)}", file=sys.stderr)
-        results = run_all(runs)
+        results, failures = run_all(runs)
 
         # Every raw file and figure is read before the first plot is drawn
         gain = gain_data(results)
@@ -414,6 +426,10 @@ def main():
     draw_mismatch(plt, *mismatch)
     draw_startup(plt, startup)
     print(f"curves: {len(runs)} runs and 4 plots in {time.monotonic() - start:.0f} s", file=sys.stderr)
+    if failures:
+        print(f"curves: {len(failures)} runs failed and are marked on the plots:\n  " + "\n  ".join(failures),
+              file=sys.stderr)
+        return 1
     return 0
 
 

@@ -23,38 +23,43 @@ Its main figure is 6 uVrms input-referred noise from 50 Hz to 5 kHz on a 1.2 V s
 
 ## Results
 
-Every figure is from one run of each netlist at commit 4913340, with the electrode model in place and its
-resistors noiseless. "Extracted core" is `signoff run signoff/krespikeamp.toml`, where the OTA core is
-simulated from its extracted layout and the other blocks from their schematics. "Schematic" is
+Every figure is from one run of each netlist at commit 2907be0, with the electrode model in place and its
+resistors noiseless. "Extracted" is `signoff run signoff/krespikeamp.toml` (SIGNOFF PASS), where the OTA
+core is simulated from its extracted layout and the other blocks from their schematics. "Schematic" is
 `signoff sim signoff/krespikeamp.toml BENCH --schematic` for each bench, where every block is schematic.
-Mismatch rows give the worst of their fixed-seed samples.
+"Model" is the model bench of the same runs, whose parameters come from block simulations of that netlist
+at that corner. Mismatch rows give the worst of their fixed-seed samples.
 
-| row | limit | tt, 1.2 V, 37 C | ss, 1.08 V, 0 C | ff, 1.32 V, 70 C | status |
-|---|---|---|---|---|---|
-| gain (dB), extracted core / schematic | 39 to 41 | 39.92 / 39.92 | 39.81 / 39.81 | 40.03 / 40.03 | met |
-| lower corner (Hz) | at most 50 | 19.8 / 19.9 | 17.8 / 17.8 | 22.7 / 22.6 | met |
-| upper corner (kHz) | 5 to 8 | 6.28 / 6.28 | 5.79 / 5.79 | 6.86 / 6.86 | met |
-| input noise (uVrms) | at most 6 | 5.46 / 5.51 | 4.94 / 4.96 | 6.29 / 6.43 | unmet at ff, pending |
-| THD at 4 mVpp (%) | at most 1 | 0.152 / 0.150 | 0.157 / 0.156 | 0.148 / 0.147 | met |
-| OTA phase margin (deg) | at least 55 | 120.3 / 120.4 | 121.1 / 121.2 | 119.0 / 119.2 | met |
-| follower phase margin (deg) | at least 55 | 72.8 / 72.8 | 74.5 / 74.5 | 71.8 / 71.8 | met |
-| servo phase margin (deg) | at least 55 | 116.5 / 116.5 | 119.1 / 119.2 | 114.7 / 114.7 | met |
-| CMRR, worst of 30 samples (dB) | at least 50 | 70.5 / 69.8 | | | met |
-| power (uW) | at most 45 | 14.7 / 14.7 | | | met |
-| channel tone gain (dB) | 39 to 41 | 39.82 / 39.82 | | | met |
-| channel spike gain (V/V) | 85 to 112 | 95.7 / 95.3 | 94.6 / 95.0 | 95.7 / 96.1 | met |
-| start-up drift, last second of 4 s (mV) | at most 1 | 0.11 / 0.16 | 0.02 / 0.09 | 0.53 / 0.33 | met |
-| lower corner, worst of 10 samples (Hz) | at most 50 | 20.9 / 21.2 | 19.2 / 19.5 | 23.3 / 23.6 | met |
-| output offset, worst of 10 samples (mV) | within 130, 70, 150 | 9.6 / -6.1 | 6.4 / 3.3 | -13.7 / -12.8 | met |
-| THD, worst of 10 samples (%) | at most 1 | 0.156 / 0.156 | 0.163 / 0.164 | 0.151 / 0.151 | met |
-| model agreement, spike SNR, dynamic range | | | | | not built |
+| row | limit | tt, 1.2 V, 37 C | ss, 1.08 V, 0 C | ff, 1.32 V, 70 C | model, extracted (tt / ss / ff) | status |
+|---|---|---|---|---|---|---|
+| gain (dB), extracted / schematic | 39 to 41 | 39.93 / 39.93 | 39.82 / 39.82 | 40.04 / 40.04 | | met |
+| lower corner (Hz) | at most 50 | 19.7 / 19.9 | 17.8 / 18.0 | 22.7 / 22.3 | | met |
+| upper corner (kHz) | 5 to 8 | 6.52 / 6.52 | 6.02 / 6.02 | 7.11 / 7.11 | | met |
+| input noise (uVrms) | at most 6 | 5.14 / 5.22 | 4.64 / 4.66 | 5.91 / 6.12 | 5.06 / 4.57 / 5.83 | met (extracted) |
+| model against transistor noise (dB) | -1 to 1 | -0.13 / -0.12 | -0.14 / -0.13 | -0.12 / -0.10 | | met |
+| spike SNR, stretch | at least 5 | | | | 14.2 / 17.7 / 10.4 | met |
+| dynamic range (dB), stretch | at least 50 | | | | 54.4 / 54.1 / 54.7 | met |
+| THD at 4 mVpp (%) | at most 1 | 0.150 / 0.149 | 0.156 / 0.156 | 0.145 / 0.145 | | met |
+| OTA phase margin (deg) | at least 55 | 122.4 / 122.6 | 123.4 / 123.6 | 120.9 / 121.1 | | met |
+| follower phase margin (deg) | at least 55 | 72.8 / 72.8 | 74.5 / 74.5 | 71.8 / 71.8 | | met |
+| servo phase margin (deg) | at least 55 | 116.6 / 116.6 | 119.2 / 119.3 | 116.2 / 116.1 | | met |
+| CMRR, worst of 30 samples (dB) | at least 50 | 70.9 / 70.1 | | | | met |
+| power (uW) | at most 45 | 14.7 / 14.7 | | | | met |
+| channel tone gain (dB) | 39 to 41 | 39.83 / 39.83 | | | | met |
+| channel spike gain (V/V) | 85 to 112 | 95.2 / 95.5 | 94.8 / 95.2 | 95.6 / 95.0 | | met |
+| start-up drift, last second of 4 s (mV) | at most 1 | 0.10 / 0.04 | 0.11 / 0.02 | 0.45 / 0.09 | | met |
+| lower corner, worst of 10 samples (Hz) | at most 50 | 20.6 (extracted) | 19.1 (extracted) | 23.2 (extracted) | | met |
+| output offset, worst of 10 samples (mV) | within 130, 70, 150 | -9.0 / -6.4 | -4.7 / not measured | -17.3 / -17.4 | | met (extracted) |
+| THD, worst of 10 samples (%) | at most 1 | 0.154 (extracted) | 0.163 (extracted) | 0.147 (extracted) | | met |
 
-The drawn core passes its own sign-off (`signoff run signoff/krespike_ota_core.toml`: zero DRC errors,
-LVS match, gm1 of 27.0 to 27.4 uS, and the planted layout fault is caught). Every open item is listed
-with its reason in signoff/pending, which CI prints. The design notes are in doc/: the datasheet
-(doc/datasheet.md), the sizing (doc/sizing.md), the layout (doc/layout.md), the crossings
-(doc/crossings.md), the design review (doc/design_review.rst) and one note per design failure
-(doc/failures/).
+The schematic's ss sample rows are not measured, because sample 2 of the all-schematic netlist has a
+false operating point that the benches' own check rejects (doc/failures/ss_schematic_sample.md, listed
+in signoff/pending). The drawn core passes its own sign-off (`signoff run signoff/krespike_ota_core.toml`:
+zero DRC errors, LVS match, gm1 of 28.8 to 29.1 uS, and the planted layout fault is caught). Both planted
+circuit faults are caught, and one of them moves the model's noise figure (signoff/krespikeamp.toml). The
+design notes are in doc/: the datasheet (doc/datasheet.md), the sizing (doc/sizing.md), the layout
+(doc/layout.md), the crossings (doc/crossings.md), the THD sweep (doc/thd_sweep.md), the design review
+(doc/design_review.rst) and one note per design failure (doc/failures/).
 
 ## Set-up
 
@@ -78,10 +83,12 @@ More targets:
 | target | what it runs |
 |---|---|
 | make noise CORNER=ss TEMP=0 | integrated input noise split per device and source, at any process and temperature |
+| make model CORNER=ss TEMP=0 | the model bench outside sign-off (schematic): noise and its parts against the transistors, spike SNR, dynamic range |
+| make thd-sweep | THD against amplitude at the three corners against the model's cubic, into doc/thd_sweep.md (outside CI) |
 | make bench BENCH=ac CORNER=ff TEMP=0 IREF=0.9 | any bench at any process, temperature and reference current |
 | make devices | the single-device table at the three corners |
 | make sizing | the model sweep and its plot (needs the device grid at ff) |
-| make plots | the gain response plot of the datasheet |
+| make plots | the datasheet's curves (krespike.noisedensity and krespike.curves), into doc/plots/ |
 | make layout | the OTA core's GDS in build/layout/ (never committed) |
 | make pex | `signoff extract` of the drawn core |
 | make rules | LU.b and the wide-line spacing rules measured on the drawn core |
@@ -99,7 +106,7 @@ rules, runs `signoff run` on every configuration, and prints signoff/pending.
 | layout/ | the KLayout script that draws the OTA core |
 | benches/ | the sign-off decks, bench-only parts (electrode, reference current, multiplexer) and block checks |
 | devices/ | single-device decks of the input pair and the mirror load |
-| krespike/ | runner, measurement code, post scripts, device fits, noise model and sweep |
+| krespike/ | runner, measurement code, post scripts, device fits, noise model and its bench, sweeps and plot generators |
 | signoff/ | the configurations (channel, drawn core), the locked limits and the pending list |
 | tests/ | pytest tests and the planted faults (tests/faults/) |
 | doc/ | datasheet, sizing, design review, failure notes and plots |

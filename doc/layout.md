@@ -6,17 +6,18 @@ its own single-gate device, so the finger order is set by the script, and the wi
 and Metal2 straps placed by hand. The second stage and the Miller capacitor stay schematic in
 krespike_ota. Finger counts and sizes are constants at the top of the script, so a change of the tail
 (from 4 to 2 fingers of 30u x 2u when the tail current went to 2 uA) is one edit there and one in
-circuits/krespike_ota_core.sp.
+circuits/krespike_ota_core.sp. The pair went from 20 fingers of 12.5u x 4u to 32 fingers of 12.5u x 3u
+the same way (doc/sizing.md).
 
 ![layout of krespike_ota_core](plots/krespike_ota_core_layout.png)
 
 ## Floorplan
 
-The cell is 121.3 x 65.4 um. The pair lies in one row along the top, the tail sits below it on the left
+The cell is 150.6 x 65.4 um. The pair lies in one row along the top, the tail sits below it on the left
 and the mirror below it on the right, next to the drain straps that come down the right-hand side.
 
-- Input pair: 20 fingers of 12.5u x 4u in one row, with one dummy at each end. With A for XM1 (inp, d1)
-  and B for XM2 (inn, d2) the order is D ABBAABBAAB BAABBAABBA D. The row is mirror-symmetric, so both
+- Input pair: 32 fingers of 12.5u x 3u in one row, with one dummy at each end. With A for XM1 (inp, d1)
+  and B for XM2 (inn, d2) the order is D ABBAABBAABBAABBA ABBAABBAABBAABBA D. The row is mirror-symmetric, so both
   devices have their centroid at the middle. Sources face left and drains right on every finger.
 - Mirror load: 16 fingers of 1u x 40u, stacked in y with the gates running along x. With A for XM4
   (diode, d2) and B for XM3 (d1), the stack from the bottom is tie, D, ABBAABBA, tie, ABBAABBA, D, tie.
@@ -80,9 +81,9 @@ Each figure below is from the extracted layout.
 |---|---|---|
 | DRC errors, kit KLayout deck | 0 | `signoff run signoff/krespike_ota_core.toml` |
 | LVS | match, 5 devices and 6 ports | same run |
-| area | 7934 um2 | same run |
-| extracted wiring capacitance | 348 fF | same run |
-| gm1 at tt / ss / ff | 27.3 / 27.0 / 27.4 uS | same run |
+| area | 9855 um2 | same run |
+| extracted wiring capacitance | 404 fF | same run |
+| gm1 at tt / ss / ff | 29.1 / 28.8 / 29.1 uS | same run |
 | planted fault pair_finger_gate_on_other_input | caught by LVS | same run |
 | LU.b worst distance (lu_b_worst_um) | 10.400 um | `make rules` |
 | Metal1 wide-line margin (m1_e_margin_um) | 0.520 um over 14 pairs | `make rules` |
