@@ -262,7 +262,7 @@ def finish(figure, title):
     figure.tight_layout(rect=(0, 0.03, 1, 1))
 
 
-def save(figure, name):
+def save(figure, name, generator=GENERATOR):
     """Write through a temporary file in the same folder, so a failed write leaves no partial PNG."""
     import matplotlib.pyplot as plt
 
@@ -272,14 +272,14 @@ def save(figure, name):
     os.close(handle)
     try:
         os.chmod(temporary, 0o644)
-        figure.savefig(temporary, format="png", dpi=DPI, metadata={"Software": GENERATOR})
+        figure.savefig(temporary, format="png", dpi=DPI, metadata={"Software": generator})
         os.replace(temporary, path)
     except BaseException:
         Path(temporary).unlink(missing_ok=True)
         raise
     finally:
         plt.close(figure)
-    print(f"curves: wrote {path} ({path.stat().st_size // 1024} kB)", file=sys.stderr)
+    print(f"{generator}: wrote {path} ({path.stat().st_size // 1024} kB)", file=sys.stderr)
 
 
 def draw_gain(plt, curves):

@@ -12,6 +12,8 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy import optimize, special
 
+from krespike import measure
+
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 BAND = (50.0, 5e3)
@@ -381,9 +383,11 @@ def fit_cubic(amplitudes, tones):
     first = np.array([tone.amplitude[1] for tone in tones])
     second = np.array([tone.amplitude[2] for tone in tones])
     third = np.array([tone.amplitude[3] for tone in tones])
-    distortion = np.array([np.sqrt(np.sum(tone.amplitude[2:] ** 2)) for tone in tones]) / np.where(first > 0, first, 1)
-    if np.any(first <= 0) or np.any(distortion < DISTORTION_FLOOR):
-        raise ModelError(f"a tone has no fundamental, or no harmonics above {DISTORTION_FLOOR:g} of it")
+    if np.any(first <= 0):
+        raise ModelError("a tone has no fundamental")
+    distortion = np.array([measure.distortion_pct(tone) / 100 for tone in tones])
+    if np.any(distortion < DISTORTION_FLOOR):
+        raise ModelError(f"a tone has no harmonics above {DISTORTION_FLOOR:g} of its fundamental")
 
     strongest = int(np.argmax(third))
     tone = tones[strongest]
@@ -399,11 +403,11 @@ def fit_cubic(amplitudes, tones):
 
     def residuals(values):
         fitted = cubic(values)
-        harmonics = np.array([fitted.harmonics(amplitude) for amplitude in amplitudes])
-        if np.any(harmonics[:, 0] <= 0):
+        thd = np.array([fitted.thd(amplitude) for amplitude in amplitudes])
+        if not np.all(np.isfinite(thd)):
             return np.full(2 * amplitudes.size, 1e3)
-        thd = np.hypot(harmonics[:, 1], harmonics[:, 2]) / harmonics[:, 0]
-        return np.concatenate([np.log(np.maximum(thd, 1e-300) / distortion), harmonics[:, 0] / first - 1])
+        fundamental = np.array([fitted.harmonics(amplitude)[0] for amplitude in amplitudes])
+        return np.concatenate([np.log(np.maximum(thd, 1e-300) / distortion), fundamental / first - 1])
 
     result = optimize.least_squares(residuals, start, x_scale=np.abs(start) + 1e-30, max_nfev=2000)
     if not result.success:

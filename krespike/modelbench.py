@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from krespike import devices, measure, model, post, spice
+from krespike import bench, devices, measure, model, post, spice
 from krespike.measure import MeasureError
 from krespike.rawfile import RawFileError, read_raw
 
@@ -147,7 +147,7 @@ class Setting:
 
         chosen = spice.corner(corner or "tt", temp=temp)
         self.vdd, self.temp = chosen["vdd"], chosen["temp"]
-        self.label = f"{chosen['process']}_{self.vdd:g}v_{self.temp:g}c"
+        self.label = bench.run_label(chosen)
         self.folder = ROOT / "build" / "model" / self.label
         if folder_name:
             self.folder = self.folder / folder_name
@@ -246,7 +246,7 @@ EXCITATIONS = (
 
 def response_deck(setting):
     runs = []
-    for index, (name, source) in enumerate(EXCITATIONS):
+    for name, source in EXCITATIONS:
         runs.append("\n".join(f"alter {other}={1 if other == source else 0}" for _, other in EXCITATIONS))
         runs.append(f"ac dec 20 0.1 100meg\nwrite {name}.raw v(out)")
     body = """
@@ -342,10 +342,9 @@ def run_response(setting, bias):
     frequency, gain = out_vector(folder, "gain")
     measured = {"gain": abs(at(frequency, gain, TONE_HZ))}
     try:
-        low, high = measure.corners_3db(frequency, 20 * np.log10(np.abs(gain)), TONE_HZ)
+        measured["f_low"], _ = measure.corners_3db(frequency, 20 * np.log10(np.abs(gain)), TONE_HZ)
     except MeasureError as error:
         raise ModelBenchError(f"{folder / 'gain.raw'}: {error}") from error
-    measured["f_low"], measured["f_high"] = low, high
     measured["response"], measured["fit_misfit_db"] = fit_response(frequency, gain)
     for name in ("noise_gain", "inn", "inp", "out"):
         other, values = out_vector(folder, name)
@@ -438,7 +437,7 @@ def devices_deck(setting, groups, attached, bias):
         "pair_p": ("d1", "inp"), "pair_n": ("d2", "inn"), "load_1": ("d1",), "load_2": ("d2",),
         "stage_6": ("out",), "stage_7": ("src7",),
     }
-    gates = {"pair_p": "inp", "load_1": "d2", "stage_6": "d1"}
+    gates = {"pair_p": "inp", "load_1": "d2"}
     for name, chosen in groups.items():
         blocks.append(fixture(name, chosen, bias, CORE_NETS, sensed[name], gates.get(name)))
         for net in sensed[name]:
@@ -508,7 +507,7 @@ def run_devices(setting, bias, response):
     text, runs = devices_deck(setting, groups, attached, bias)
     folder, log = simulate(setting, "devices", text)
     value = {name: figure(log, name, folder) for name in
-             ("gm_pair_p", "gm_load_1", "gm_stage_6", "pair_p_tox", "pair_p_epsrox", "load_1_tox", "load_1_epsrox")}
+             ("gm_pair_p", "gm_load_1", "pair_p_tox", "pair_p_epsrox", "load_1_tox", "load_1_epsrox")}
     currents = {name: figure(log, f"current_{name}", folder) for name in list(groups) + list(attached)}
 
     drains = {name: drain_terms(folder, f"{name}_{net}") for name, net in
@@ -529,7 +528,7 @@ def run_devices(setting, bias, response):
         flicker[name] = (amplitude * cox * area(groups[name]) / value[gm_name] ** 2, alpha)
     return {
         "gm1": value["gm_pair_p"], "gm3": value["gm_load_1"], "drains": drains, "second": seconds,
-        "nodes": nodes, "flicker": flicker, "currents": currents, "attached": attached,
+        "nodes": nodes, "flicker": flicker, "currents": currents,
     }
 
 
@@ -658,27 +657,25 @@ def transistor_split(folder):
     except (post.PostError, RawFileError) as error:
         raise ModelBenchError(str(error)) from error
 
-    names = [name[len("onoise_"):] for name in plot.names if name.startswith("onoise_") and name != "onoise_spectrum"]
-    devices_found = {name for name in names if not any(name.startswith(other + "_") for other in names if other != name)}
+    entries = [(name[len("onoise_"):], values) for name, values in post.columns(plot)
+               if name.startswith("onoise_") and name != "onoise_spectrum"]
+    try:
+        devices_found = post.split_devices(entries, path)
+    except post.PostError as error:
+        raise ModelBenchError(str(error)) from error
     powers = {name: 0.0 for name, _, _ in TRANSISTOR_GROUPS}
     powers["other"] = 0.0
     counted = 0
-    for key, written in zip(plot.variables, plot.names):
-        name = written[len("onoise_"):] if written.startswith("onoise_") else None
-        if name is None or name in devices_found or name == "spectrum":
-            continue
-        device = next((device for device in devices_found if name.startswith(device + "_")), None)
-        if device is None:
-            raise ModelBenchError(f"{path}: {written} belongs to no device")
-        label = name[len(device) + 1:]
-        group = next((group for group, pattern, labels in TRANSISTOR_GROUPS
-                      if re.search(pattern, device) and (labels is None or label in labels)), "other")
-        density = np.real(plot.vectors[key]) ** 2 / gain_squared
-        try:
-            powers[group] += measure.integrate_psd(frequency, density, *model.BAND)
-        except MeasureError as error:
-            raise ModelBenchError(f"{path}: {written}: {error}") from error
-        counted += 1
+    for device, found in devices_found.items():
+        for label, values in found["parts"]:
+            group = next((group for group, pattern, labels in TRANSISTOR_GROUPS
+                          if re.search(pattern, device) and (labels is None or label in labels)), "other")
+            density = np.real(values) ** 2 / gain_squared
+            try:
+                powers[group] += measure.integrate_psd(frequency, density, *model.BAND)
+            except MeasureError as error:
+                raise ModelBenchError(f"{path}: {device} {label}: {error}") from error
+            counted += 1
     if not counted:
         raise ModelBenchError(f"{path}: no labelled noise parts")
     return {name: 1e6 * float(np.sqrt(power)) for name, power in powers.items()}
