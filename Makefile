@@ -4,6 +4,7 @@ TEMP ?=
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TEMP_FLAG := $(if $(TEMP),--temp $(TEMP))
 IREF_FLAG := $(if $(IREF),--iref-scale $(IREF))
+GAIN_FLAG := $(if $(GAIN_LOW),--gain-low $(GAIN_LOW))
 
 .PHONY: all channel noise model thd-sweep bench crossings plots devices sizing test signoff layout pex rules clean
 
@@ -13,7 +14,7 @@ channel:
 	signoff sim signoff/krespikeamp.toml channel --corner tt_1v20_37C
 
 noise:
-	$(PYTHON) -m krespike.bench noise --corner $(CORNER) $(TEMP_FLAG)
+	$(PYTHON) -m krespike.bench noise --corner $(CORNER) $(TEMP_FLAG) $(GAIN_FLAG)
 
 model:
 	$(PYTHON) -m krespike.modelbench --corner $(CORNER) $(TEMP_FLAG)
@@ -22,9 +23,9 @@ model:
 thd-sweep:
 	$(PYTHON) -m krespike.thdsweep
 
-# Any bench at any corner, for example make bench BENCH=ac CORNER=ff TEMP=0 IREF=0.9
+# Any bench at any corner, for example make bench BENCH=ac CORNER=ff TEMP=0 IREF=0.9 GAIN_LOW=1
 bench:
-	$(PYTHON) -m krespike.bench $(BENCH) --corner $(CORNER) $(TEMP_FLAG) $(IREF_FLAG)
+	$(PYTHON) -m krespike.bench $(BENCH) --corner $(CORNER) $(TEMP_FLAG) $(IREF_FLAG) $(GAIN_FLAG)
 
 # Each block's shortest bench at the crossings, outside CI, into doc/crossings.md
 crossings:

@@ -17,7 +17,8 @@ vdd vdd 0 {vdd}
 vsignal signal 0 dc 0
 Bsite site 0 V = v(signal)*(100u*sin(2*pi*1k*time) - 60u*exp(-pow((time-tspike)/0.24m, 2)) + 15u*exp(-pow((time-tspike-0.5m)/0.3m, 2)))
 vbath bath 0 dc 0
-Xbench site bath out sample vref vdd 0 krespike_bench_site
+vgain gain_drive 0 {gain_low*vdd}
+Xbench site bath gain_drive out sample vref vdd 0 krespike_bench_site
 
 .control
 alter vsignal dc = 1

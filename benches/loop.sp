@@ -11,25 +11,26 @@ krespikeamp OTA loop gain, broken at the gate of the inverting input
 * The loop is broken between the feedback node inn and the OTA's inverting gate. A 0 V source there
 * keeps the operating point, where one between the OTA output and its loads lost it. Middlebrook's
 * voltage and current injections together account for the gate's loading of inn.
-.subckt loop_channel electrode reference out vref iref vdd vss
+.subckt loop_channel electrode reference out vref iref gain_low vdd vss
 Xbias iref vbp vbpc vbn vdd vss krespike_bias
 Xmidrail vref vbn vdd vss krespike_midrail
-Xinput electrode reference inp inn out vref vc vpr vss krespike_input
-Xota inp gate out vbp vbpc vdd vss krespike_ota
+Xinput electrode reference inp inn out vref vc vpr gain_low vdd vss krespike_input
+Xota inp gate out vbp vbpc gain_low vdd vss krespike_ota
 Xservo vref vc vpr vbp vbn vdd vss krespike_servo
 Vinject inn gate dc 0 ac 0
 Iinject 0 gate dc 0 ac 0
 .ends loop_channel
 
-.subckt loop_site site bath out sample vref vdd vss
-Xsurround site bath electrode reference out sample iref vdd vss krespike_bench_surround
-Xchannel electrode reference out vref iref vdd vss loop_channel
+.subckt loop_site site bath gain_drive out sample vref vdd vss
+Xsurround site bath electrode reference out sample iref gain_drive gain_low vdd vss krespike_bench_surround
+Xchannel electrode reference out vref iref gain_low vdd vss loop_channel
 .ends loop_site
 
 vdd vdd 0 {vdd}
 vsite site 0 dc 0
 vbath bath 0 dc 0
-Xbench site bath out sample vref vdd 0 loop_site
+vgain gain_drive 0 {gain_low*vdd}
+Xbench site bath gain_drive out sample vref vdd 0 loop_site
 
 .include benches/opcheck.sp
 .control

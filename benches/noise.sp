@@ -12,7 +12,8 @@ krespikeamp input-referred noise, 50 Hz to 5 kHz
 vdd vdd 0 {vdd}
 vsite site 0 dc 0 ac 1
 vbath bath 0 dc 0
-Xbench site bath out sample vref vdd 0 krespike_bench_site
+vgain gain_drive 0 {gain_low*vdd}
+Xbench site bath gain_drive out sample vref vdd 0 krespike_bench_site
 
 .control
 op

@@ -24,17 +24,22 @@ Csample sample vss 2p
 Bref iref vss I={scale*1u}*(temper+273.15)/310.15*min(max(v(vdd,vss)/0.9,0),1)
 .ends krespike_bench_iref
 
-* Everything around the channel: both electrodes, the reference current and the multiplexer load. The
-* site source drives the site electrode and the bath source the reference electrode. Shunt capacitors
-* return to vss.
-.subckt krespike_bench_surround site bath electrode reference out sample iref vdd vss iscale=1
+* Everything around the channel: both electrodes, the reference current, the multiplexer load and the
+* gain setting's driver. The site source drives the site electrode and the bath source the reference
+* electrode. Shunt capacitors return to vss.
+.subckt krespike_bench_surround site bath electrode reference out sample iref gain_drive gain_low vdd vss iscale=1
 Xsite site electrode vss krespike_bench_electrode
 Xbath bath reference vss krespike_bench_electrode
 Xiref iref vdd vss krespike_bench_iref scale={iscale}
 Xmux out sample vdd vss krespike_bench_mux
+Rgain gain_drive gain_low 10k       ; sequencer output and its line
+Cgain gain_low vss 10f              ; line to the channel
 .ends krespike_bench_surround
 
-.subckt krespike_bench_site site bath out sample vref vdd vss iscale=1
-Xsurround site bath electrode reference out sample iref vdd vss krespike_bench_surround iscale={iscale}
-Xchannel electrode reference out vref iref vdd vss krespike_channel
+.subckt krespike_bench_site site bath gain_drive out sample vref vdd vss iscale=1
+Xsurround site bath electrode reference out sample iref gain_drive gain_low vdd vss krespike_bench_surround iscale={iscale}
+Xchannel electrode reference out vref iref gain_low vdd vss krespike_channel
 .ends krespike_bench_site
+
+* Gain setting, 40 dB unless a row sets gain_low = 1
+.param gain_low=0

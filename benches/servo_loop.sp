@@ -17,23 +17,24 @@ Xpseudo vref vpr vbn vss krespike_servo_pseudo
 Vinject replica_vc vc dc 0 ac 1
 .ends servo_opened
 
-.subckt servo_channel electrode reference out vref iref vdd vss
+.subckt servo_channel electrode reference out vref iref gain_low vdd vss
 Xbias iref vbp vbpc vbn vdd vss krespike_bias
 Xmidrail vref vbn vdd vss krespike_midrail
-Xinput electrode reference inp inn out vref vc vpr vss krespike_input
-Xota inp inn out vbp vbpc vdd vss krespike_ota
+Xinput electrode reference inp inn out vref vc vpr gain_low vdd vss krespike_input
+Xota inp inn out vbp vbpc gain_low vdd vss krespike_ota
 Xservo vref vc vpr vbp vbn vdd vss servo_opened
 .ends servo_channel
 
-.subckt servo_site site bath out sample vref vdd vss
-Xsurround site bath electrode reference out sample iref vdd vss krespike_bench_surround
-Xchannel electrode reference out vref iref vdd vss servo_channel
+.subckt servo_site site bath gain_drive out sample vref vdd vss
+Xsurround site bath electrode reference out sample iref gain_drive gain_low vdd vss krespike_bench_surround
+Xchannel electrode reference out vref iref gain_low vdd vss servo_channel
 .ends servo_site
 
 vdd vdd 0 {vdd}
 vsite site 0 dc 0
 vbath bath 0 dc 0
-Xbench site bath out sample vref vdd 0 servo_site
+vgain gain_drive 0 {gain_low*vdd}
+Xbench site bath gain_drive out sample vref vdd 0 servo_site
 
 .include benches/opcheck.sp
 .control

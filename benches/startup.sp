@@ -13,7 +13,8 @@ krespikeamp start-up from a supply ramp
 vdd vdd 0 pwl(0 0 100u {vdd})
 vsite site 0 dc 0
 vbath bath 0 dc 0
-Xbench site bath out sample vref vdd 0 krespike_bench_site
+vgain gain_drive 0 {gain_low*vdd}
+Xbench site bath gain_drive out sample vref vdd 0 krespike_bench_site
 
 .control
 * The operating point at zero supply is trivial, so abstol goes back to 1 pA here. At the 0.1 nA that the

@@ -1,4 +1,4 @@
-krespikeamp distortion at 4 mVpp and 1 kHz
+krespikeamp distortion at 0.4 Vpp output and 1 kHz
 .include circuits/krespike_input.sp
 .include circuits/krespike_ota_core.sp
 .include circuits/krespike_ota.sp
@@ -10,13 +10,16 @@ krespikeamp distortion at 4 mVpp and 1 kHz
 .include benches/opcheck.sp
 
 vdd vdd 0 {vdd}
-* The 4 mVpp tone is switched on after the operating-point check, whose transient must see a quiet site.
-vsite site 0 dc 0 sin(0 0 1k)
+* 4 mVpp at 40 dB and 8 mVpp at 34 dB, the same 0.4 Vpp at the output. The tone is switched on after
+* the operating-point check, whose transient must see a quiet site.
+vsignal signal 0 dc 0
+Bsite site 0 V = v(signal) * {2m * (1 + gain_low)} * sin(2 * pi * 1k * time)
 vbath bath 0 dc 0
-Xbench site bath out sample vref vdd 0 krespike_bench_site
+vgain gain_drive 0 {gain_low*vdd}
+Xbench site bath gain_drive out sample vref vdd 0 krespike_bench_site
 
 .control
-alter @vsite[sin] = [ 0 2m 1k ]
+alter vsignal dc = 1
 option method=gear
 save v(out) v(vref)
 tran 2u 30m 0 2u

@@ -1,11 +1,22 @@
 * krespike_input
-.subckt krespike_input electrode reference inp inn out vref vc vpr vss
+.subckt krespike_input electrode reference inp inn out vref vc vpr gain_low vdd vss
 
 * COUPLING AND FEEDBACK CAPACITORS
-XCinp inp electrode cap_cmim w=258u l=258u                 ; 100 pF, gate shot noise falls as 1/Cin, and 10 % of Ce
-XCinn inn reference cap_cmim w=258u l=258u                 ; matched to XCinp
-XCfp inp vref cap_cmim w=24.5u l=24.5u                     ; 0.90 pF, Cin/Cf of 111 makes up the electrode divider and the loop gain
-XCfn inn out cap_cmim w=24.5u l=24.5u                      ; matched to XCfp
+XCinp inp electrode cap_cmim w=305u l=305u                 ; 140 pF, every current at the input refers to the site as 1/Cin
+XCinn inn reference cap_cmim w=305u l=305u                 ; matched to XCinp
+XCfp inp vref cap_cmim w=28.3u l=28.3u                     ; Cf1, 1.2 pF, centres 40 dB after the electrode divider
+XCfn inn out cap_cmim w=28.3u l=28.3u                      ; matched to XCfp
+XCfp2 inp vref cap_cmim w=28.3u l=28.3u                    ; inp sees what inn sees in both settings
+XCfn2 inn plate cap_cmim w=28.3u l=28.3u                   ; Cf2 = Cf1, so the gain halves to 34 dB
+
+* GAIN SETTING
+* Cf2's far plate goes to out at 34 dB and to vref at 40 dB, so inn sees the same capacitance in both
+* settings. The switches sit on driven nodes only, never on inp or inn, where their junctions would leak.
+Xinv gain_high gain_low vdd vss sg13g2_inv_1
+XMplate_out_n plate gain_low out vss sg13_lv_nmos w=1u l=0.13u ng=1     ; 72 kOhm at ss, pole far above f_H
+XMplate_out_p plate gain_high out vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMplate_ref_n plate gain_high vref vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMplate_ref_p plate gain_low vref vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * PSEUDO-RESISTORS
 * Whole copies of the vpr diode's unit, so that each unit's zero-bias conductance is the diode's unit
@@ -16,7 +27,7 @@ XCfn inn out cap_cmim w=24.5u l=24.5u                      ; matched to XCfp
 * of inp and inn from vref does not reach the output.
 XMprp1 inp vpr vref vref sg13_lv_pmos w=0.15u l=40u ng=1   ; sets the inp bias
 XMprp2 inp vpr vref vref sg13_lv_pmos w=0.15u l=40u ng=1
-XMprn1 inn vpr tap tap sg13_lv_pmos w=0.15u l=40u ng=1     ; seen through a tenth of the swing, f_L near 20 Hz
+XMprn1 inn vpr tap tap sg13_lv_pmos w=0.15u l=40u ng=1     ; seen through a tenth of the swing, f_L near 15 Hz
 XMprn2 inn vpr tap tap sg13_lv_pmos w=0.15u l=40u ng=1
 
 * RECOVERY UNITS
@@ -37,7 +48,8 @@ XSn vss vc inn inn sg13_lv_pmos w=8u l=10u ng=8            ; matched to XSp
 * WIRE ESTIMATES
 Cw_inp inp vss 30f                                         ; Cin top plate to the pair
 Cw_inn inn vss 30f
-Cw_ep electrode vss 2p                                     ; Cin bottom plate to substrate, 0.03 fF/um2
-Cw_en reference vss 2p                                     ; Cin bottom plate to substrate
+Cw_ep electrode vss 2.8p                                   ; Cin bottom plate to substrate, 0.03 fF/um2
+Cw_en reference vss 2.8p                                   ; Cin bottom plate to substrate
+Cw_plate plate vss 30f                                     ; Cf2 bottom plate and the switches
 Cw_tap tap vss 5f
 .ends krespike_input

@@ -46,14 +46,29 @@ def run_label(corner, passives=False, iref_scale=None, mismatch=False, seed=1):
     return label
 
 
-def run(bench, process, temp=None, vdd=None, folder=None, iref_scale=None, passives=None, mismatch=False, seed=1):
+def with_gain_low(lines, gain_low, path):
+    """Set the gain setting after the deck's own default, as sign-off sets a row's parameters."""
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
+    if not ends:
+        raise spice.SpiceError(f"{path}: no .end line")
+    if not any("{gain_low" in line.replace(" ", "") for line in lines):
+        raise spice.SpiceError(f"{path}: the deck never uses {{gain_low}}")
+    return lines[:ends[-1]] + [f".param gain_low={gain_low:d}"] + lines[ends[-1]:]
+
+
+def run(bench, process, temp=None, vdd=None, folder=None, iref_scale=None, passives=None, mismatch=False, seed=1,
+        gain_low=None):
     corner = spice.corner(process, temp=temp, vdd=vdd, passives=passives)
     path, lines = deck_text(bench)
     if iref_scale is not None:
         lines = scaled_reference(lines, iref_scale, path)
+    if gain_low is not None:
+        lines = with_gain_low(lines, gain_low, path)
     header = spice.header(corner["process"], corner["vdd"], corner["temp"], corner["passives"], mismatch, seed)
     deck = "\n".join([lines[0], header] + lines[1:]) + "\n"
     label = run_label(corner, passives is not None, iref_scale, mismatch, seed)
+    if gain_low:
+        label += "_34db"
     folder = Path(folder) if folder else spice.ROOT / "build" / "bench" / bench / label
     log = spice.run(deck, folder)
     found = spice.figures(log)
@@ -72,15 +87,16 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, help="supply in V, in place of the corner's")
     parser.add_argument("--iref-scale", type=float, help="reference current as a share of nominal, for example 0.9")
     parser.add_argument("--passives", help="passive corner in place of the corner's: typ, bcs or wcs")
+    parser.add_argument("--gain-low", type=int, choices=(0, 1), help="1 for the 34 dB setting")
     args = parser.parse_args(argv)
     try:
         corner, found = run(args.bench, args.corner, args.temp, args.vdd, iref_scale=args.iref_scale,
-                            passives=args.passives)
+                            passives=args.passives, gain_low=args.gain_low)
     except (spice.SpiceError, post.PostError, MeasureError, RawFileError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
     print(f"# {args.bench} at {corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, "
-          f"{corner['passives']} passives, iref x{args.iref_scale or 1:g}, schematic")
+          f"{corner['passives']} passives, iref x{args.iref_scale or 1:g}, {34 if args.gain_low else 40} dB, schematic")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -202,7 +202,8 @@ def channel_deck(setting):
 vdd vdd 0 {{vdd}}
 vsite site 0 dc 0 ac 1
 vbath bath 0 dc 0
-Xbench site bath out sample vref vdd 0 krespike_bench_site
+vgain gain_drive 0 dc 0
+Xbench site bath gain_drive out sample vref vdd 0 krespike_bench_site
 
 .control
 op
@@ -255,12 +256,13 @@ def response_deck(setting):
 vdd vdd 0 {vdd}
 vsite site 0 dc 0 ac 0
 vbath bath 0 dc 0
-Xsurround site bath electrode reference out sample iref vdd 0 krespike_bench_surround
+vgain gain_drive 0 dc 0
+Xsurround site bath electrode reference out sample iref gain_drive gain_low vdd 0 krespike_bench_surround
 Xbias iref vbp vbpc vbn vdd 0 krespike_bias
 Xmidrail vref vbn vdd 0 krespike_midrail
-Xinput electrode reference inp inn_node out vref vc vpr 0 krespike_input
+Xinput electrode reference inp inn_node out vref vc vpr gain_low vdd 0 krespike_input
 vseries inn_node inn dc 0 ac 0
-Xota inp inn out vbp vbpc vdd 0 krespike_ota
+Xota inp inn out vbp vbpc gain_low vdd 0 krespike_ota
 Xservo vref vc vpr vbp vbn vdd 0 krespike_servo
 iinn 0 inn_node dc 0 ac 0
 iinp 0 inp dc 0 ac 0
@@ -575,7 +577,8 @@ vdd vdd 0 {{vdd}}
 * The tone is switched on after the operating-point check, whose transient must see a quiet site.
 vsite site 0 dc 0 sin(0 0 1k)
 vbath bath 0 dc 0
-Xbench site bath out sample vref vdd 0 krespike_bench_site
+vgain gain_drive 0 dc 0
+Xbench site bath gain_drive out sample vref vdd 0 krespike_bench_site
 
 .control
 option method=gear

@@ -71,9 +71,17 @@ def corner(process, temp=None, vdd=None, passives=None):
     return chosen
 
 
-def project_options(path=ROOT / "signoff" / "krespikeamp.toml"):
-    """The [spice] options of the sign-off configuration, so that own runs solve alike."""
-    return read_toml(path).get("spice", {}).get("options", "")
+def project_spice(path=ROOT / "signoff" / "krespikeamp.toml"):
+    """The [spice] options and included files of the sign-off configuration, so that own runs solve alike."""
+    table = read_toml(path).get("spice", {})
+    includes = []
+    for name in table.get("include", []):
+        if "$PDK_ROOT" in name:
+            name = name.replace("$PDK_ROOT", str(kit_root().parent))
+        if not Path(name).is_file():
+            raise SpiceError(f"{path}: [spice] include {name} is missing")
+        includes.append(name)
+    return table.get("options", ""), includes
 
 
 def header(process="tt", vdd=1.2, temp=37.0, passives="typ", mismatch=False, seed=1):
@@ -90,9 +98,10 @@ def header(process="tt", vdd=1.2, temp=37.0, passives="typ", mismatch=False, see
         f".lib {models}/cornerCAP.lib {cap}{suffix}",
         f".option seed={int(seed)}",
     ]
-    options = project_options()
+    options, includes = project_spice()
     if options:
         lines.append(f".option {options}")
+    lines += [f'.include "{name}"' for name in includes]
     lines += [
         f".temp {temp:g}",
         f".param vdd={vdd:g}",
