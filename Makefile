@@ -5,56 +5,70 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TEMP_FLAG := $(if $(TEMP),--temp $(TEMP))
 IREF_FLAG := $(if $(IREF),--iref-scale $(IREF))
 GAIN_FLAG := $(if $(GAIN_LOW),--gain-low $(GAIN_LOW))
+GDS := build/layout/krespike_ota_core.gds
+PACKAGES := build/requirements.stamp
+DRAW := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/krespike_ota_core.py
 
 .PHONY: all channel noise model thd-sweep bench crossings plots devices sizing test signoff layout pex rules clean
 
 all: test
 
-channel:
+# Every target that simulates the drawn core builds its layout first, and every Python step installs
+# the packages of requirements.txt once.
+$(PACKAGES): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p build
+	touch $@
+
+$(GDS): layout/krespike_ota_core.py
+	$(DRAW)
+
+channel: $(GDS) $(PACKAGES)
 	signoff sim signoff/krespikeamp.toml channel --corner tt_1v20_37C
 
-noise:
+noise: $(PACKAGES)
 	$(PYTHON) -m krespike.bench noise --corner $(CORNER) $(TEMP_FLAG) $(GAIN_FLAG)
 
-model:
+model: $(PACKAGES)
 	$(PYTHON) -m krespike.modelbench --corner $(CORNER) $(TEMP_FLAG)
 
 # THD against amplitude at the three corners, outside CI, into doc/thd_sweep.md
-thd-sweep:
+thd-sweep: $(PACKAGES)
 	$(PYTHON) -m krespike.thdsweep
 
 # Any bench at any corner, for example make bench BENCH=ac CORNER=ff TEMP=0 IREF=0.9 GAIN_LOW=1
-bench:
+bench: $(PACKAGES)
 	$(PYTHON) -m krespike.bench $(BENCH) --corner $(CORNER) $(TEMP_FLAG) $(IREF_FLAG) $(GAIN_FLAG)
 
 # Each block's shortest bench at the crossings, outside CI, into doc/crossings.md
-crossings:
+crossings: $(GDS) $(PACKAGES)
 	$(PYTHON) -m krespike.crossings
 
 # Datasheet curves from the schematic benches, outside sign-off, into doc/plots/
-plots:
+plots: $(PACKAGES)
 	$(PYTHON) -m krespike.noisedensity
 	$(PYTHON) -m krespike.curves
 
-devices:
+devices: $(PACKAGES)
 	$(PYTHON) -m krespike.devices --table
 
-sizing:
+sizing: $(PACKAGES)
 	$(PYTHON) -m krespike.sizing
 
-test:
+test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
+# Always redrawn, because the layout fault patches the script in a copy whose GDS may look newer
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/krespike_ota_core.py
+	$(DRAW)
 
-pex:
+pex: $(GDS)
 	signoff extract signoff/krespike_ota_core.toml
 
-rules:
-	$(PYTHON) -m krespike.layout_rules build/layout/krespike_ota_core.gds
+rules: $(GDS) $(PACKAGES)
+	$(PYTHON) -m krespike.layout_rules $(GDS)
 
-signoff:
+signoff: $(GDS) $(PACKAGES)
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
