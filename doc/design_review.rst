@@ -2,11 +2,22 @@ Design review
 =============
 
 The plan was reviewed against the specification before the first circuit, a second reading of the
-plan added three cases on the gate-current servo, and a reading of the revised DC path of the inputs and
-the drawn core added cases 15 to 19. Each case below was worked through by hand or by the
+plan added three cases on the gate-current servo, a reading of the revised DC path of the inputs and
+the drawn core added cases 15 to 19, and the reading of the third revision (the 34 dB setting and the
+site multiplexer) added cases 20 to 24. Each case below was worked through by hand or by the
 shortest simulation that shows it. The table keeps the failing case, how much it matters, what the
 design does about it, and the bench or run that covers it. "Exists" says whether that bench or run is
 in the project now.
+
+Cases 1 to 11 carry the numbers of the plan's review. Cases 15 to 19 are its findings 12 to 16, and
+cases 20 to 24 its findings 17 to 21. A figure of the design as built is from the named bench at
+commit 7f57139 (Cin of 140 pF), one nominal run per corner with the extracted core.
+
+The 34 dB setting is built. On inn, Cf2 (1.2 pF, equal to Cf1) has its far plate switched from vref
+to out, and a matching Cf2 goes from inp to vref. Cc2 (3.5 pF, equal to Cc) is switched in parallel
+with Cc at 34 dB, and its plate is parked on vss at 40 dB. Every switch is a kit lv transmission gate
+on a driven node, and each block complements gain_low with the kit's sg13g2_inv_1. The site
+multiplexer, the sequencer and the array bench are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -23,23 +34,27 @@ in the project now.
        would put f_low in the kHz range, shift the inputs and add several uVrms of shot noise.
      - blocks lower_corner, noise and the ss operating point
      - PMOS sinks at inp and inn carry the gate current, set by a replica servo. The model counts
-       gate and sink noise as i / (omega Cin), and Cin is 100 pF.
+       gate and sink noise as i / (omega Cin), and Cin is 140 pF.
      - devices/pmos_pair.sp at three corners; ac f_low_hz at ff; the noise bench's gate and sink
        parts; channel input_shift_mv; servo_loop
      - yes
    * - 2
-     - A pseudo-resistor bound of 16 GOhm puts f_low at ss below a sweep that starts at 0.01 Hz.
-     - risks lower_corner at ss
+     - A pseudo-resistor bound of 16 GOhm puts f_low at ss below a sweep that starts at 0.01 Hz. The
+       strings also add 1.3 to 1.8 uVrms at ff against a 1.0 uVrms line of the noise budget.
+     - risks lower_corner at ss and noise at ff
      - ac sweeps from 1e-4 Hz and prints no f_low_hz when its first point is within 10 dB of
-       midband.
-     - ac at every corner
+       midband. The strings gave way to four bias-tracked units, which read 0.86 uVrms each
+       (1.72 uVrms together) at ff and 1.08 V, above the 1.0 uVrms line, in a total of 5.40 uVrms
+       (noise bench).
+     - ac at every corner; noise at ff, split per device
      - yes
    * - 3
      - Pseudo-resistor distortion at 0.2 V peak can reach 0.55 % at ff for two devices.
      - risks thd at ff
      - The pseudo-resistor units on inn see a tenth of the output swing through the tap divider.
-       THD is 0.15 to 0.16 % over corners and mismatch (thd bench, extracted core).
-     - thd at every corner
+       THD at 4 mVpp is 0.13 to 0.14 % over the corners, and 0.08 to 0.10 % at 8 mVpp in the
+       34 dB setting (thd bench).
+     - thd and thd_low_gain at every corner; thd_mismatch
      - yes
    * - 4
      - A tone started at t = 0 leaves a 10 mV settling residual under the spike, and window leakage
@@ -51,9 +66,11 @@ in the project now.
    * - 5
      - A model without the input-node currents reads about 1 dB low at ff.
      - blocks model_agreement
-     - krespike/model.py adds gate, sink and pseudo-resistor noise at both inputs.
-     - model bench (model_agreement)
-     - no
+     - krespike/model.py adds gate, sink and pseudo-resistor noise at both inputs, and refers the
+       second stage, bias and vref noise to the input. The model reads 0.11 dB under the
+       transistors at ff (model bench).
+     - model_agreement at every corner (model bench); tests/test_model.py
+     - yes
    * - 6
      - PMOS flicker is about 2.5 times NMOS flicker (K of 1.0e-23 against 4e-24 V2 F), and ff at
        70 C is the noise corner.
@@ -64,7 +81,7 @@ in the project now.
    * - 7
      - At ss the tail keeps about 0.12 V, so a cascode does not fit.
      - risks upper_corner
-     - Single 60u/2u tail (two bias units) in weak inversion. ac prints tail_vsd_v, 0.18 V at ss.
+     - Single 60u/2u tail (two bias units) in weak inversion. ac prints tail_vsd_v, 0.20 V at ss.
      - ac at ss; the slow-and-cold crossing (doc/crossings.md)
      - yes
    * - 8
@@ -131,7 +148,7 @@ in the project now.
        which put 15 to 21 mV sigma of output offset at ff from the pair's offset alone.
      - risks the output offset at ff
      - The second stage runs at the mirror's density from the tail's number of bias units. ac prints
-       gs / g0 (0.44 to 1.14) and d1 - d2 (-2 to -6 mV). Two pseudo-resistor units per side lower
+       gs / g0 (0.24 to 0.67) and d1 - d2 (-2.2 to -6.2 mV). Two pseudo-resistor units per side lower
        the output's sensitivity to both.
      - output_offset_ss, _tt and _ff and thd_mismatch over ten samples at every corner
      - yes
@@ -141,9 +158,10 @@ in the project now.
      - risks noise at ff
      - The tail was swept at 2, 3 and 4 uA with the revised DC path, and 2 uA gave the lowest noise at
        ff, because the gate current falls with Vsg faster than the thermal noise rises
-       (doc/sizing.md).
-     - noise at ff, split per device
-     - yes, row unmet and pending
+       (doc/sizing.md). Cin then went from 100 to 140 pF for margin, and the noise row, held at
+       1.08, 1.2 and 1.32 V, reads 5.40 uVrms at ff and 1.08 V (5.41 uVrms at 34 dB, noise bench).
+     - noise and noise_low_gain at ff, split per device
+     - yes
    * - 18
      - A 150 mV offset does not fit the output's room at ss and 1.08 V.
      - minor
@@ -157,4 +175,60 @@ in the project now.
      - Recovery units on inp only. The start-up bench prints the settle time of out to 10 mV.
      - startup at every corner (startup_settle_s)
      - yes
-
+   * - 20
+     - The line reset dumps the previous site's charge into the shared vref. At tt and 40 dB a site
+       at +0.2 V puts 0.4 pC on about 68 pF of vref, which steps it by 6 mV. Each site sees vref
+       through a factor of about 2.2, so the next site is 6.9 mV off and the last 1.2 mV, -29 to
+       -44 dB per aggressor against -60 dB.
+     - serious, blocks array_crosstalk
+     - The line resets to vline from a second krespike_midrail, never to vref (not built). Cc2's
+       plate is parked on vss at 40 dB, so no disturbance of vref reaches d1 through it (built).
+     - array_crosstalk at every corner, each aggressor's own tone read in every other site's
+       samples
+     - no, not built yet (krespike_array and krespike_mux on signoff/pending)
+   * - 21
+     - A gain change re-settles through the pseudo-resistors, not within a few 1 / (2 pi f_H). The
+       charge on inn is conserved, so the output's offset is rescaled by the feedback ratio and
+       decays with tau_L (7 to 9 ms at 40 dB and 16 to 20 ms at 34 dB in the plan). An output at
+       -18 mV is still 15 mV off 5 ms after the change at ff.
+     - serious, risks every reading after a gain change
+     - A blanking time of five tau_L after each change, 0.1 s at 40 dB and 0.2 s at 34 dB, in the
+       datasheet. Cf2 equals Cf1, so out - vref jumps to 2 V_os going to 40 dB and to V_os / 2
+       going to 34 dB. f_low of 13.3 to 17.0 Hz at 40 dB and 6.6 to 8.5 Hz at 34 dB (ac bench)
+       puts five tau_L at 47 to 60 ms and 94 to 120 ms.
+     - gain_change (row gain_change_settled), both ways at every corner, from a mismatch sample
+       near the offset budget, out within 10 mV of its level within five tau_L of that sample;
+       the datasheet's blanking time
+     - yes, the bench and the blanking time land with the 34 dB setting
+   * - 22
+     - With the reset in period 1 and the site gate in periods 2 to 4, every transition falls on
+       the same kind of clock edge. The reset opening and the site gate closing share one edge,
+       with only driver skew between them, and sample falls on an edge that moves a gate.
+     - serious, blocks the array's slot timing
+     - Every gate closes on a falling edge and opens on a rising edge. At 1.6 MHz and eight periods
+       a slot, the reset is closed in the second half of period 1, the site gate from the middle of
+       period 2 to the end of period 8, and sample is high in the first half of period 8. Each
+       handover has 312 ns.
+     - array_gate_gap at every corner; the sequencer's bench checks the edge of every gate
+     - no, not built yet (krespike_array, krespike_mux and krespike_sequencer on
+       signoff/pending)
+   * - 23
+     - The array transient on the flow's gate netlist is too long for CI. PSP takes about 3 us a
+       device and iteration and 3.4 iterations a point, so 280 analog devices and about 550 in the
+       sequencer's cells take 8.5 ms a point, 23 to 34 minutes a corner for 1600 clock periods.
+     - minor
+     - CI runs the sequencer's RTL through d_cosim and Icarus, with kit standard-cell drivers as
+       transistors, expected at 10 to 20 minutes a corner with extracted cores. The gate-netlist
+       run is a make target whose result is recorded.
+     - the array bench's time per corner in the CI log
+     - no, not built yet (krespike_array and krespike_sequencer on signoff/pending)
+   * - 24
+     - Line settling is set by the Miller stage's local loop, not by the gate's RC. At tt and
+       40 dB, charge sharing pulls an output at +0.2 V by 67 mV, and the local loop recovers with
+       a time constant of about 1.0 us. At the 3.75 us hold 1.4 mV remains, plus 2.6 mV from the
+       outer loop, about 1 % of the excursion and not symmetric in polarity.
+     - minor
+     - Settling is budgeted from the local loop, and the array bench prints each site's error at
+       the hold.
+     - array_sites at every corner; the hold error per site
+     - no, not built yet (krespike_array and array_sites on signoff/pending)
