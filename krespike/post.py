@@ -14,10 +14,15 @@ SETTLE_S = 20e-3
 BAND_HZ = (50.0, 5e3)
 SUM_LIMIT_DB = 0.1
 PARTS_TOLERANCE = 1e-6         # relative, parts of a device against its total
-SETTLE_BAND_V = 10e-3         # start-up: out within this of its final level
+SETTLE_BAND_V = 10e-3         # out within this of its level after start-up or a gain change
 SPIKE_BEFORE_S = 1.5e-3
 SPIKE_AFTER_S = 3e-3
 TONE_GAP_S = 1e-3              # tone fit stops this long before the spike trough
+BLANKING_TAUS = 5              # gain change: out settles within this many tau_L of the setting entered
+WAIT_TAUS = 10                 # least wait after a gain edge, in tau_L of the setting entered
+LEVEL_GUARD_S = 0.1e-3         # out is read this long before a gain edge or the end of the run
+LEVEL_DRIFT_V = 1e-3           # largest span of out over the last two tau_L of a wait
+JUMP_DELAY_S = 1e-3            # jump read this long after a gain edge, once the loop's own transient is over
 
 LOG_ONLY = ("ac", "follower_loop", "servo_loop", "cmrr", "power")
 KINDS = ("thermal", "flicker", "shot", "other")
@@ -25,7 +30,7 @@ THERMAL_LABELS = {"idid", "ididedge", "rdrain", "rsource", "rgate", "rbulk", "rw
 SHOT_LABELS = {"igs", "igd", "igig", "ibs", "ibd"}
 
 # Operating-point bounds of the channel benches (benches/opcheck.sp prints the figures)
-OPERATING_POINT_BENCHES = ("ac", "noise", "thd", "loop", "servo_loop", "cmrr", "power", "channel")
+OPERATING_POINT_BENCHES = ("ac", "noise", "thd", "loop", "servo_loop", "cmrr", "power", "channel", "gain_change")
 REPLICA_MV = 10.0              # replica gate from vref
 INPUT_MV = 30.0                # inp from vref
 INVERTING_MV = 1.0             # inn from inp
@@ -381,9 +386,105 @@ def startup(folder, log):
     return {"startup_settle_s": float(time[outside[-1] + 1])}
 
 
+# GAIN CHANGE
+
+SETTING_ENTERED = {"rising": "34db", "falling": "40db"}
+
+
+def logic_edges(time, values, threshold, path, name):
+    """(time, 'rising' or 'falling') of every crossing of threshold, linearly interpolated."""
+    above = values > threshold
+    edges = []
+    for index in np.flatnonzero(above[1:] != above[:-1]):
+        fraction = (threshold - values[index]) / (values[index + 1] - values[index])
+        edge = time[index] + fraction * (time[index + 1] - time[index])
+        edges.append((float(edge), "rising" if above[index + 1] else "falling"))
+    if sorted(direction for _, direction in edges) != ["falling", "rising"]:
+        found = ", ".join(f"{direction} at {edge:.6g} s" for edge, direction in edges) or "none"
+        raise PostError(f"{path}: {name} should cross {threshold:.4g} V once each way, crosses {found}")
+    return edges
+
+
+def settle_time(time, deviation, band, path, where):
+    """Time at which deviation last comes back inside +-band."""
+    outside = np.flatnonzero(np.abs(deviation) > band)
+    if not len(outside):
+        raise PostError(f"{path}: out never leaves {band * 1e3:g} mV of its level {where}, so the edge had no effect")
+    last = outside[-1]
+    if last == len(deviation) - 1:
+        raise PostError(f"{path}: out is not back within {band * 1e3:g} mV of its level by the end of the wait {where}")
+    target = np.sign(deviation[last]) * band
+    fraction = (target - deviation[last]) / (deviation[last + 1] - deviation[last])
+    return float(time[last] + fraction * (time[last + 1] - time[last]))
+
+
+def gain_change(folder, log):
+    """Settling of out after each edge of gain_low, against five tau_L of the setting it enters."""
+    path = folder / "gain_change.raw"
+    log_path = folder / "run.log"
+    supply = log_figure(log, "op_vdd_v", log_path)
+    corner_hz = {setting: log_figure(log, f"f_low_{setting}_hz", log_path) for setting in SETTING_ENTERED.values()}
+    for setting, value in corner_hz.items():
+        if not value > 0:
+            raise PostError(f"{log_path}: f_low_{setting}_hz = {value:g} is not positive")
+
+    plot = plot_holding(path, "time")
+    time = vector(plot, "time", path)
+    output = vector(plot, "v(out)", path) - vector(plot, "v(vref)", path)
+    gain_low = vector(plot, "v(xbench.gain_low)", path)
+    try:
+        time, output = measure.samples(time, output, "time")
+        time, gain_low = measure.samples(time, gain_low, "time")
+    except MeasureError as error:
+        raise PostError(f"{path}: {error}") from error
+    edges = logic_edges(time, gain_low, supply / 2, path, "v(xbench.gain_low)")
+
+    def at(moment):
+        return float(np.interp(moment, time, output))
+
+    if edges[0][0] - LEVEL_GUARD_S < time[0]:
+        raise PostError(f"{path}: the record starts at {time[0]:g} s, less than {LEVEL_GUARD_S:g} s before the first edge")
+
+    # Its level is the DC level that out returns to, read at the end of the wait (just before the next
+    # edge or the end of the run), where out must have stayed within LEVEL_DRIFT_V for two tau_L.
+    figures = {}
+    ratios = []
+    for index, (edge, direction) in enumerate(edges):
+        setting = SETTING_ENTERED[direction]
+        where = f"after the edge to {setting[:2]} dB at {edge:.6g} s"
+        tau = 1 / (2 * np.pi * corner_hz[setting])
+        end = (edges[index + 1][0] if index + 1 < len(edges) else time[-1]) - LEVEL_GUARD_S
+        if end - edge < WAIT_TAUS * tau:
+            raise PostError(f"{path}: the wait {where} lasts {end - edge:.4g} s, under {WAIT_TAUS} tau_L "
+                            f"({WAIT_TAUS * tau:.4g} s)")
+        tail = (time >= end - 2 * tau) & (time <= end)
+        if np.count_nonzero(tail) < 2:
+            raise PostError(f"{path}: fewer than 2 points in the last two tau_L of the wait {where}")
+        span = float(np.ptp(output[tail]))
+        if span > LEVEL_DRIFT_V:
+            raise PostError(f"{path}: out still spans {span * 1e3:.3g} mV over the last two tau_L of the wait "
+                            f"{where}, so it has no level to settle to")
+        level = at(end)
+        before = at(edge - LEVEL_GUARD_S)
+
+        window = (time > edge) & (time <= end)
+        settle = settle_time(time[window], output[window] - level, SETTLE_BAND_V, path, where) - edge
+        five_tau = BLANKING_TAUS * tau
+        ratios.append(settle / five_tau)
+        figures.update({
+            f"to_{setting}_offset_before_mv": 1e3 * before,
+            f"to_{setting}_jump_mv": 1e3 * (at(edge + JUMP_DELAY_S) - before),
+            f"to_{setting}_settle_ms": 1e3 * settle,
+            f"to_{setting}_five_tau_ms": 1e3 * five_tau,
+        })
+    figures["gain_change_settled"] = measure.worst(ratios, "max")
+    return figures
+
+
 # MAIN
 
-BENCHES = {"thd": thd, "noise": noise, "channel": channel, "loop": loop, "startup": startup}
+BENCHES = {"thd": thd, "noise": noise, "channel": channel, "loop": loop, "startup": startup,
+           "gain_change": gain_change}
 
 
 def figures(bench, folder):

@@ -419,3 +419,141 @@ def test_startup_without_the_output_fails(tmp_path, monkeypatch, capsys):
     code, found, out, err = run_post("startup", tmp_path, monkeypatch, capsys)
     assert code != 0 and out == ""
     assert "startup.raw" in err and "v(out)" in err
+
+
+# GAIN CHANGE
+
+GAIN_EDGES = (30e-3, 430e-3)
+GAIN_STOP = 730e-3
+GAIN_F_LOW = {"40db": 15.0, "34db": 7.5}
+
+
+def five_tau_ms(setting, f_low=GAIN_F_LOW):
+    return 1e3 * 5 / (2 * np.pi * f_low[setting])
+
+
+def gain_log(f_low=GAIN_F_LOW):
+    return CLEAN_LOG + "".join(f"f_low_{setting}_hz = {value}\n" for setting, value in f_low.items())
+
+
+def make_gain_change(folder, tau_to_34db, tau_to_40db, offset=-0.1, glitch=0.0, extra=None, log=None):
+    """Offset halved at the edge to 34 dB and doubled at the edge back to 40 dB, each decaying to the offset."""
+    to_34db, to_40db = GAIN_EDGES
+    fine = np.concatenate([edge + np.arange(1, 200) * 1e-6 for edge in GAIN_EDGES])
+    edges = [to_34db, to_34db + 2e-9, to_40db, to_40db + 2e-9]
+    time = np.unique(np.concatenate([np.linspace(0, GAIN_STOP, 14601), fine, edges]))
+    gain_low = np.interp(time, [0, *edges, GAIN_STOP], [0, 0, 1.2, 1.2, 0, 0])
+    out = np.full_like(time, offset)
+    low = (time > to_34db) & (time <= to_40db)
+    out[low] -= 0.5 * offset * np.exp(-(time[low] - to_34db) / tau_to_34db)
+    high = time > to_40db
+    out[high] += offset * np.exp(-(time[high] - to_40db) / tau_to_40db)
+    for edge in GAIN_EDGES:
+        after = time > edge
+        out[after] += glitch * np.exp(-(time[after] - edge) / 10e-6)
+    if extra is not None:
+        out += extra(time)
+    vref = np.full_like(time, 0.6)
+    write_raw(folder / "gain_change.raw", "Transient Analysis",
+              [("time", "time", time), ("v(out)", "voltage", vref + out), ("v(vref)", "voltage", vref),
+               ("v(xbench.gain_low)", "voltage", gain_low)])
+    (folder / "run.log").write_text(gain_log() if log is None else log)
+
+
+@pytest.mark.parametrize("tau_to_34db, tau_to_40db, worst", [(20e-3, 10e-3, "40db"), (40e-3, 5e-3, "34db"),
+                                                             (80e-3, 5e-3, "34db")])
+def test_gain_change_settling_of_known_exponentials(tmp_path, monkeypatch, capsys, tau_to_34db, tau_to_40db, worst):
+    make_gain_change(tmp_path, tau_to_34db, tau_to_40db)
+    code, found, out, err = run_post("gain_change", tmp_path, monkeypatch, capsys)
+    assert code == 0, err
+    # 50 mV at 34 dB and 100 mV at 40 dB, each back within 10 mV of its value at the end of the wait
+    waits = {"34db": GAIN_EDGES[1] - GAIN_EDGES[0] - 1e-4, "40db": GAIN_STOP - GAIN_EDGES[1] - 1e-4}
+    jumps = {"34db": (0.05, tau_to_34db), "40db": (0.1, tau_to_40db)}
+    settle = {setting: -1e3 * tau * np.log(0.01 / jump + np.exp(-waits[setting] / tau))
+              for setting, (jump, tau) in jumps.items()}
+    ratio = {setting: settle[setting] / five_tau_ms(setting) for setting in settle}
+    for setting in settle:
+        assert found[f"to_{setting}_settle_ms"] == pytest.approx(settle[setting], rel=1e-3)
+        assert found[f"to_{setting}_five_tau_ms"] == pytest.approx(five_tau_ms(setting), rel=1e-5)
+    before_40db = -100 + 50 * np.exp(-waits["34db"] / tau_to_34db)
+    assert found["to_34db_offset_before_mv"] == pytest.approx(-100, abs=1e-3)
+    assert found["to_40db_offset_before_mv"] == pytest.approx(before_40db, abs=1e-3)
+    assert found["to_34db_jump_mv"] == pytest.approx(50 * np.exp(-1e-3 / tau_to_34db), rel=1e-3)
+    assert found["to_40db_jump_mv"] == pytest.approx(-100 - 100 * np.exp(-1e-3 / tau_to_40db) - before_40db, rel=1e-3)
+    assert found["gain_change_settled"] == pytest.approx(ratio[worst], rel=1e-3)
+
+
+def test_gain_change_settles_after_the_last_exit_of_a_glitch(tmp_path, monkeypatch, capsys):
+    # jumps of +2.5 and -5 mV stay inside the band, so each settle time is that of the 150 mV glitch on top
+    make_gain_change(tmp_path, 20e-3, 10e-3, offset=-5e-3, glitch=0.15)
+    code, found, out, err = run_post("gain_change", tmp_path, monkeypatch, capsys)
+    assert code == 0, err
+    assert found["to_34db_settle_ms"] == pytest.approx(1e-2 * np.log(0.15 / 7.5e-3), abs=5e-4)
+    assert found["to_40db_settle_ms"] == pytest.approx(1e-2 * np.log(0.15 / 15e-3), abs=5e-4)
+
+
+@pytest.mark.parametrize("extra, message", [
+    (lambda time: np.where(time > GAIN_EDGES[0], 0.05 * (time - GAIN_EDGES[0]), 0.0), "no level to settle to"),
+    (lambda time: np.where(time > GAIN_EDGES[1], 0.02 * np.sin(2 * np.pi * 50 * time), 0.0), "no level to settle to"),
+])
+def test_gain_change_that_never_settles_fails(tmp_path, monkeypatch, capsys, extra, message):
+    make_gain_change(tmp_path, 20e-3, 10e-3, extra=extra)
+    code, found, out, err = run_post("gain_change", tmp_path, monkeypatch, capsys)
+    assert code != 0 and out == ""
+    assert message in err and "gain_change.raw" in err
+
+
+def test_gain_change_without_a_jump_fails(tmp_path, monkeypatch, capsys):
+    make_gain_change(tmp_path, 20e-3, 10e-3, offset=-5e-3)
+    code, found, out, err = run_post("gain_change", tmp_path, monkeypatch, capsys)
+    assert code != 0 and out == ""
+    assert "never leaves 10 mV" in err
+
+
+def test_gain_change_wait_shorter_than_ten_tau_fails(tmp_path, monkeypatch, capsys):
+    make_gain_change(tmp_path, 20e-3, 10e-3, log=gain_log(dict(GAIN_F_LOW, **{"34db": 2.0})))
+    code, found, out, err = run_post("gain_change", tmp_path, monkeypatch, capsys)
+    assert code != 0 and out == ""
+    assert "under 10 tau_L" in err
+
+
+@pytest.mark.parametrize("log, message", [
+    (CLEAN_LOG + "f_low_40db_hz = 15\n", "no line 'f_low_34db_hz = ...'"),
+    (CLEAN_LOG + "f_low_40db_hz = 15\nf_low_34db_hz = 7.5Hz\n", "unparsable line"),
+    (CLEAN_LOG + "f_low_40db_hz = 0\nf_low_34db_hz = 7.5\n", "is not positive"),
+])
+def test_gain_change_with_a_bad_corner_line_fails(tmp_path, monkeypatch, capsys, log, message):
+    make_gain_change(tmp_path, 20e-3, 10e-3, log=log)
+    code, found, out, err = run_post("gain_change", tmp_path, monkeypatch, capsys)
+    assert code != 0 and out == ""
+    assert message in err and "run.log" in err
+
+
+def test_gain_change_with_one_edge_fails(tmp_path, monkeypatch, capsys):
+    make_gain_change(tmp_path, 20e-3, 10e-3)
+    raw = tmp_path / "gain_change.raw"
+    time = np.linspace(0, GAIN_STOP, 7301)
+    vref = np.full_like(time, 0.6)
+    write_raw(raw, "Transient Analysis",
+              [("time", "time", time), ("v(out)", "voltage", vref - 0.1), ("v(vref)", "voltage", vref),
+               ("v(xbench.gain_low)", "voltage", np.where(time > GAIN_EDGES[0], 1.2, 0.0))])
+    code, found, out, err = run_post("gain_change", tmp_path, monkeypatch, capsys)
+    assert code != 0 and out == ""
+    assert "once each way" in err and "rising at" in err
+
+
+@pytest.mark.parametrize("damage", ["missing", "truncated", "no gain_low"])
+def test_gain_change_with_a_bad_raw_file_fails(tmp_path, monkeypatch, capsys, damage):
+    make_gain_change(tmp_path, 20e-3, 10e-3)
+    raw = tmp_path / "gain_change.raw"
+    if damage == "missing":
+        raw.unlink()
+    elif damage == "truncated":
+        raw.write_bytes(raw.read_bytes()[:-1000])
+    else:
+        time = np.linspace(0, GAIN_STOP, 7301)
+        write_raw(raw, "Transient Analysis", [("time", "time", time), ("v(out)", "voltage", np.full_like(time, 0.5)),
+                                              ("v(vref)", "voltage", np.full_like(time, 0.6))])
+    code, found, out, err = run_post("gain_change", tmp_path, monkeypatch, capsys)
+    assert code != 0 and out == ""
+    assert "gain_change.raw" in err
