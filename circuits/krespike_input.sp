@@ -42,8 +42,8 @@ XRbottom tap vref vss rhigh w=0.5u l=338u                  ; 1 MOhm, tap at a te
 * GATE-CURRENT SINKS
 * PMOS in their own wells on the input nodes, because an NMOS sink leaks more than the gate current at
 * tt and ff even with its gate at vss.
-XSp vss vc inp inp sg13_lv_pmos w=8u l=10u ng=8            ; eight replica units, subthreshold, carries the pair's gate current
-XSn vss vc inn inn sg13_lv_pmos w=8u l=10u ng=8            ; matched to XSp
+XSp vss vc inp inp sg13_lv_pmos w=2u l=20u ng=2            ; its drain junction leaks 2 pA at ff whatever vc is, under the 5 pA it carries at iref 0.9
+XSn vss vc inn inn sg13_lv_pmos w=2u l=20u ng=2            ; matched to XSp
 
 * WIRE ESTIMATES
 Cw_inp inp vss 30f                                         ; Cin top plate to the pair

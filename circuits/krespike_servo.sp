@@ -12,7 +12,7 @@ Xpseudo vref vpr vbn vss krespike_servo_pseudo
 XMsrc src vbp vdd vdd sg13_lv_pmos w=30u l=2u ng=1          ; one bias unit, the current of one pair device
 XMrep drain gate src src sg13_lv_pmos w=200u l=3u ng=16   ; copy of XM1
 XMload drain drain vss vss sg13_lv_nmos w=8u l=40u ng=8    ; copy of the mirror diode, so the drain sits where d2 does
-XMsink vss vc gate gate sg13_lv_pmos w=8u l=10u ng=8       ; copy of each input sink
+XMsink vss vc gate gate sg13_lv_pmos w=2u l=20u ng=2       ; copy of each input sink
 XCint gate vss cap_cmim w=36u l=36u                        ; 2 pF, sets the loop crossover with the amplifier gain
 Cw_gate gate vss 10f
 .ends krespike_servo_replica
