@@ -1,23 +1,41 @@
-# False operating point at ss, mismatch sample 2, all-schematic netlist
+# False operating points at ss on the all-schematic netlist
 
-With the pair at 200u/3u, the ac and thd benches at ss_1v08_0C, mismatch sample 2, on the all-schematic
-netlist (`signoff sim signoff/krespikeamp.toml ac --schematic`) accept an operating point with inn 18.7 mV
-above inp and out 288 mV above vref, after dynamic gmin stepping failed and true gmin stepping
-completed. The operating-point check rejects that point, and the stillness transient that starts from it
-stops at 0.5 ns with "Timestep too small". The rows lower_corner_mismatch, output_offset_ss and
-thd_mismatch are therefore not measured on this netlist at ss.
+At ss_1v08_0C some mismatch samples of the all-schematic netlist (`signoff sim signoff/krespikeamp.toml
+ac --schematic`, and the same for thd) end their operating-point search with vc at the top of the servo's
+range and the inputs pulled far below vref. Dynamic gmin stepping, true gmin stepping and source stepping
+all fail, and ngspice falls back to a transient operating point. The benches' own check rejects that
+point, so the three ss rows over samples are not measured on this netlist.
 
-The sign-off netlist, with the extracted core, finds the circuit's own point at the same sample (output
-offset within 4.7 mV) and meets every row, and so do the other 29 samples of the all-schematic netlist.
+| design | failing samples, all-schematic, ss | point accepted |
+|---|---|---|
+| pair 200u/3u, Cin 100 pF (commit 2907be0) | ac and thd sample 2 | inn 18.7 mV above inp, out 288 mV above vref, after failed dynamic gmin stepping |
+| Cin 140 pF with the 34 dB setting (commit 7f57139) | thd sample 10 | transient operating point, out 260 mV below vref, vc 0.93 V |
+| sinks at w=2u l=20u ng=2 (commit 6ed04ec) | ac samples 3 and 10, thd sample 10 | transient operating point, out 250 to 340 mV below vref, vc 0.93 V |
+
+The sign-off netlist, with the extracted core, finds the circuit's own point at every one of these
+samples and meets every row. Which samples fail moves with every change to the netlist, because the
+mismatch draws follow the device order, so the sample number itself means nothing.
 
 ## Cause
 
-Not found yet. The point is not a state of the circuit: with out 288 mV high the OTA would drive out
-down, and the transient cannot continue from it. The earlier ss failures of this kind
-(doc/failures/ss_operating_point.md) came from too little conductance at the inputs. The 200u/3u pair
-carries a smaller net gate current, so the sinks run closer to their own leakage at ss, which may leave
-gmin stepping a flatter path to follow.
+Not found. The accepted points are not states of the circuit: the stillness transient cannot continue
+from them. Every input node is held by pA currents behind about 1 GOhm, and at ss and 0 C the gate
+currents are smallest, so the system that Newton solves is close to singular along the servo's loop
+through the replica gate. The schematic core carries about 20 % more overlap tunnelling current than
+the extracted one (pre_layout = 1), which moves the balance.
+
+## Aids tried on the failing samples (commit 6ed04ec)
+
+| aid | result |
+|---|---|
+| .nodeset of vc at 0.3 V, below its level at every corner, in benches/opcheck.sp | thd sample 10 converged to its own point, but ac samples 1, 3 and 10 fell back, so it was not kept |
+| .option gminsteps=100, srcsteps=100 or both | no change |
+| .option rshunt=1e15 (0.5 fA at the inputs) | ac sample 3 converged, sample 10 did not |
+| .option gmin=1e-15 | ac sample 10 converged, sample 3 did not |
+
+None of them finds the point at every sample, and none is used.
 
 ## Status
 
-Open, and listed in signoff/pending under a project key. The sign-off rows are met.
+Open, and listed in signoff/pending under a project key. The sign-off rows are met on the extracted
+core.
