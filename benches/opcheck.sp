@@ -3,6 +3,13 @@
 * resistors, so nothing in the solver checks their KCL. The point that Newton accepts is printed for
 * the post script to bound, and a short transient from it must leave it where it is. Every channel
 * bench includes this block ahead of its own, with the channel at xbench.xchannel.
+
+* SOLVER AID
+* Newton starts the nodes behind tera-ohm elements at mid-rail, where the circuit holds them. Started
+* from vss, gmin and source stepping both failed at some ss mismatch samples, and the transient
+* fallback left vc at the top of the servo's range with the inputs pulled low.
+.nodeset v(xbench.xchannel.inp)={vdd/2} v(xbench.xchannel.inn)={vdd/2} v(out)={vdd/2}
++ v(xbench.xchannel.xservo.gate)={vdd/2}
 .control
 op
 let op_vdd_v = v(vdd)
