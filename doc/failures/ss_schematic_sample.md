@@ -11,9 +11,11 @@ point, so the three ss rows over samples are not measured on this netlist.
 | pair 200u/3u, Cin 100 pF (commit 2907be0) | ac and thd sample 2 | inn 18.7 mV above inp, out 288 mV above vref, after failed dynamic gmin stepping |
 | Cin 140 pF with the 34 dB setting (commit 7f57139) | thd sample 10 | transient operating point, out 260 mV below vref, vc 0.93 V |
 | sinks at w=2u l=20u ng=2 (commit 6ed04ec) | ac samples 3 and 10, thd sample 10 | transient operating point, out 250 to 340 mV below vref, vc 0.93 V |
+| the same, with the nodeset below (as built) | ac sample 10, thd sample 10 | transient operating point, out 235 mV below vref, vc 0.93 V |
 
-The sign-off netlist, with the extracted core, finds the circuit's own point at every one of these
-samples and meets every row. Which samples fail moves with every change to the netlist, because the
+The sign-off netlist, with the extracted core, met every row at these samples until the sinks were made
+smaller. Then its thd sample 1 at ss fell back in the same way (`signoff run signoff/krespikeamp.toml`
+at commit ce994ff ended SIGNOFF FAIL on thd_mismatch), which made the aid below part of every bench. Which samples fail moves with every change to the netlist, because the
 mismatch draws follow the device order, so the sample number itself means nothing.
 
 ## Cause
@@ -24,7 +26,7 @@ currents are smallest, so the system that Newton solves is close to singular alo
 through the replica gate. The schematic core carries about 20 % more overlap tunnelling current than
 the extracted one (pre_layout = 1), which moves the balance.
 
-## Aids tried on the failing samples (commit 6ed04ec)
+## Aids tried on the failing samples (commit 6ed04ec and after)
 
 | aid | result |
 |---|---|
@@ -32,8 +34,14 @@ the extracted one (pre_layout = 1), which moves the balance.
 | .option gminsteps=100, srcsteps=100 or both | no change |
 | .option rshunt=1e15 (0.5 fA at the inputs) | ac sample 3 converged, sample 10 did not |
 | .option gmin=1e-15 | ac sample 10 converged, sample 3 did not |
+| .nodeset of inp, inn, out and the replica gate at vdd / 2 | the sign-off netlist's thd sample 1 and the all-schematic ac sample 3 converged to their own points; all-schematic ac sample 10 and thd sample 10 did not. Kept in benches/opcheck.sp for every channel bench |
+| that nodeset with .option gmin=1e-14 | ac sample 10 converged, sample 5 fell back in its place, so it was not kept |
 
-None of them finds the point at every sample, and none is used.
+The nodeset is the aid that every channel bench now uses alike, and the operating-point check still
+bounds the point that Newton finds from it. With it, `signoff run signoff/krespikeamp.toml` meets every
+sample row at every corner (commit c33376a). The failing all-schematic samples show one more thing: the
+operating point that the stillness transient computes next, starting from the false point, is the
+circuit's own (out within 1 mV of vref), so the circuit has its point there and the first solve misses it.
 
 ## Status
 
