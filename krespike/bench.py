@@ -10,6 +10,7 @@ from krespike.rawfile import RawFileError
 
 BENCHES = spice.ROOT / "benches"
 BLOCK_CHECKS = "blocks/"
+CORE_INCLUDE = ".include circuits/krespike_ota_core.sp"
 
 
 def deck_text(bench):
@@ -31,6 +32,17 @@ def scaled_reference(lines, scale, path):
     lines = list(lines)
     for index in instances:
         lines[index] = f"{lines[index]} iscale={scale:g}"
+    return lines
+
+
+def with_core(lines, netlist, path):
+    """Deck lines with an extracted netlist of the OTA core included in place of its schematic."""
+    places = [index for index, line in enumerate(lines) if line.strip() == CORE_INCLUDE]
+    if not places:
+        raise spice.SpiceError(f"{path}: no line '{CORE_INCLUDE}' to put the extracted core in place of")
+    lines = list(lines)
+    for index in places:
+        lines[index] = f'.include "{netlist}"'
     return lines
 
 
@@ -57,9 +69,11 @@ def with_gain_low(lines, gain_low, path):
 
 
 def run(bench, process, temp=None, vdd=None, folder=None, iref_scale=None, passives=None, mismatch=False, seed=1,
-        gain_low=None):
+        gain_low=None, core=None):
     corner = spice.corner(process, temp=temp, vdd=vdd, passives=passives)
     path, lines = deck_text(bench)
+    if core is not None:
+        lines = with_core(lines, core, path)
     if iref_scale is not None:
         lines = scaled_reference(lines, iref_scale, path)
     if gain_low is not None:

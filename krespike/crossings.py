@@ -22,7 +22,7 @@ WORKERS = 2
 
 # EXTRACTED CORE
 CORE_CELL = "krespike_ota_core"
-CORE_INCLUDE = ".include circuits/krespike_ota_core.sp"
+CORE_INCLUDE = bench.CORE_INCLUDE
 CORE_NETLIST = spice.ROOT / "build" / "extracted" / "krespike_ota_core.spice"
 CORE_STEPS = (("make", "layout"), ("signoff", "extract", "signoff/krespike_ota_core.toml"))
 
@@ -192,14 +192,9 @@ def build_core(steps=CORE_STEPS, netlist=CORE_NETLIST):
 
 def with_core(lines, netlist, path):
     """Deck lines with the extracted core included in place of its schematic."""
-    places = [index for index, line in enumerate(lines) if line.strip() == CORE_INCLUDE]
-    if not places:
+    if not any(line.strip() == CORE_INCLUDE for line in lines):
         raise CrossingsError(f"{path}: no line '{CORE_INCLUDE}' to put the extracted core in place of")
-    netlist = check_core(netlist)
-    lines = list(lines)
-    for index in places:
-        lines[index] = f'.include "{netlist}"'
-    return lines
+    return bench.with_core(lines, check_core(netlist), path)
 
 
 def uses_core(deck):

@@ -48,3 +48,37 @@ def test_unknown_passive_corner_is_named(capsys):
         spice.corner("ff", passives="nopassive")
     assert bench.main(["ac", "--corner", "ff", "--passives", "nopassive"]) == 1
     assert "nopassive" in capsys.readouterr().err
+
+
+def test_gain_setting_follows_the_deck_default():
+    lines = ["title", ".param gain_low=0", "vgain gain_drive 0 {gain_low*vdd}", ".end"]
+    set_low = bench.with_gain_low(lines, 1, "deck.sp")
+    assert set_low[-2:] == [".param gain_low=1", ".end"]
+    assert set_low.index(".param gain_low=1") > set_low.index(".param gain_low=0")
+
+
+def test_gain_setting_needs_a_deck_that_uses_it():
+    with pytest.raises(spice.SpiceError, match="never uses"):
+        bench.with_gain_low(["title", "vdd vdd 0 {vdd}", ".end"], 1, "deck.sp")
+    with pytest.raises(spice.SpiceError, match="no .end"):
+        bench.with_gain_low(["title", "vgain gain_drive 0 {gain_low*vdd}"], 1, "deck.sp")
+
+
+def test_extracted_core_replaces_the_schematic_include():
+    lines = ["title", ".include circuits/krespike_input.sp", bench.CORE_INCLUDE, ".end"]
+    replaced = bench.with_core(lines, "/build/core.spice", "deck.sp")
+    assert replaced[2] == '.include "/build/core.spice"'
+    assert replaced[1] == lines[1]
+    with pytest.raises(spice.SpiceError, match="no line"):
+        bench.with_core(lines[:2] + lines[3:], "/build/core.spice", "deck.sp")
+
+
+def test_own_runs_take_the_configuration_options_and_includes(tmp_path):
+    config = tmp_path / "channel.toml"
+    included = tmp_path / "cells.spice"
+    included.write_text("* cells\n")
+    config.write_text(f'[spice]\noptions = "abstol=1e-10"\ninclude = ["{included}"]\n')
+    assert spice.project_spice(config) == ("abstol=1e-10", [str(included)])
+    config.write_text(f'[spice]\ninclude = ["{tmp_path / "none.spice"}"]\n')
+    with pytest.raises(spice.SpiceError, match="none.spice is missing"):
+        spice.project_spice(config)
