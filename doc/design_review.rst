@@ -192,14 +192,15 @@ multiplexer, the sequencer and the array bench are not built yet.
        decays with tau_L (7 to 9 ms at 40 dB and 16 to 20 ms at 34 dB in the plan). An output at
        -18 mV is still 15 mV off 5 ms after the change at ff.
      - serious, risks every reading after a gain change
-     - A blanking time of five tau_L after each change, 0.1 s at 40 dB and 0.2 s at 34 dB, in the
-       datasheet. Cf2 equals Cf1, so out - vref jumps to 2 V_os going to 40 dB and to V_os / 2
-       going to 34 dB. f_low of 13.3 to 17.0 Hz at 40 dB and 6.6 to 8.5 Hz at 34 dB (ac bench)
-       puts five tau_L at 47 to 60 ms and 94 to 120 ms.
-     - gain_change (row gain_change_settled), both ways at every corner, from a mismatch sample
-       near the offset budget, out within 10 mV of its level within five tau_L of that sample;
-       the datasheet's blanking time
-     - yes, the bench and the blanking time land with the 34 dB setting
+     - A blanking time of five tau_L after each change, given in the datasheet as 150 ms entering
+       34 dB and 75 ms entering 40 dB, the longest five tau_L of runs with out held near the offset
+       budget. Cf2 equals Cf1, so out - vref jumps by about half its offset going to 34 dB and by
+       about its whole offset going back to 40 dB.
+     - gain_change (row gain_change_settled), both ways at every corner over ten mismatch samples,
+       out within 10 mV of its level against five tau_L of the same sample's own f_low (worst 0.10
+       of five tau_L, ff sample 7, the sample farthest from vref). A current into inn puts out near
+       the offset budget in runs outside CI (worst 0.54 of five tau_L, doc/datasheet.md)
+     - yes
    * - 22
      - With the reset in period 1 and the site gate in periods 2 to 4, every transition falls on
        the same kind of clock edge. The reset opening and the site gate closing share one edge,

@@ -1,12 +1,12 @@
 # krespikeamp datasheet
 
-krespikeamp amplifies the signal of one electrode site by 40 dB from about 20 Hz to 6.5 kHz and drives
-the site multiplexer from an output at mid-rail. The site electrode and the reference electrode are
-AC-coupled through 100 pF cap_cmim capacitors into a two-stage Miller OTA with a PMOS input pair.
-Feedback capacitors of 0.90 pF set the gain, and bias-tracked PMOS pseudo-resistors set the DC level of
-both inputs. The output is out - vref = (Cin / Cf) (electrode - reference), with no inversion. The input
-noise is 5.91 uVrms at worst (ff, 1.32 V, 70 C) over 50 Hz to 5 kHz with the OTA core drawn and
-extracted.
+krespikeamp amplifies the signal of one electrode site by 40 dB, or by 34 dB with gain_low high, from
+about 15 Hz to 6.3 kHz, and drives the site multiplexer from an output at mid-rail. The site electrode
+and the reference electrode are AC-coupled through 140 pF cap_cmim capacitors into a two-stage Miller
+OTA with a PMOS input pair. Feedback capacitors of 1.2 pF set the gain, and bias-tracked PMOS
+pseudo-resistors set the DC level of both inputs. The output is out - vref = (Cin / Cf) (electrode -
+reference), with no inversion. The input noise over 50 Hz to 5 kHz is 5.40 uVrms at worst (ff, 70 C,
+1.08 V) with the OTA core drawn and extracted, in both gain settings.
 
 ## Ports
 
@@ -14,21 +14,50 @@ extracted.
 |---|---|---|
 | electrode | in | site electrode, AC-coupled |
 | reference | in | reference electrode, AC-coupled |
-| out | out | channel output, vref plus 100 times the difference, into 2 pF through the multiplexer switch |
+| out | out | channel output, vref plus 100 (or 50) times the difference, into 2 pF through the multiplexer switch |
 | vref | out | mid-rail, vdd / 2 |
 | iref | in | reference current, 1 uA at 37 C, PTAT, within 10 %, sunk from the pin |
+| gain_low | in | logic level, 0 for 40 dB and 1 for 34 dB |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 ## Blocks
 
 | block | contents | current at tt |
 |---|---|---|
-| krespike_input | 2 x 100 pF Cin, 2 x 0.90 pF Cf, two pseudo-resistor units per input gated from vpr, inn units on a tap at a tenth of out - vref (9 + 1 MOhm rhigh), two recovery units on inp, two PMOS gate-current sinks | nA |
+| krespike_input | 2 x 140 pF Cin, 2 x 1.2 pF Cf1, 2 x 1.2 pF Cf2 (the inn one switched from vref to out at 34 dB), two pseudo-resistor units per input gated from vpr, inn units on a tap at a tenth of out - vref (9 + 1 MOhm rhigh), two recovery units on inp, two PMOS gate-current sinks (2u/20u), four lv transmission gates and a kit inverter | nA |
 | krespike_ota_core (drawn) | PMOS pair 200u/3u (600 um2 each, 16 fingers) in weak inversion in its own well on the common source, NMOS mirror 8u/40u, 60u/2u tail | 2 uA |
-| krespike_ota | the core, NMOS second stage at the mirror's density, cascoded PMOS source, 4.2 pF Miller capacitor | 2 uA |
+| krespike_ota | the core, NMOS second stage at the mirror's density, cascoded PMOS source, 3.5 pF Miller capacitor Cc, 3.5 pF Cc2 switched in parallel at 34 dB and parked on vss at 40 dB, four lv transmission gates and a kit inverter | 2 uA |
 | krespike_servo | copy of one input device with copies of the mirror diode and of a sink, 2 pF integrating node, weak-inversion amplifier driving vc; a 1280-unit PMOS diode at vref fed 16 nA, whose gate is vpr | 2 uA |
 | krespike_bias | cascoded PMOS diode for iref, vbpc and vbn branches | 4.2 uA with iref |
 | krespike_midrail | 2 x 600 kOhm rhigh, 1.5 pF tap filter, NMOS-input follower with 3 pF at vref | 2.0 uA |
+
+## Gain setting
+
+At 34 dB the far plate of Cf2 moves from vref to out, so the feedback capacitance on inn doubles and
+the gain halves. inn sees the same capacitance in both settings, so its pseudo-resistor pole and the
+noise gain do not move, and inp carries a matching Cf2 to vref so that both inputs stay alike for
+CMRR. The feedback factor doubles with the gain step, so Cc2 doubles the Miller capacitance and f_H
+stays where it was. Every switch is a kit lv transmission gate on a driven node (out, vref, vss and the
+plates of Cf2 and Cc2), never on inp or inn, and each block makes its own complement of gain_low with
+the kit's sg13g2_inv_1.
+
+A gain change conserves the charge on inn. out - vref jumps by about half its DC offset going to
+34 dB and by about the whole offset going back to 40 dB, and only the tap units pull it back, with
+tau_L = 1 / (2 pi f_L) of the setting entered. Each edge also kicks out by 230 to 370 mV for 1 to 2 us,
+as Cc2's plate moves between vss and out, and that kick is back within 10 mV of its level in 0.06 to
+0.2 ms. Readings after a change must be blanked:
+
+| setting entered | blanking time | longest five tau_L near the offset budget (tt / ss / ff) | longest settle to 10 mV there |
+|---|---|---|---|
+| 34 dB | 150 ms | 147 / 146 / 122 ms | 46 ms |
+| 40 dB | 75 ms | 72 / 72 / 61 ms | 36 ms |
+
+These come from the gain_change bench with a bench current into inn that puts out within 95 % of its
+offset budget on either side (`signoff sim signoff/krespikeamp.toml gain_change --corner C --samples 0
+--at inn_current=I`, extracted core, at commit 4100b4f, outside CI), with out at -122 and +124 mV at tt,
+-65 and +65 mV at ss, and -144 and +138 mV at ff. Out settled within 0.54 of five tau_L in each of
+them. Five tau_L is longest with a negative offset, because f_L falls with it. Over the ten mismatch
+samples of the sign-off run, whose offsets stay within 17 mV, out settles within 0.10 of five tau_L.
 
 ## Differences from the published design
 
@@ -44,121 +73,125 @@ extracted.
   holds a replica input at vref, and pseudo-resistor units whose conductance follows a PTAT bias current
   (about 1 nS per input) tie each input to its DC level. On inn the units return to a tenth of the
   output swing. The gate current's noise is the third term of the area trade, and it is cut by running
-  the pair at W/L of 67, whose low Vsg lowers the source-side gate current (doc/sizing.md).
+  the pair at W/L of 67, whose low Vsg lowers the source-side gate current, and by a Cin of 140 pF,
+  through which every current at an input refers to the site (doc/sizing.md).
 
 ## Results
 
-Each table gives the figures of one netlist source at the three corners (tt 1.2 V 37 C, ss 1.08 V 0 C,
-ff 1.32 V 70 C), with the lowest and highest over the corners (and over the samples where the row has
-them) against the specification's limit.
-
-- Extracted core: `signoff run signoff/krespikeamp.toml` at commit 2907be0, SIGNOFF PASS. The OTA core
-  is simulated from its extracted layout and every other block from its schematic.
-- Schematic: `signoff sim signoff/krespikeamp.toml BENCH --schematic` for each bench at commit 2907be0.
-- Model: the model bench of the same two runs, whose parameters come from block simulations of that
-  netlist at that corner.
-
-### Extracted core
-
-| figure | limit | tt | ss | ff | min | max |
-|---|---|---|---|---|---|---|
-| gain at 1 kHz (dB) | 39 to 41 | 39.93 | 39.82 | 40.04 | 39.82 | 40.04 |
-| lower corner (Hz) | at most 50 | 19.7 | 17.8 | 22.7 | 17.8 | 22.7 |
-| lower corner, 10 samples per corner (Hz) | at most 50 | | | | 15.2 | 23.2 |
-| upper corner (kHz) | 5 to 8 | 6.52 | 6.02 | 7.11 | 6.02 | 7.11 |
-| input noise, 50 Hz to 5 kHz (uVrms) | at most 6 | 5.14 | 4.64 | 5.91 | 4.64 | 5.91 |
-| THD at 4 mVpp, 1 kHz (%) | at most 1 | 0.150 | 0.156 | 0.145 | 0.145 | 0.156 |
-| THD, 10 samples per corner (%) | at most 1 | | | | 0.138 | 0.163 |
-| OTA loop phase margin (deg) | at least 55 | 122.4 | 123.4 | 120.9 | 120.9 | 123.4 |
-| follower loop phase margin (deg) | at least 55 | 72.8 | 74.5 | 71.8 | 71.8 | 74.5 |
-| servo loop phase margin (deg) | at least 55 | 116.6 | 119.2 | 116.2 | 116.2 | 119.2 |
-| CMRR at 1 kHz, 30 samples at tt (dB) | at least 50 | | | | 70.9 | 90.5 |
-| supply power, iref included (uW) | at most 45 | 14.7 | | | | |
-| channel tone gain (dB) | 39 to 41 | 39.83 | | | | |
-| channel spike gain (V/V) | 85 to 112 | 95.2 | 94.8 | 95.6 | 94.8 | 95.6 |
-| output offset, 10 samples (mV) | 130, 70, 150 by corner | -9.0 to 3.8 | -4.7 to 4.2 | -17.3 to -1.4 | -17.3 | 4.2 |
-| start-up drift, last second of 4 s (mV) | at most 1 | 0.10 | 0.11 | 0.45 | 0.10 | 0.45 |
-| start-up settle to 10 mV (s) | | 0.38 | 0.34 | 0.37 | 0.34 | 0.38 |
-| model against transistor noise (dB) | -1 to 1 | -0.13 | -0.14 | -0.12 | -0.14 | -0.12 |
-
-### Model, on the extracted core's netlist
+Every figure below is from one run, `signoff run signoff/krespikeamp.toml` at commit c33376a (SIGNOFF
+OPEN, with only the array's, sequencer's and flow's rows open, which are not built yet). The OTA core is
+simulated from its extracted layout and every other block from its schematic. The model column is the
+model bench of the same run, whose parameters come from block simulations of that netlist at that
+corner. Corners are tt (1.2 V, 37 C), ss (1.08 V, 0 C, high passives) and ff (1.32 V, 70 C, low
+passives). Later commits change no circuit or bench.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| input noise, 50 Hz to 5 kHz (uVrms) | at most 6 | 5.06 | 4.57 | 5.83 |
-| output noise through the fitted response (uVrms), transistors in parentheses | | 490 (491) | 433 (436) | 576 (573) |
-| spike SNR (stretch) | at least 5 | 14.2 | 17.7 | 10.4 |
-| input at 1 % THD from the cubic (mV peak) | | 3.78 | 3.27 | 4.48 |
-| dynamic range (dB, stretch) | at least 50 | 54.4 | 54.1 | 54.7 |
+| gain at 1 kHz, 40 dB (dB) | 39 to 41 | 40.01 | 39.88 | 40.15 |
+| gain at 1 kHz, 34 dB (dB) | 33 to 35 | 34.03 | 33.89 | 34.18 |
+| lower corner, 40 dB (Hz) | at most 50 | 14.8 | 13.3 | 17.2 |
+| lower corner, 34 dB (Hz) | at most 50 | 7.4 | 6.6 | 8.6 |
+| lower corner, 40 dB, worst of 10 samples (Hz) | at most 50 | 16.3 | 15.5 | 17.9 |
+| upper corner, 40 dB (kHz) | 5 to 8 | 6.28 | 5.81 | 6.83 |
+| upper corner, 34 dB (kHz) | 5 to 8 | 6.32 | 5.84 | 6.87 |
+| input noise, 50 Hz to 5 kHz, 40 dB, worst of 1.08, 1.2 and 1.32 V (uVrms) | at most 6 | 4.83 | 4.46 | 5.40 |
+| input noise, 34 dB, worst of 1.08, 1.2 and 1.32 V (uVrms) | at most 6 | 4.84 | 4.46 | 5.41 |
+| THD at 4 mVpp, 40 dB (%) | at most 1 | 0.135 | 0.142 | 0.127 |
+| THD at 8 mVpp, 34 dB (%) | at most 1 | 0.091 | 0.103 | 0.087 |
+| THD at 4 mVpp, 40 dB, worst of 10 samples (%) | at most 1 | 0.140 | 0.153 | 0.131 |
+| OTA loop phase margin, 40 dB (deg) | at least 55 | 122.9 | 125.9 | 119.9 |
+| OTA loop phase margin, 34 dB (deg) | at least 55 | 121.0 | 123.5 | 119.5 |
+| follower loop phase margin (deg) | at least 55 | 72.8 | 74.5 | 71.8 |
+| servo loop phase margin (deg) | at least 55 | 121.1 | 125.0 | 118.5 |
+| CMRR at 1 kHz, worst of 30 samples (dB) | at least 50 | 78.8 | | |
+| supply power, iref included (uW) | at most 45 | 14.7 | | |
+| channel tone gain (dB) | 39 to 41 | 39.91 | | |
+| channel spike gain (V/V) | 85 to 112 | 97.7 | 96.2 | 98.5 |
+| output offset, 10 samples (mV) | within 130, 70, 150 | -11.0 to 6.6 | -7.2 to 6.1 | -16.8 to -3.5 |
+| gain change, settle over five tau_L, worst of 10 samples | at most 1 | 0.039 | 0.006 | 0.101 |
+| start-up drift, last second of 4 s (mV) | at most 1 | 0.15 | 0.38 | 0.24 |
+| start-up settle to 10 mV (s) | | 0.50 | 0.48 | 0.51 |
+| model against transistor noise, 40 dB, nominal supply (dB) | -1 to 1 | -0.12 | -0.12 | -0.11 |
+
+Input noise at each supply (uVrms, 40 dB, with 34 dB in parentheses):
+
+| corner | 1.08 V | 1.2 V | 1.32 V |
+|---|---|---|---|
+| tt, 37 C | 4.83 (4.84) | 4.83 (4.83) | 4.82 (4.82) |
+| ss, 0 C | 4.46 (4.46) | 4.45 (4.46) | 4.45 (4.45) |
+| ff, 70 C | 5.40 (5.41) | 5.37 (5.38) | 5.34 (5.34) |
+
+### Model
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| input noise, 50 Hz to 5 kHz (uVrms), transistors in parentheses | at most 6 | 4.76 (4.83) | 4.39 (4.46) | 5.27 (5.34) |
+| output noise through the fitted response (uVrms), transistors in parentheses | | 461 (464) | 416 (419) | 523 (525) |
+| spike SNR (stretch) | at least 5 | 16.4 | 19.6 | 13.1 |
+| input at 1 % THD from the cubic (mV peak) | | 3.82 | 3.32 | 4.45 |
+| dynamic range (dB, stretch) | at least 50 | 55.1 | 54.6 | 55.5 |
 | gm1 (uS) | | 29.5 | 29.5 | 29.5 |
 | gm3 / gm1 | | 0.35 | 0.35 | 0.34 |
-| Cp at inn (pF) | | 0.58 | 0.60 | 0.57 |
-| first pole of the closed loop (kHz) | | 6.37 | 5.85 | 6.97 |
-| gate-current noise per input (fA/rtHz) | | 3.57 | 1.92 | 7.12 |
-| sink current per input (pA) | | 21.8 | 10.9 | 14.7 |
+| Cp at inn (pF) | | 1.92 | 2.07 | 1.75 |
+| first pole of the closed loop (kHz) | | 6.10 | 5.62 | 6.65 |
+| gate-current noise per input (fA/rtHz) | | 3.57 | 1.92 | 7.13 |
+| sink current per input (pA) | | 21.3 | 10.7 | 11.3 |
 
 The model's split at ff, with the transistors' split of the same run in parentheses (uVrms): pair
-thermal 2.79 (2.85), pair flicker 3.00 (3.07), pair gate current 2.74 (2.74), mirror 1.64 (1.68), sinks
-1.10 (1.10), pseudo-resistor units 2.40 (2.39), second stage, bias and vref 0.14 (0.17). The
+thermal 2.82 (2.86), pair flicker 3.02 (3.08), pair gate current 2.03 (2.03), mirror 1.65 (1.68), sinks
+0.72 (0.72), pseudo-resistor units 1.81 (1.80), second stage, bias and vref 0.14 (0.17). The
 transistors' induced gate noise (PSP's igig) is counted with the pair's thermal part, as the model's
-drain-current floor counts it.
+drain-current floor counts it. The model bench runs at 40 dB only.
 
-### Schematic
+### All-schematic netlist
 
-| figure | limit | tt | ss | ff | min | max |
-|---|---|---|---|---|---|---|
-| gain at 1 kHz (dB) | 39 to 41 | 39.93 | 39.82 | 40.04 | 39.82 | 40.04 |
-| lower corner (Hz) | at most 50 | 19.9 | 18.0 | 22.3 | 18.0 | 22.3 |
-| upper corner (kHz) | 5 to 8 | 6.52 | 6.02 | 7.11 | 6.02 | 7.11 |
-| input noise, 50 Hz to 5 kHz (uVrms) | at most 6 | 5.22 | 4.66 | 6.12 | 4.66 | 6.12, over the limit |
-| THD at 4 mVpp, 1 kHz (%) | at most 1 | 0.149 | 0.156 | 0.145 | 0.145 | 0.156 |
-| OTA loop phase margin (deg) | at least 55 | 122.6 | 123.6 | 121.1 | 121.1 | 123.6 |
-| follower loop phase margin (deg) | at least 55 | 72.8 | 74.5 | 71.8 | 71.8 | 74.5 |
-| servo loop phase margin (deg) | at least 55 | 116.6 | 119.3 | 116.1 | 116.1 | 119.3 |
-| CMRR at 1 kHz, 30 samples at tt (dB) | at least 50 | | | | 70.1 | 82.0 |
-| supply power, iref included (uW) | at most 45 | 14.7 | | | | |
-| channel tone gain (dB) | 39 to 41 | 39.83 | | | | |
-| channel spike gain (V/V) | 85 to 112 | 95.5 | 95.2 | 95.0 | 95.0 | 95.5 |
-| output offset, 10 samples (mV) | 130, 70, 150 by corner | -6.4 to -0.1 | not measured | -17.4 to -5.1 | | |
-| lower corner and THD over 10 samples per corner | | | not measured | | | |
-| start-up drift, last second of 4 s (mV) | at most 1 | 0.04 | 0.02 | 0.09 | 0.02 | 0.09 |
-| start-up settle to 10 mV (s) | | 0.34 | 0.33 | 0.36 | 0.33 | 0.36 |
-| model noise (uVrms) | | 5.14 | 4.59 | 6.05 | | |
-| model against transistor noise (dB) | -1 to 1 | -0.12 | -0.13 | -0.10 | -0.13 | -0.10 |
-| spike SNR, model (stretch) | at least 5 | 13.7 | 17.5 | 9.7 | | |
-| dynamic range, model (dB, stretch) | at least 50 | 54.4 | 54.1 | 54.3 | | |
+With every block schematic (`signoff sim signoff/krespikeamp.toml noise --corner ff_1v32_70C --at
+vdd=1.08,1.2,1.32 --schematic`, commit c33376a), the noise at ff is 5.47 to 5.55 uVrms, 0.15 uVrms over
+the extracted core. The extractor marks its devices post-layout (pre_layout=0), and the kit then draws a
+shorter gate overlap, which carries less overlap tunnelling current and so less gate-current noise
+(doc/sizing.md). The specification holds the extracted figure.
 
-- The all-schematic netlist reads 0.2 uVrms more noise than the extracted core at every corner, and is
-  over the limit at ff. The extractor marks its devices post-layout (pre_layout=0), and the kit then
-  draws a shorter gate overlap, which carries less overlap tunnelling current and so less gate-current
-  noise (doc/sizing.md). The specification holds the extracted figure.
-- At ss, mismatch sample 2 of the all-schematic netlist has a false operating point (inn 18.7 mV from
-  inp, out 288 mV from vref, after failed dynamic gmin stepping), from which the operating-point
-  transient stops at 0.5 ns. The three ss rows over samples are not measured on this netlist. The same
-  sample with the extracted core finds the circuit's own point and meets every row. This is open, and
-  listed in signoff/pending (doc/failures/ss_schematic_sample.md).
+At ss some mismatch samples of the all-schematic netlist (ac sample 10 and thd sample 10) find no
+operating point of their own, which the benches' check rejects, so its three ss sample rows are not
+measured on that netlist. The sign-off netlist meets them at every sample. This is open, and listed in
+signoff/pending (doc/failures/ss_schematic_sample.md).
+
+## Area and noise efficiency
+
+| part | area (um2) | source |
+|---|---|---|
+| OTA core, drawn | 9,855 | bounding box of its GDS |
+| capacitors (Cin, Cf1, Cf2, Cc, Cc2, servo, mid-rail) | 198,207 | cap_cmim sizes in circuits/ |
+| everything else | 62,186 | estimate: four times each MOS gate area, twice each rhigh body, plus a quarter for routing |
+| channel | 270,248 | sum, about 0.27 mm2 |
+
+The figures are printed by `make area` (krespike/area.py). The two Cin take 186,050 um2, 69 % of the
+channel.
+
+The noise efficiency factor NEF = v_ni sqrt(2 I_tot / (pi U_T 4 k T BW)), with v_ni = 4.83 uVrms over
+BW = 4.95 kHz (50 Hz to 5 kHz) at tt and 37 C from the run above, is 8.95 for the whole channel's
+12.25 uA (14.7 uW at 1.2 V, bias, mid-rail, servo and reference current included) and 5.12 for the
+OTA's own 4 uA (tail and second stage).
 
 ## Curves
 
-Every curve is made by a committed script from the schematic benches, outside sign-off, and says so on
-the plot: `make plots` (gain and phase, f_H, mismatch, start-up, noise density) and `make thd-sweep`, at
-commit 2907be0. The mismatch plot marks ss sample 2, whose all-schematic operating point failed its check.
+Every curve is made by a committed script outside sign-off, on the circuits and benches of commit
+c33376a at 40 dB, and says so on the plot. `python3 -m krespike.curves` (gain and phase, f_H, mismatch,
+start-up) simulates the drawn core extracted, as sign-off does, and its 84 runs all passed their
+operating-point check. The noise density (`python3 -m krespike.noisedensity`) and the THD sweep (`make
+thd-sweep`) are all-schematic.
 
 ![gain and phase](plots/gain_phase.png)
 
 ![noise density](plots/noise_density.png)
 
-At ff the model's total lies on the transistors' density across the band (all-schematic netlist, 6.05
-against 6.12 uVrms). Below 300 Hz the currents at the input nodes lead (the pair's gate current, the
-pseudo-resistor units and the sinks), and above 1 kHz the pair's thermal noise and flicker and the
-mirror do.
+Below 300 Hz the currents at the input nodes lead (the pair's gate current, the pseudo-resistor units
+and the sinks), and above 1 kHz the pair's thermal noise and flicker and the mirror do.
 
 ![THD against amplitude](plots/thd_sweep.png)
 
 THD is set by the pseudo-resistor units up to about 3 mV peak at the site and then by the output's room,
-which ends in a sharp knee. The cubic is fitted to the model bench's short sweep (1 to 5 mV peak) and
-places the 1 % point within 0.5 dB of the full sweep at tt and ff and 0.8 dB under it at ss
-(doc/thd_sweep.md).
+which ends in a sharp knee (doc/thd_sweep.md).
 
 ![f_H against temperature and reference current](plots/fh_temperature.png)
 
@@ -169,8 +202,7 @@ places the 1 % point within 0.5 dB of the full sweep at tt and ff and 0.8 dB und
 ![noise against gate area](plots/noise_vs_area.png)
 
 The area sweep is the first cut's sizing model at ff (doc/sizing.md), kept for the trade of flicker
-against gate current. The last section of doc/sizing.md records how the pair was then moved to
-200u/3u.
+against gate current.
 
 ## Layout
 

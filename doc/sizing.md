@@ -38,8 +38,9 @@ the gate is not served, because the PMOS sinks can only draw current from the in
 | 1000 | 4 | 2 | 100 | 118 | 0.42 | 5.97 |
 | 1000 | 2 | 2 | 100 | 25 | 0.39 | 6.01 |
 
-No point meets 6 uVrms at ff with margin. The best model figure is 5.86 uVrms. Cin is held at 100 pF,
-because above that the electrode divider costs more than 0.9 dB. Below 500 um2 flicker rises faster than
+No point meets 6 uVrms at ff with margin. The best model figure is 5.86 uVrms. Cin was held at 100 pF
+here, because above that the electrode divider costs more than 0.9 dB, until the noise margin moved it
+to 140 pF (last section). Below 500 um2 flicker rises faster than
 gate noise falls, and above 1000 um2 the gate noise dominates.
 
 ## Chosen point and transistor results
@@ -49,8 +50,7 @@ section below moved it to 200u/3u. L = 4 um was kept in place of the
 model's best L = 2 um because the grid holds the drain at 0.4 V, and the mirror holds it near 0.3 V. A
 1000 um2 pair at L = 2 um draws a net -58 pA into its gate at ff with the drain at 0.3 V (single-device
 sweep, schematic), which the sinks cannot serve. At L = 4 um the net current leaves the gate at every
-corner for drains down to 0.2 V. Cin is 100 pF and Cf
-0.90 pF.
+corner for drains down to 0.2 V. Cin was 100 pF and Cf 0.90 pF, until the last section.
 
 The schematic .noise of the whole channel (noise bench, `signoff run signoff/krespikeamp.toml`) reads
 4.87 uVrms at tt and 6.23 uVrms at ff. The ss corner has no operating point yet
@@ -106,7 +106,8 @@ the noise bench at ff_1v32_70C, `signoff sim signoff/krespikeamp.toml noise --co
 | the same, extracted core (`signoff run signoff/krespikeamp.toml`) | 1 nS | 6.29 |
 
 - The sinks' own gate and junction parts did not fall with their area, and a well on vdd raised their
-  gate current through the body effect, so the sinks stay at w=8u l=10u ng=8.
+  gate current through the body effect, so the sinks stayed at w=8u l=10u ng=8 until the servo's
+  range moved them (below).
 - A lower tail current lowers the pair's Vsg and with it the source-side gate current, which falls
   faster than the thermal noise rises. At 2 uA the split at ff (all-schematic, 1 nS) is 3.79 uVrms per
   input device (flicker 2.38, gate current 2.36, thermal 1.77), 1.41 per sink, 1.27 per mirror device
@@ -164,3 +165,87 @@ servo's replica resized with the pair. The last row is the sign-off netlist with
 
 The noise row is met at every corner with the extracted core (5.91 uVrms at ff, sign-off run). The
 all-schematic netlist still reads 6.12 uVrms at ff, for the reason above.
+
+## Noise margin over the supply range
+
+The row above was met with no margin. At ff, 70 C and 1.08 V, a legal point of the specification's
+range, the extracted-core noise bench read 5.997 uVrms with Cin at 100 pF (`signoff sim
+signoff/krespikeamp.toml noise --corner ff_1v32_70C --at vdd=1.08`, at commit d6b4305). The noise row
+is now held at 1.08, 1.2 and 1.32 V at every corner, and we set a target of 5.4 uVrms (10 % under the
+limit) with at most 5.7 uVrms at the worst of those nine points.
+
+The split at that point (extracted core, Cin 100 pF) was pair and mirror thermal 2.68, their flicker
+3.24, pair gate current 3.02, sinks 1.88, pseudo-resistor units 2.32 and recovery units 0.37 uVrms.
+Every current at an input node (gate current, sinks, units) refers to the site as i / (omega Cin), so a
+larger Cin cuts all of them, while the electrode divider Ce / (Ce + Cin) raises the voltage terms. At
+140 pF the divider costs 1.1 dB against 0.8 dB at 100 pF, which is what limited Cin before. The lever
+that the earlier sections could not use (the units' conductance, held at 1 nS per side by the ss
+operating point) was left alone, because Cin alone reaches the target without touching the solver, and
+halving the units would double tau_L and with it the blanking time after a gain change.
+
+| attempt | change | noise at ff, 70 C, 1.08 V (uVrms) |
+|---|---|---|
+| start | Cin 100 pF, Cf 0.90 pF, Cc 4.2 pF | 5.997 |
+| 8, copy of the design, Cin and Cf scaled | Cin 120 pF | 5.61 |
+| 8, copy of the design, Cin and Cf scaled | Cin 140 pF | 5.36 |
+| 9, as built | Cin 140 pF, Cf1 1.2 pF (gain recentred), Cf2 1.2 pF to vref, Cc 3.5 pF | 5.40 |
+
+The two copies in attempt 8 scaled Cf with Cin, so their gain fell to 39.5 dB at ss. Attempt 9 is the
+design: Cf1 at 28.3 um (1.2 pF) puts the gain back at 40.0 dB at tt, Cf2 of the 34 dB setting adds the
+same capacitance to vref at 40 dB (0.6 % of noise through the noise gain), and Cc at 48 um (3.5 pF)
+recentres f_H at 6.3 kHz. Attempt 9 read 5.40 uVrms at ff, 1.08 V (`signoff sim` of the noise bench,
+extracted core, commit 7f57139), on the target.
+
+The sinks were then made smaller to keep vc inside the servo's range (next section), and the nodes
+behind tera-ohm elements got a nodeset at mid-rail (doc/failures/ss_schematic_sample.md). Over the nine
+points the design as built reads (uVrms, extracted core, `signoff run signoff/krespikeamp.toml` at commit
+c33376a, 34 dB in parentheses):
+
+| corner | 1.08 V | 1.2 V | 1.32 V |
+|---|---|---|---|
+| tt, 37 C | 4.83 (4.84) | 4.83 (4.83) | 4.82 (4.82) |
+| ss, 0 C | 4.46 (4.46) | 4.45 (4.46) | 4.45 (4.45) |
+| ff, 70 C | 5.40 (5.41) | 5.37 (5.38) | 5.34 (5.34) |
+
+The worst point is ff at 1.08 V, 5.404 uVrms at 40 dB and 5.408 at 34 dB, against the target of 5.4
+and the limit of 6. inn sees the same capacitance in both settings, so the two settings differ only by
+the second stage's share. The split there (40 dB) is pair 4.61 (thermal 2.40, flicker 3.08, gate current
+2.44), pseudo-resistor units 1.75, mirror 1.69, sinks 1.38 and recovery units 0.27 uVrms. The pair's
+flicker and thermal noise are now the largest part, and the currents at the inputs follow. The
+all-schematic netlist reads 5.55 uVrms at the same point.
+
+## Sinks and the servo's range
+
+The servo's output range, as the operating-point check bounds it, runs from 0.1 V above vss to 0.1 V
+below the servo amplifier's tail, which sits at vref plus the Vsg of the amplifier's input device. With
+the sinks at w=8u l=10u ng=8, vc stood 25 to 29 mV under the top at ff, 1.32 V with iref at 0.9 of
+nominal. An operating-point probe there (extracted core) showed why. The old sink leaked 8.5 pA from its
+drain junction whatever vc was, while the replica's net gate current is only about 5 pA at ff with iref
+at 0.9 (97 pA on the source side against -111 pA on the drain side), so the junction alone carried more
+than the sink had to, and the servo had to cut the sink's channel off. vc moved 44 mV for 10 % of iref.
+Raising the amplifier's tail instead would take its tail source out of saturation at ss, where it has
+0.14 V.
+
+Each run below is the ac bench with the extracted core over the three corners and the crossings, each
+at iref 0.9, 1.0 and 1.1 of nominal, and the noise bench at ff, 1.08 V (`signoff sim`, commit 7f57139).
+XSp, XSn and the replica's XMsink stay exact copies.
+
+| sinks | least room to the top (ff, 1.32 V, iref 0.9, wcs / bcs, mV) | ff, 1.08 V, iref 0.9, to the top (mV) | least room to the bottom (ss, iref 1.1, mV) | noise at ff, 1.08 V, 40 / 34 dB (uVrms) |
+|---|---|---|---|---|
+| 8u/10u ng=8 (before) | 25 / 29 | 123 | 287 | 5.4012 / 5.4054 |
+| 2u/10u ng=2 | 89 / 94 | 175 | 249 | 5.4040 / 5.4092 |
+| 2u/20u ng=2 (chosen) | 104 / 110 | 199 | 229 | 5.4034 / 5.4086 |
+| 4u/20u ng=4 | 77 / 82 | 173 | 249 | 5.4032 / 5.4075 |
+| 2u/40u ng=2 | 118 / 124 | 222 | 210 | 5.4051 / 5.4103 |
+| 1u/20u ng=1 | 127 / 132 | 223 | 210 | 5.4047 / 5.4131 |
+
+At 2u/20u the sink's junction leaks 2.1 pA, so its channel carries most of the current. vc now sits at
+0.469 V at tt, 0.332 V at ss and 0.659 V at ff, and the crossings (doc/crossings.md, extracted core)
+leave it at least 109 mV inside the range at every case. Noise moved by 2 nV at ff, 1.08 V, because inp
+now sits about 1.5 mV closer to vref and the units' channel noise is lowest with some offset across
+them. The servo loop's phase margin rose to 118 to 125 degrees.
+
+Note that the servo amplifier's sense-side input device (20u/2u) puts 18 to 20 pA of its own gate
+current on the replica node at ff, which nothing matches at inp or inn, and the replica pair device is
+schematic while the pair is extracted. At ff the balance therefore leans on the pseudo-resistors, which
+puts inp 6 to 7 mV below vref, inside its 30 mV bound.

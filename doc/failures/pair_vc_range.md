@@ -15,3 +15,8 @@ range. Sinks of a quarter of the area still left vc only 1 mV inside the range t
 
 The pair went to 200u/3u (600 um2). vc is 0.782 V at that crossing and 0.738 V at ff, and the noise at ff
 is 5.91 uVrms with the extracted core (doc/sizing.md).
+
+That fix left vc only 29 mV under the top of the range at the same crossing. The sinks then went to
+w=2u l=20u ng=2, whose drain junction leaks 2.1 pA at ff against 8.5 pA before, so that their channel
+carries the gate current and vc stays at least 109 mV inside the range at every crossing with the
+extracted core (doc/sizing.md, "Sinks and the servo's range", and doc/crossings.md).
