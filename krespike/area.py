@@ -84,20 +84,13 @@ def tally(cells, name, totals, drawn, count=1):
 
 
 def drawn_area(path):
-    import klayout.db as db
+    from krespike import layout_rules
 
-    path = Path(path)
-    if not path.is_file():
-        raise AreaError(f"{path}: missing (make layout)")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise AreaError(f"{path}: cannot be read ({error})") from None
-    tops = list(layout.top_cells())
-    if len(tops) != 1:
-        raise AreaError(f"{path}: expected one top cell, found {len(tops)}")
-    box = tops[0].dbbox()
+        _, top = layout_rules.load(str(path))
+    except layout_rules.LayoutError as error:
+        raise AreaError(f"{error} (make layout)") from None
+    box = top.dbbox()
     return box.width() * box.height()
 
 

@@ -64,6 +64,9 @@ def test_missing_or_empty_netlist_fails(tmp_path):
         area.netlist([write(tmp_path, "  \n")])
 
 
-def test_missing_gds_fails(tmp_path):
-    with pytest.raises(area.AreaError, match="missing"):
+def test_missing_or_empty_gds_fails(tmp_path):
+    with pytest.raises(area.AreaError, match="none.gds: no such file"):
         area.drawn_area(tmp_path / "none.gds")
+    (tmp_path / "empty.gds").write_bytes(b"")
+    with pytest.raises(area.AreaError, match="empty.gds: file is empty"):
+        area.drawn_area(tmp_path / "empty.gds")
