@@ -162,8 +162,8 @@ signoff/pending (doc/failures/ss_schematic_sample.md).
 |---|---|---|
 | OTA core, drawn | 9,855 | bounding box of its GDS |
 | capacitors (Cin, Cf1, Cf2, Cc, Cc2, servo, mid-rail) | 198,207 | cap_cmim sizes in circuits/ |
-| everything else | 62,186 | estimate: four times each MOS gate area, twice each rhigh body, plus a quarter for routing |
-| channel | 270,248 | sum, about 0.27 mm2 |
+| everything else | 61,586 | estimate: four times each MOS gate area, twice each rhigh body, plus a quarter for routing |
+| channel | 269,648 | sum, about 0.27 mm2 |
 
 The figures are printed by `make area` (krespike/area.py). The two Cin take 186,050 um2, 69 % of the
 channel.
