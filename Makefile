@@ -44,7 +44,7 @@ bench: $(PACKAGES)
 crossings: $(GDS) $(PACKAGES)
 	$(PYTHON) -m krespike.crossings
 
-# Datasheet curves from the schematic benches, outside sign-off, into doc/plots/
+# Datasheet curves outside sign-off, into doc/plots/: noise density schematic, the rest with the core extracted
 plots: $(PACKAGES)
 	$(PYTHON) -m krespike.noisedensity
 	$(PYTHON) -m krespike.curves

@@ -192,9 +192,11 @@ def build_core(steps=CORE_STEPS, netlist=CORE_NETLIST):
 
 def with_core(lines, netlist, path):
     """Deck lines with the extracted core included in place of its schematic."""
-    if not any(line.strip() == CORE_INCLUDE for line in lines):
-        raise CrossingsError(f"{path}: no line '{CORE_INCLUDE}' to put the extracted core in place of")
-    return bench.with_core(lines, check_core(netlist), path)
+    netlist = check_core(netlist)
+    try:
+        return bench.with_core(lines, netlist, path)
+    except spice.SpiceError as error:
+        raise CrossingsError(str(error)) from error
 
 
 def uses_core(deck):
