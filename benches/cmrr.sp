@@ -9,6 +9,10 @@ krespikeamp common-mode rejection at 1 kHz
 .include benches/parts.sp
 .include benches/opcheck.sp
 
+* Both inputs behind the same site model, so that the figure is the channel's own rejection. With the
+* probe's shared reference the site electrode alone converts common mode into a difference.
+.param reference_scale=1
+
 vdd vdd 0 {vdd}
 vsite site 0 dc 0 ac 1
 vbath bath 0 dc 0 ac 0

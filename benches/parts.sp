@@ -1,13 +1,14 @@
 * BENCH PARTS
 
 * Electrode of a coated site, about 160 kOhm at 1 kHz. Resistors are noiseless so that .noise
-* reports the channel alone.
-.subckt krespike_bench_electrode source electrode bath
-Rseal source seal 100k noisy=0
-Re seal layer 100meg noisy=0
-Ce seal layer 1n
-Rspread layer electrode 10k noisy=0
-Cshunt electrode bath 2p
+* reports the channel alone. scale divides every resistance and multiplies every capacitance, so that
+* scale=1000 is the probe's shared reference electrode (about 193 Ohm at 1 kHz).
+.subckt krespike_bench_electrode source electrode bath scale=1 rseal=100k ce=1n
+Rseal source seal {rseal/scale} noisy=0
+Re seal layer {100meg/scale} noisy=0
+Ce seal layer {ce*scale}
+Rspread layer electrode {10k/scale} noisy=0
+Cshunt electrode bath {2p*scale}
 .ends krespike_bench_electrode
 
 * Site multiplexer: a closed kit switch into the sampling capacitor
@@ -26,10 +27,11 @@ Bref iref vss I={scale*1u}*(temper+273.15)/310.15*min(max(v(vdd,vss)/0.9,0),1)
 
 * Everything around the channel: both electrodes, the reference current, the multiplexer load and the
 * gain setting's driver. The site source drives the site electrode and the bath source the reference
-* electrode. Shunt capacitors return to vss.
+* electrode, which is the probe's shared one unless a bench sets reference_scale. Shunt capacitors
+* return to vss.
 .subckt krespike_bench_surround site bath electrode reference out sample iref gain_drive gain_low vdd vss iscale=1
-Xsite site electrode vss krespike_bench_electrode
-Xbath bath reference vss krespike_bench_electrode
+Xsite site electrode vss krespike_bench_electrode rseal={site_rseal} ce={site_ce}
+Xbath bath reference vss krespike_bench_electrode scale={reference_scale}
 Xiref iref vdd vss krespike_bench_iref scale={iscale}
 Xmux out sample vdd vss krespike_bench_mux
 Rgain gain_drive gain_low 10k       ; sequencer output and its line
@@ -43,3 +45,6 @@ Xchannel electrode reference out vref iref gain_low vdd vss krespike_channel
 
 * Gain setting, 40 dB unless a row sets gain_low = 1
 .param gain_low=0
+
+* Site electrode's sealing resistance and double layer, and the reference electrode's scale
+.param site_rseal=100k site_ce=1n reference_scale=1000

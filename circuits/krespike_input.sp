@@ -4,10 +4,10 @@
 * COUPLING AND FEEDBACK CAPACITORS
 XCinp inp electrode cap_cmim w=305u l=305u                 ; 140 pF, every current at the input refers to the site as 1/Cin
 XCinn inn reference cap_cmim w=305u l=305u                 ; matched to XCinp
-XCfp inp vref cap_cmim w=28.3u l=28.3u                     ; Cf1, 1.2 pF, centres 40 dB after the electrode divider
-XCfn inn out cap_cmim w=28.3u l=28.3u                      ; matched to XCfp
-XCfp2 inp vref cap_cmim w=28.3u l=28.3u                    ; inp sees what inn sees in both settings
-XCfn2 inn plate cap_cmim w=28.3u l=28.3u                   ; Cf2 = Cf1, so the gain halves to 34 dB
+XCfp inp vref cap_cmim w=30.25u l=30.25u                   ; Cf1, 1.37 pF, 40.0 dB at tt less the loop's 1 kHz loss
+XCfn inn out cap_cmim w=30.25u l=30.25u                    ; matched to XCfp
+XCfp2 inp vref cap_cmim w=30.25u l=30.25u                  ; inp sees what inn sees in both settings
+XCfn2 inn plate cap_cmim w=30.25u l=30.25u                 ; Cf2 = Cf1, so the gain halves to 34 dB
 
 * GAIN SETTING
 * Cf2's far plate goes to out at 34 dB and to vref at 40 dB, so inn sees the same capacitance in both
@@ -50,6 +50,7 @@ Cw_inp inp vss 30f                                         ; Cin top plate to th
 Cw_inn inn vss 30f
 Cw_ep electrode vss 2.8p                                   ; Cin bottom plate to substrate, 0.03 fF/um2
 Cw_en reference vss 2.8p                                   ; Cin bottom plate to substrate
-Cw_plate plate vss 30f                                     ; Cf2 bottom plate and the switches
+Cw_plate plate vss 35f                                     ; Cf2 bottom plate and the switches
+Cw_out out vss 30f                                         ; Cf1 bottom plate
 Cw_tap tap vss 5f
 .ends krespike_input

@@ -118,7 +118,6 @@ class Channel:
     f_high: float = 6.3e3
     f_second: float = 1e6
     f_zero: float = 2e5
-    electrode_ce: float = 1e-9
     other_uvrms: float = 0.0       # second stage, bias and vref, referred to the input
     band: tuple = field(default=BAND)
 
@@ -126,17 +125,13 @@ class Channel:
     def noise_gain(self):
         return (self.cin + self.cf + self.cp) / self.cin
 
-    @property
-    def electrode_gain(self):
-        return self.electrode_ce / (self.electrode_ce + self.cin)
-
 
 def parts(channel):
     """Input-referred noise power of each source over the band, V^2, referred to the site."""
     f_low, f_high = channel.band
     pair, load = channel.pair, channel.load
     ratio = load.gm / pair.gm
-    refer = (channel.noise_gain / channel.electrode_gain) ** 2
+    refer = channel.noise_gain ** 2
     response = (f_low, f_high, channel.f_high, channel.f_second, channel.f_zero)
 
     # OTA white noise: both halves of pair and load, as drain current over gm1
@@ -150,7 +145,7 @@ def parts(channel):
 
     # Currents at both input nodes
     temperature = channel.temp + 273.15
-    per_node = current_integral(f_low, f_high, channel.cin) / channel.electrode_gain ** 2
+    per_node = current_integral(f_low, f_high, channel.cin)
     gate = 2 * channel.gate_noise * per_node
     sink = 2 * 2 * CHARGE * channel.sink_current * per_node
     pseudo = 2 * 4 * BOLTZMANN * temperature / channel.pseudo_resistance * per_node

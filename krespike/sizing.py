@@ -13,7 +13,7 @@ from krespike.spice import ROOT
 GRID = ROOT / "build" / "devices" / "grid_ff.json"
 PLOT = ROOT / "doc" / "plots" / "noise_vs_area.png"
 CAPACITORS = (40e-12, 60e-12, 75e-12, 100e-12)
-GAIN_RATIO = 111.0                 # Cin / Cf, sets 40 dB after the electrode divider
+GAIN_RATIO = 102.0                 # Cin / Cf, 40 dB less the loop's loss at 1 kHz
 LOAD_LENGTH = 20e-6
 LOAD_ASPECT = 0.5                  # grid point nearest the mirror's W/L of 0.4
 PSEUDO_RESISTANCE = 5e9            # antiparallel string at ff and 70 C, from its I-V at zero bias

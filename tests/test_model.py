@@ -59,15 +59,14 @@ def channel(**changes):
 def test_noise_gain_and_current_terms_scale():
     base = model.parts(channel())
     wide = model.parts(channel(cin=150e-12, cp=10e-12, cf=1.4e-12))
-    # Gate and sink terms fall with Cin squared, apart from the electrode divider
-    divider = ((1e-9 + 150e-12) / (1e-9 + 75e-12)) ** 2
-    assert wide["gate_shot"] == pytest.approx(base["gate_shot"] / 4 * divider, rel=1e-9)
-    assert wide["sink_shot"] == pytest.approx(base["sink_shot"] / 4 * divider, rel=1e-9)
+    # Gate and sink terms fall with Cin squared
+    assert wide["gate_shot"] == pytest.approx(base["gate_shot"] / 4, rel=1e-9)
+    assert wide["sink_shot"] == pytest.approx(base["sink_shot"] / 4, rel=1e-9)
     assert channel().noise_gain == pytest.approx((75 + 0.7 + 5) / 75)
 
 
 def test_sink_shot_is_two_q_i_at_both_inputs():
-    values = model.parts(channel(electrode_ce=1e12))
+    values = model.parts(channel())
     expected = 2 * 2 * model.CHARGE * 80e-12 * model.current_integral(50, 5e3, 75e-12)
     assert values["sink_shot"] == pytest.approx(expected, rel=1e-6)
 
