@@ -31,7 +31,7 @@ Bref iref vss I={scale*1u}*(temper+273.15)/310.15*min(max(v(vdd,vss)/0.9,0),1)
 * return to vss.
 .subckt krespike_bench_surround site bath electrode reference out sample iref gain_drive gain_low vdd vss iscale=1
 Xsite site electrode vss krespike_bench_electrode rseal={site_rseal} ce={site_ce}
-Xbath bath reference vss krespike_bench_electrode scale={reference_scale}
+Xbath bath reference vss krespike_bench_electrode scale={reference_scale} rseal={reference_rseal} ce={reference_ce}
 Xiref iref vdd vss krespike_bench_iref scale={iscale}
 Xmux out sample vdd vss krespike_bench_mux
 Rgain gain_drive gain_low 10k       ; sequencer output and its line
@@ -46,5 +46,6 @@ Xchannel electrode reference out vref iref gain_low vdd vss krespike_channel
 * Gain setting, 40 dB unless a row sets gain_low = 1
 .param gain_low=0
 
-* Site electrode's sealing resistance and double layer, and the reference electrode's scale
-.param site_rseal=100k site_ce=1n reference_scale=1000
+* Sealing resistance and double layer of each electrode before its scale
+.param site_rseal=100k site_ce=1n
+.param reference_scale=1000 reference_rseal=100k reference_ce=1n

@@ -27,7 +27,7 @@ XMplate_ref_p plate gain_low vref vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * of inp and inn from vref does not reach the output.
 XMprp1 inp vpr vref vref sg13_lv_pmos w=0.15u l=40u ng=1   ; sets the inp bias
 XMprp2 inp vpr vref vref sg13_lv_pmos w=0.15u l=40u ng=1
-XMprn1 inn vpr tap tap sg13_lv_pmos w=0.15u l=40u ng=1     ; seen through a tenth of the swing, f_L near 15 Hz
+XMprn1 inn vpr tap tap sg13_lv_pmos w=0.15u l=40u ng=1     ; seen through a tenth of the swing, f_L near 13 Hz
 XMprn2 inn vpr tap tap sg13_lv_pmos w=0.15u l=40u ng=1
 
 * RECOVERY UNITS
