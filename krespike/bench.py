@@ -1,6 +1,8 @@
 """Run one bench deck at any process and temperature, outside sign-off, and print its figures."""
 
 import argparse
+import math
+import re
 import sys
 from pathlib import Path
 
@@ -11,6 +13,8 @@ from krespike.rawfile import RawFileError
 BENCHES = spice.ROOT / "benches"
 BLOCK_CHECKS = "blocks/"
 CORE_INCLUDE = ".include circuits/krespike_ota_core.sp"
+PARAMETER_NAME = re.compile(r"[a-z_][a-z0-9_]*", re.IGNORECASE)
+INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?", re.IGNORECASE)
 
 
 def deck_text(bench):
@@ -58,31 +62,99 @@ def run_label(corner, passives=False, iref_scale=None, mismatch=False, seed=1):
     return label
 
 
-def with_gain_low(lines, gain_low, path):
-    """Set the gain setting after the deck's own default, as sign-off sets a row's parameters."""
+def included_files(lines, path):
+    """Files that the deck's .include lines name, relative ones from the project root as ngspice finds them."""
+    found = []
+    for line in lines:
+        match = INCLUDE.match(line)
+        if not match:
+            continue
+        name = Path(match.group(1))
+        name = name if name.is_absolute() else spice.ROOT / name
+        if not name.is_file():
+            raise spice.SpiceError(f"{path}: included file {match.group(1)} is missing")
+        found.append(name)
+    return found
+
+
+def uses_parameter(lines, name, path, seen=None):
+    """Whether the deck or a file that it includes uses the parameter inside braces."""
+    pattern = re.compile(r"\{[^}]*\b" + re.escape(name) + r"\b[^}]*\}", re.IGNORECASE)
+    if any(pattern.search(line) for line in lines if not line.lstrip().startswith("*")):
+        return True
+    seen = set() if seen is None else seen
+    for included in included_files(lines, path):
+        if included in seen:
+            continue
+        seen.add(included)
+        if uses_parameter(included.read_text(errors="replace").splitlines(), name, included, seen):
+            return True
+    return False
+
+
+def parameter_text(name, value, path):
+    if not PARAMETER_NAME.fullmatch(str(name)):
+        raise spice.SpiceError(f"{path}: '{name}' is not a parameter name")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise spice.SpiceError(f"{path}: parameter {name} must be a finite number, not {value!r}")
+    return f".param {name}={value:d}" if isinstance(value, int) else f".param {name}={value:.9g}"
+
+
+def with_params(lines, params, path):
+    """Set deck parameters after the deck's own defaults, as sign-off sets a row's parameters.
+
+    ngspice keeps the last .param of a name, so the lines go just before the last .end, in name order."""
     ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
     if not ends:
         raise spice.SpiceError(f"{path}: no .end line")
-    if not any("{gain_low" in line.replace(" ", "") for line in lines):
-        raise spice.SpiceError(f"{path}: the deck never uses {{gain_low}}")
-    return lines[:ends[-1]] + [f".param gain_low={gain_low:d}"] + lines[ends[-1]:]
+    settings = []
+    for name in sorted(params):
+        text = parameter_text(name, params[name], path)
+        if not uses_parameter(lines, name, path):
+            raise spice.SpiceError(f"{path}: the deck never uses {{{name}}}")
+        settings.append(text)
+    return lines[:ends[-1]] + settings + lines[ends[-1]:]
+
+
+def with_gain_low(lines, gain_low, path):
+    """Set the gain setting after the deck's own default."""
+    return with_params(lines, {"gain_low": int(gain_low)}, path)
+
+
+def params_label(params):
+    """Folder suffix of a parameter set, the same in any order. gain_low keeps its 34db suffix."""
+    label = ""
+    for name in sorted(params):
+        if name == "gain_low":
+            label += "_34db" if params[name] else ""
+        else:
+            label += f"_{name}{params[name]:g}"
+    return label
+
+
+def merged_params(params, gain_low):
+    params = dict(params or {})
+    if gain_low is not None:
+        if params.get("gain_low", gain_low) != gain_low:
+            raise spice.SpiceError(f"gain_low is set to both {gain_low} and {params['gain_low']}")
+        params["gain_low"] = gain_low
+    return params
 
 
 def run(bench, process, temp=None, vdd=None, folder=None, iref_scale=None, passives=None, mismatch=False, seed=1,
-        gain_low=None, core=None):
+        gain_low=None, core=None, params=None):
+    params = merged_params(params, gain_low)
     corner = spice.corner(process, temp=temp, vdd=vdd, passives=passives)
     path, lines = deck_text(bench)
     if core is not None:
         lines = with_core(lines, core, path)
     if iref_scale is not None:
         lines = scaled_reference(lines, iref_scale, path)
-    if gain_low is not None:
-        lines = with_gain_low(lines, gain_low, path)
+    if params:
+        lines = with_params(lines, params, path)
     header = spice.header(corner["process"], corner["vdd"], corner["temp"], corner["passives"], mismatch, seed)
     deck = "\n".join([lines[0], header] + lines[1:]) + "\n"
-    label = run_label(corner, passives is not None, iref_scale, mismatch, seed)
-    if gain_low:
-        label += "_34db"
+    label = run_label(corner, passives is not None, iref_scale, mismatch, seed) + params_label(params)
     folder = Path(folder) if folder else spice.ROOT / "build" / "bench" / bench / label
     log = spice.run(deck, folder)
     found = spice.figures(log)
@@ -91,6 +163,17 @@ def run(bench, process, temp=None, vdd=None, folder=None, iref_scale=None, passi
     if not bench.startswith(BLOCK_CHECKS):
         found.update(post.figures(bench, folder))
     return corner, found
+
+
+def parameter(text):
+    name, sign, value = text.partition("=")
+    try:
+        number = float(value)
+    except ValueError:
+        number = math.nan
+    if not sign or not PARAMETER_NAME.fullmatch(name.strip()) or not math.isfinite(number):
+        raise argparse.ArgumentTypeError(f"'{text}' is not NAME=NUMBER")
+    return name.strip(), number
 
 
 def main(argv=None):
@@ -102,15 +185,19 @@ def main(argv=None):
     parser.add_argument("--iref-scale", type=float, help="reference current as a share of nominal, for example 0.9")
     parser.add_argument("--passives", help="passive corner in place of the corner's: typ, bcs or wcs")
     parser.add_argument("--gain-low", type=int, choices=(0, 1), help="1 for the 34 dB setting")
+    parser.add_argument("--param", action="append", default=[], type=parameter, metavar="NAME=VALUE",
+                        help="deck parameter, for example site_rseal=300e3, repeatable")
     args = parser.parse_args(argv)
     try:
         corner, found = run(args.bench, args.corner, args.temp, args.vdd, iref_scale=args.iref_scale,
-                            passives=args.passives, gain_low=args.gain_low)
+                            passives=args.passives, gain_low=args.gain_low, params=dict(args.param))
     except (spice.SpiceError, post.PostError, MeasureError, RawFileError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
+    settings = "".join(f", {name} = {value:g}" for name, value in args.param)
     print(f"# {args.bench} at {corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, "
-          f"{corner['passives']} passives, iref x{args.iref_scale or 1:g}, {34 if args.gain_low else 40} dB, schematic")
+          f"{corner['passives']} passives, iref x{args.iref_scale or 1:g}, {34 if args.gain_low else 40} dB"
+          f"{settings}, schematic")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -188,7 +188,7 @@ def simulate(setting, name, text):
 
 def figure(log, name, folder):
     try:
-        return post.log_figure(log, name, folder / "run.log")
+        return post.log_figure(log, name, folder / f"{folder.name}.log")
     except post.PostError as error:
         raise ModelBenchError(str(error)) from error
 
@@ -534,6 +534,55 @@ def run_devices(setting, bias, response):
     }
 
 
+# MILLER CAPACITOR
+
+def compensation_size(path=ROOT / "circuits" / "krespike_ota.sp"):
+    """w and l of XCc in krespike_ota, as written in the netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelBenchError(f"{path}: missing")
+    ota = subcircuits(path.read_text(), path).get("krespike_ota")
+    if ota is None:
+        raise ModelBenchError(f"{path}: no subcircuit krespike_ota")
+    found = [words for words in ota if words[0].lower() == "xcc"]
+    if len(found) != 1:
+        raise ModelBenchError(f"{path}: {len(found)} instances XCc in krespike_ota, not one")
+    words = found[0]
+    if not any(word.lower() == "cap_cmim" for word in words[1:]):
+        raise ModelBenchError(f"{path}: XCc is not a cap_cmim")
+    sizes = dict(word.lower().split("=", 1) for word in words if "=" in word)
+    if "w" not in sizes or "l" not in sizes:
+        raise ModelBenchError(f"{path}: XCc has no w and l")
+    return sizes["w"], sizes["l"]
+
+
+def capacitor_deck(setting, width, length):
+    body = f"""
+vdrive top 0 dc 0 ac 1
+XCc top 0 cap_cmim w={width} l={length}
+
+.control
+ac lin 1 {TONE_HZ:g} {TONE_HZ:g}
+let cc_f = mag(imag(i(vdrive))) / (2 * pi * {TONE_HZ:g})
+echo "cc_f = $&cc_f"
+.endc
+"""
+    return deck(setting, "krespikeamp model: Miller capacitor at the corner's cap model", body, composites=False)
+
+
+def run_capacitor(setting):
+    folder, log = simulate(setting, "cc", capacitor_deck(setting, *compensation_size()))
+    return figure(log, "cc_f", folder)
+
+
+def amplifier_corner_hz(gm, beta, capacitance):
+    """The amplifier's own upper corner, gm beta / (2 pi C)."""
+    for name, value in (("gm1", gm), ("beta", beta), ("Cc", capacitance)):
+        if not (np.isfinite(value) and value > 0):
+            raise ModelBenchError(f"amplifier corner: {name} = {value:.4g}, not a positive number")
+    return gm * beta / (2 * np.pi * capacitance)
+
+
 # VREF
 
 def vref_deck(setting):
@@ -613,11 +662,13 @@ def evaluate(setting):
     try:
         channel = pool.submit(run_channel, setting)
         thd = pool.submit(run_thd, setting)
+        capacitor = pool.submit(run_capacitor, setting)
         bias, transistors = channel.result()
         response_job = pool.submit(run_response, setting, bias)
         vref_job = pool.submit(run_vref, setting, bias)
         response = response_job.result()
         blocks = run_devices(setting, bias, response)
+        blocks["cc"] = capacitor.result()
         vref_uvrms = vref_job.result()
         tones = thd.result()
     finally:
@@ -728,6 +779,8 @@ def report(setting, measured, blocks, response, transistors, tones):
         "cp_pf": 1e12 * (measured.cf["inn"] * (measured.noise_gain - 1) - measured.gain * measured.cf["inn"]),
         "f_low_hz": measured.f_low, "pole1_hz": f1, "pole2_hz": f2, "zero_hz": fz,
         "response_fit_db": response["fit_misfit_db"],
+        "cc_pf": 1e12 * blocks["cc"],
+        "amplifier_corner_hz": amplifier_corner_hz(measured.gm1, 1 / measured.noise_gain, blocks["cc"]),
     }
     for name, (terms, _) in blocks["nodes"]["gate"].items():
         figures[f"gate_noise_{name}_fa"] = 1e15 * np.sqrt(terms[0][0])

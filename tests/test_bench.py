@@ -82,3 +82,46 @@ def test_own_runs_take_the_configuration_options_and_includes(tmp_path):
     config.write_text(f'[spice]\ninclude = ["{tmp_path / "none.spice"}"]\n')
     with pytest.raises(spice.SpiceError, match="none.spice is missing"):
         spice.project_spice(config)
+
+
+def test_parameters_are_set_alike_in_either_order():
+    lines = ["title", "Xsite site electrode vss electrode rseal={site_rseal} ce={site_ce}",
+             "Xbath bath reference vss electrode scale={reference_scale}", ".end"]
+    first = bench.with_params(lines, {"site_rseal": 20e3, "reference_scale": 1}, "deck.sp")
+    second = bench.with_params(lines, {"reference_scale": 1, "site_rseal": 20e3}, "deck.sp")
+    assert first == second
+    assert first[-3:] == [".param reference_scale=1", ".param site_rseal=20000", ".end"]
+    assert bench.params_label({"site_rseal": 20e3, "site_ce": 2e-9}) == bench.params_label(
+        {"site_ce": 2e-9, "site_rseal": 20e3})
+    assert bench.params_label({"site_rseal": 20e3}) != bench.params_label({"site_rseal": 200e3})
+    assert bench.params_label({"site_ce": 5e-10}) != bench.params_label({"site_rseal": 5e-10})
+
+
+def test_a_parameter_the_deck_never_uses_is_refused():
+    lines = ["title", "Xsite site electrode vss electrode rseal={site_rseal}", "* ce={site_ce}", ".end"]
+    with pytest.raises(spice.SpiceError, match=r"deck.sp: the deck never uses \{site_ce\}"):
+        bench.with_params(lines, {"site_rseal": 10e3, "site_ce": 1e-9}, "deck.sp")
+    with pytest.raises(spice.SpiceError, match="deck.sp: parameter site_rseal must be a finite number"):
+        bench.with_params(lines, {"site_rseal": float("nan")}, "deck.sp")
+
+
+def test_a_parameter_used_in_an_included_file_is_found(tmp_path):
+    parts = tmp_path / "parts.sp"
+    parts.write_text("Xbath bath reference vss electrode scale={reference_scale}\n")
+    lines = ["title", f'.include "{parts}"', ".end"]
+    assert bench.with_params(lines, {"reference_scale": 1000}, "deck.sp")[-2] == ".param reference_scale=1000"
+    with pytest.raises(spice.SpiceError, match="missing.sp"):
+        bench.with_params(["title", ".include missing.sp", ".end"], {"site_ce": 1e-9}, "deck.sp")
+
+
+def test_channel_benches_take_the_electrode_parameters():
+    for name in ("ac", "cmrr", "loop"):
+        path, lines = bench.deck_text(name)
+        assert bench.with_params(lines, {"site_rseal": 300e3, "site_ce": 0.5e-9, "reference_scale": 1}, path)
+
+
+def test_gain_low_keyword_and_parameter_must_agree():
+    assert bench.merged_params({"site_rseal": 10e3}, 1) == {"site_rseal": 10e3, "gain_low": 1}
+    assert bench.params_label(bench.merged_params(None, 1)) == "_34db"
+    with pytest.raises(spice.SpiceError, match="gain_low is set to both"):
+        bench.run("ac", "tt", gain_low=1, params={"gain_low": 0})

@@ -84,3 +84,24 @@ def test_missing_or_short_spectrum_fails(tmp_path):
 def test_transistor_split_without_a_raw_file_fails(tmp_path):
     with pytest.raises(modelbench.ModelBenchError, match="noise1.raw"):
         modelbench.transistor_split(tmp_path)
+
+
+def test_amplifier_corner_is_gm_beta_over_two_pi_cc():
+    assert modelbench.amplifier_corner_hz(40e-6, 0.01, 10e-12) == pytest.approx(6366.2, rel=1e-4)
+    assert modelbench.amplifier_corner_hz(80e-6, 0.01, 10e-12) == pytest.approx(12732.4, rel=1e-4)
+    with pytest.raises(modelbench.ModelBenchError, match="gm1"):
+        modelbench.amplifier_corner_hz(-40e-6, 0.01, 10e-12)
+    with pytest.raises(modelbench.ModelBenchError, match="Cc"):
+        modelbench.amplifier_corner_hz(40e-6, 0.01, float("nan"))
+
+
+def test_miller_capacitor_size_is_read_from_the_ota(tmp_path):
+    assert modelbench.compensation_size() == ("70.1u", "70.1u")
+    ota = tmp_path / "krespike_ota.sp"
+    ota.write_text(".subckt krespike_ota inp inn out vbp vbpc gain_low vdd vss\n"
+                   "XM6 out d1 vss vss sg13_lv_nmos w=16u l=40u ng=16\n"
+                   "XCc2 d1 ccplate cap_cmim w=70.1u l=70.1u\n.ends krespike_ota\n")
+    with pytest.raises(modelbench.ModelBenchError, match="krespike_ota.sp: 0 instances XCc"):
+        modelbench.compensation_size(ota)
+    with pytest.raises(modelbench.ModelBenchError, match="none.sp: missing"):
+        modelbench.compensation_size(tmp_path / "none.sp")
