@@ -9,7 +9,7 @@ GDS := build/layout/krespike_ota_core.gds
 PACKAGES := build/requirements.stamp
 DRAW := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/krespike_ota_core.py
 
-.PHONY: all channel noise model thd-sweep bench crossings plots devices sizing area test signoff layout pex rules clean
+.PHONY: all channel noise model thd-sweep bench crossings electrodes plots devices sizing area test signoff layout pex rules clean
 
 all: test
 
@@ -43,6 +43,11 @@ bench: $(PACKAGES)
 # Each block's shortest bench at the crossings, outside CI, into doc/crossings.md
 crossings: $(GDS) $(PACKAGES)
 	$(PYTHON) -m krespike.crossings
+
+# Band against the site electrode, local reference and common-mode conversion, extracted core, outside CI,
+# into doc/electrodes.md and doc/plots/site_band.png
+electrodes: $(GDS) $(PACKAGES)
+	$(PYTHON) -m krespike.electrodes
 
 # Datasheet curves outside sign-off, into doc/plots/: noise density schematic, the rest with the core extracted
 plots: $(PACKAGES)

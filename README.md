@@ -98,6 +98,7 @@ More targets:
 | make pex | `signoff extract` of the drawn core |
 | make rules | LU.b and the wide-line spacing rules measured on the drawn core |
 | make crossings | each block's shortest bench at the crossings, both gain settings, extracted core, outside CI, into doc/crossings.md |
+| make electrodes | gain and f_H against the site electrode, the local reference and CMRR with the shared reference, extracted core, outside CI, into doc/electrodes.md |
 | make area | the channel's area: drawn core from its GDS, capacitors from their sizes, the rest estimated |
 | make signoff | `signoff run` on every configuration in signoff/ |
 
