@@ -59,6 +59,7 @@ CROSSINGS = (
 )
 IREF_BENCH = "ac"
 IREF_SCALES = (0.9, 1.1)
+SITE_EXTREMES = (("ss", 0.9, 10e3), ("ff", 1.1, 300e3))     # process, iref scale, site sealing resistance
 NOISE_BENCH = "noise"
 NOISE_CASES = (
     ("fast and hot, low supply, low reference", "ff", 1.08, 70.0, "bcs", 0.9),
@@ -93,11 +94,14 @@ class Case:
     passives: str
     iref_scale: float | None = None
     gain_low: int | None = None
+    site_rseal: float | None = None
 
     def label(self):
         text = f"{self.process}, {self.vdd:g} V, {self.temp:g} C, {self.passives}"
         if self.iref_scale is not None:
             text += f", iref x{self.iref_scale:g}"
+        if self.site_rseal is not None:
+            text += f", site at {self.site_rseal / 1e3:g} kOhm"
         if self.gain_low is not None:
             text += ", 34 dB" if self.gain_low else ", 40 dB"
         return f"{self.name} ({text})" if self.name else text
@@ -106,6 +110,8 @@ class Case:
         name = f"{deck.replace('/', '_')}_{self.process}_{self.vdd:g}v_{self.temp:g}c_{self.passives}"
         if self.iref_scale is not None:
             name += f"_iref{self.iref_scale:g}"
+        if self.site_rseal is not None:
+            name += f"_site{self.site_rseal / 1e3:g}k"
         if self.gain_low is not None:
             name += "_34db" if self.gain_low else "_40db"
         return FOLDER / name
@@ -115,6 +121,8 @@ class Case:
                 f"--temp {self.temp:g} --passives {self.passives}")
         if self.iref_scale is not None:
             text += f" --iref-scale {self.iref_scale:g}"
+        if self.site_rseal is not None:
+            text += f" --site-rseal {self.site_rseal:g}"
         if self.gain_low is not None:
             text += f" --gain-low {self.gain_low:d}"
         return text
@@ -124,6 +132,9 @@ def cases():
     crossings = [Case(*crossing) for crossing in CROSSINGS]
     tolerance = [Case("", corner["process"], corner["vdd"], corner["temp"], corner["passives"], scale)
                  for corner in spice.locked_corners().values() for scale in IREF_SCALES]
+    corners = spice.locked_corners()
+    tolerance += [Case("", corners[process]["process"], corners[process]["vdd"], corners[process]["temp"],
+                       corners[process]["passives"], scale, site_rseal=seal) for process, scale, seal in SITE_EXTREMES]
     noise = [Case(*case) for case in NOISE_CASES]
     return crossings, tolerance, noise
 
@@ -211,6 +222,8 @@ def deck_text(case, deck, core):
         lines = bench.scaled_reference(lines, case.iref_scale, path)
     if case.gain_low is not None:
         lines = bench.with_gain_low(lines, case.gain_low, path)
+    if case.site_rseal is not None:
+        lines = bench.with_params(lines, {"site_rseal": case.site_rseal}, path)
     if uses_core(deck):
         lines = with_core(lines, core, path)
     header = spice.header(case.process, case.vdd, case.temp, case.passives)
@@ -401,7 +414,10 @@ def document(results, crossings, tolerance, noise, seconds, core):
         "Each block's shortest bench is run once at four crossings of process, supply, temperature and "
         "passives. The ac, loop and noise benches run at both gain settings (40 dB, and 34 dB with "
         "gain_low = 1). The ac bench also runs at iref 0.9 and 1.1 of nominal at the three locked corners, "
-        "and the noise bench at ff, 1.08 V and 70 C with iref at 0.9. These runs are outside CI and outside "
+        "and at the two ends of the band with the site electrode's sealing resistance at its own ends as well "
+        "(ss with iref at 0.9 and the site at 10 kOhm, ff with iref at 1.1 and the site at 300 kOhm), and the "
+        "noise bench at ff, 1.08 V and 70 C with iref at 0.9. Every channel bench drives the reference input "
+        "through the probe's shared reference electrode, as in sign-off. These runs are outside CI and outside "
         "sign-off. As in sign-off, every channel bench simulates the drawn OTA core from its extracted layout "
         "(`make layout`, then `signoff extract signoff/krespike_ota_core.toml`, both run by the script) and "
         "the other blocks from their schematics in circuits/, all with the kit models. Each table says which "
@@ -462,7 +478,7 @@ def run_case(args):
         if args.bench not in GAIN_BENCHES and gain_low is not None:
             raise CrossingsError(f"{args.bench} runs at one gain setting only, so --gain-low does not apply")
         case = Case("", corner["process"], corner["vdd"], corner["temp"], corner["passives"], args.iref_scale,
-                    gain_low)
+                    gain_low, args.site_rseal)
         core = build_core() if uses_core(args.bench) else None
         found, fault = run(case, args.bench, deck_text(case, args.bench, core))
     except (CrossingsError, spice.SpiceError) as error:
@@ -488,6 +504,7 @@ def main(argv=None):
     parser.add_argument("--passives", help="passive corner in place of the corner's: typ, bcs or wcs")
     parser.add_argument("--iref-scale", type=float, help="reference current as a share of nominal, for example 0.9")
     parser.add_argument("--gain-low", type=int, choices=(0, 1), help="1 for the 34 dB setting")
+    parser.add_argument("--site-rseal", type=float, help="site electrode's sealing resistance in Ohm, for example 300e3")
     args = parser.parse_args(argv)
     if args.bench is None:
         return run_table()

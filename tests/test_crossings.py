@@ -121,6 +121,26 @@ def test_the_34_db_setting_has_its_own_folder_label_and_command():
     assert low.command("noise").endswith("--iref-scale 0.9 --gain-low 1")
 
 
+def test_site_extremes_join_the_reference_tolerance_at_the_band_edges():
+    _, tolerance, _ = crossings.cases()
+    sites = [(case.process, case.iref_scale, case.site_rseal) for case in tolerance if case.site_rseal is not None]
+    assert sites == [("ss", 0.9, 10e3), ("ff", 1.1, 300e3)]
+    high = crossings.Case("", "ff", 1.32, 70.0, "bcs", 1.1, 0, 300e3)
+    assert high.folder("ac") != crossings.Case("", "ff", 1.32, 70.0, "bcs", 1.1, 0).folder("ac")
+    assert high.label().endswith("iref x1.1, site at 300 kOhm, 40 dB")
+    assert high.command("ac").endswith("--iref-scale 1.1 --site-rseal 300000 --gain-low 0")
+
+
+def test_site_sealing_resistance_is_set_in_the_deck(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(".subckt krespike_ota_core inp inn d1 vbp vdd vss\n.ends\n")
+    text = crossings.deck_text(crossings.Case("", "ff", 1.32, 70.0, "bcs", 1.1, 0, 300e3), "ac", netlist)
+    lines = text.splitlines()
+    assert lines.index(".param site_rseal=300000") < lines.index(".end")
+    plain = crossings.deck_text(crossings.Case("", "ff", 1.32, 70.0, "bcs", 1.1, 0), "ac", netlist)
+    assert ".param site_rseal" not in plain
+
+
 # EXTRACTED CORE
 
 def test_every_channel_bench_of_the_crossings_uses_the_core():
