@@ -19,7 +19,9 @@ Xbench site bath gain_drive out sample vref vdd 0 krespike_bench_site
 .control
 * The operating point at zero supply is trivial, so abstol goes back to 1 pA here. At the 0.1 nA that the
 * other benches need, the nodes behind tera-ohm elements wander during the ramp and the step collapses.
-option method=gear abstol=1e-12
+* reltol is tightened as well. At the default, the step collapsed at the site electrode's seal node while
+* out slewed up, about 0.5 ms in, once the channel had the shared reference and a 7.4 pF Cc.
+option method=gear abstol=1e-12 reltol=1e-4
 save v(out) v(vref) v(xbench.xchannel.inp) v(xbench.xchannel.inn) v(xbench.xchannel.vc)
 tran 10u 4 0 1m
 let input_error = v(xbench.xchannel.inp) - v(vref)

@@ -23,3 +23,19 @@ at zero supply, so the R3-CMC flag that made the other benches raise abstol does
 option the bench ran through the ramp at printing steps of 5 and 10 us on both netlists at all three
 corners (signoff sim signoff/krespikeamp.toml startup, with and without --schematic), and keeps its
 10 us step. A 1 us step still stopped once, on the all-schematic netlist at ss, and is not used.
+
+## Again, with the shared reference
+
+Once the channel had the probe's shared reference and Cc at 7.4 pF (commit 1a06acd), the start-up
+bench stopped again with "Timestep too small" at the site electrode's seal node, 0.5 to 0.6 ms into the
+run, while out slewed up from the low rail. It stopped on the all-schematic netlist at tt (`signoff sim
+signoff/krespikeamp.toml startup --schematic`), and the sign-off netlist passed. A maximum step of
+100 us instead of 1 ms made that case pass and stopped the sign-off netlist at ff instead, and printing
+steps of 5 and 20 us each passed but moved the drift over the last second from 0.04 to 0.86 mV at tt.
+So the figure was riding on the step control.
+
+The bench now also sets reltol = 1e-4, the aid that the kit's notes give for Gear integration with MOS
+devices. With it the bench ran through at printing steps of 5, 10 and 20 us on both netlists at all
+three corners (18 runs), with the drift between 0.002 and 0.56 mV, inside its 1 mV row. The settle time
+to 10 mV grew from about 0.5 s to 0.6 to 1.7 s with the new Cf and the shared reference, and the
+datasheet gives the new figures.
