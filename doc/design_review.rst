@@ -4,17 +4,26 @@ Design review
 The plan was reviewed against the specification before the first circuit, a second reading of the
 plan added three cases on the gate-current servo, a reading of the revised DC path of the inputs and
 the drawn core added cases 15 to 19, and the reading of the third revision (the 34 dB setting and the
-site multiplexer) added cases 20 to 24. Each case below was worked through by hand or by the
-shortest simulation that shows it. The table keeps the failing case, how much it matters, what the
-design does about it, and the bench or run that covers it. "Exists" says whether that bench or run is
-in the project now.
+site multiplexer) added cases 20 to 24. A reading of the signed-off channel at commit 85f3bd5 found
+case 25, and the reading of the fourth revision (the shared reference and the band) added cases 26
+to 30. Each case below was worked through by hand or by the shortest simulation that shows it. The
+table keeps the failing case, how much it matters, what the design does about it, and the bench or
+run that covers it. "Exists" says whether that bench or run is in the project now.
 
-Cases 1 to 11 carry the numbers of the plan's review. Cases 15 to 19 are its findings 12 to 16, and
-cases 20 to 24 its findings 17 to 21. A figure of the design as built is from the named bench at
-commit 7f57139 (Cin of 140 pF), one nominal run per corner with the extracted core.
+Cases 1 to 11 carry the numbers of the plan's review. Cases 15 to 19 are its findings 12 to 16,
+cases 20 to 24 its findings 17 to 21, and cases 25 to 30 its findings 22 to 27. A figure of the design
+as built is from the named bench in ``signoff run signoff/krespikeamp.toml`` at commit 1a06acd, one
+nominal run per corner (or the named samples) with the extracted core and every other block from its
+schematic. A figure that names an older commit is from the design with Cf at 1.2 pF and Cc at 3.5 pF,
+with a site model on the reference input unless the case says otherwise.
 
-The 34 dB setting is built. On inn, Cf2 (1.2 pF, equal to Cf1) has its far plate switched from vref
-to out, and a matching Cf2 goes from inp to vref. Cc2 (3.5 pF, equal to Cc) is switched in parallel
+Every channel bench except cmrr drives the reference input through the probe's shared reference, the
+site model with every resistance divided by 1000 and every capacitance multiplied by 1000 (about
+193 Ohm at 1 kHz). The cmrr bench keeps the site model on both inputs, so its figure is the channel's
+own rejection.
+
+The 34 dB setting is built. On inn, Cf2 (1.37 pF, equal to Cf1) has its far plate switched from vref
+to out, and a matching Cf2 goes from inp to vref. Cc2 (7.4 pF, equal to Cc) is switched in parallel
 with Cc at 34 dB, and its plate is parked on vss at 40 dB. Every switch is a kit lv transmission gate
 on a driven node, and each block complements gain_low with the kit's sg13g2_inv_1. The site
 multiplexer, the sequencer and the array bench are not built yet.
@@ -43,8 +52,8 @@ multiplexer, the sequencer and the array bench are not built yet.
        strings also add 1.3 to 1.8 uVrms at ff against a 1.0 uVrms line of the noise budget.
      - risks lower_corner at ss and noise at ff
      - ac sweeps from 1e-4 Hz and prints no f_low_hz when its first point is within 10 dB of
-       midband. The strings gave way to four bias-tracked units, which read 0.86 uVrms each
-       (1.72 uVrms together) at ff and 1.08 V, above the 1.0 uVrms line, in a total of 5.40 uVrms
+       midband. The strings gave way to four bias-tracked units, which read 0.78 to 0.87 uVrms each
+       (1.65 uVrms together) at ff and 1.08 V, above the 1.0 uVrms line, in a total of 5.34 uVrms
        (noise bench).
      - ac at every corner; noise at ff, split per device
      - yes
@@ -52,7 +61,7 @@ multiplexer, the sequencer and the array bench are not built yet.
      - Pseudo-resistor distortion at 0.2 V peak can reach 0.55 % at ff for two devices.
      - risks thd at ff
      - The pseudo-resistor units on inn see a tenth of the output swing through the tap divider.
-       THD at 4 mVpp is 0.13 to 0.14 % over the corners, and 0.08 to 0.10 % at 8 mVpp in the
+       THD at 4 mVpp is 0.13 to 0.16 % over the corners, and 0.09 to 0.11 % at 8 mVpp in the
        34 dB setting (thd bench).
      - thd and thd_low_gain at every corner; thd_mismatch
      - yes
@@ -67,8 +76,9 @@ multiplexer, the sequencer and the array bench are not built yet.
      - A model without the input-node currents reads about 1 dB low at ff.
      - blocks model_agreement
      - krespike/model.py adds gate, sink and pseudo-resistor noise at both inputs, and refers the
-       second stage, bias and vref noise to the input. The model reads 0.11 dB under the
-       transistors at ff (model bench).
+       second stage, bias and vref noise to the input. With the shared reference it no longer
+       divides by the reference electrode's Ce / (Ce + Cin). The model reads 0.12 to 0.13 dB
+       under the transistors over the corners (model bench).
      - model_agreement at every corner (model bench); tests/test_model.py
      - yes
    * - 6
@@ -95,8 +105,9 @@ multiplexer, the sequencer and the array bench are not built yet.
        outside 5 to 8 kHz.
      - risks upper_corner in use
      - iref is specified as 1 uA PTAT within 10 %. The bench reference has a scale parameter.
+       Without the reference electrode's pole, f_H follows iref in full (case 26).
      - ac crossing at iref of 0.9 and 1.1 (doc/crossings.md)
-     - yes
+     - yes, to be run again on 1a06acd (case 26)
    * - 10
      - The PSP model labels its two flicker sources alike, so a split by label can drop or double a
        part.
@@ -148,7 +159,7 @@ multiplexer, the sequencer and the array bench are not built yet.
        which put 15 to 21 mV sigma of output offset at ff from the pair's offset alone.
      - risks the output offset at ff
      - The second stage runs at the mirror's density from the tail's number of bias units. ac prints
-       gs / g0 (0.24 to 0.67) and d1 - d2 (-2.2 to -6.2 mV). Two pseudo-resistor units per side lower
+       gs / g0 (0.25 to 0.65) and d1 - d2 (-2.2 to -6.2 mV). Two pseudo-resistor units per side lower
        the output's sensitivity to both.
      - output_offset_ss, _tt and _ff and thd_mismatch over ten samples at every corner
      - yes
@@ -159,7 +170,7 @@ multiplexer, the sequencer and the array bench are not built yet.
      - The tail was swept at 2, 3 and 4 uA with the revised DC path, and 2 uA gave the lowest noise at
        ff, because the gate current falls with Vsg faster than the thermal noise rises
        (doc/sizing.md). Cin then went from 100 to 140 pF for margin, and the noise row, held at
-       1.08, 1.2 and 1.32 V, reads 5.40 uVrms at ff and 1.08 V (5.41 uVrms at 34 dB, noise bench).
+       1.08, 1.2 and 1.32 V, reads 5.34 uVrms at ff and 1.08 V (5.34 uVrms at 34 dB, noise bench).
      - noise and noise_low_gain at ff, split per device
      - yes
    * - 18
@@ -194,13 +205,18 @@ multiplexer, the sequencer and the array bench are not built yet.
      - serious, risks every reading after a gain change
      - A blanking time of five tau_L after each change, given in the datasheet as 150 ms entering
        34 dB and 75 ms entering 40 dB, the longest five tau_L of runs with out held near the offset
-       budget. Cf2 equals Cf1, so out - vref jumps by about half its offset going to 34 dB and by
-       about its whole offset going back to 40 dB.
+       budget at commit 4100b4f (147 and 72 ms). Cf2 equals Cf1, so out - vref jumps by about half
+       its offset going to 34 dB and by about its whole offset going back to 40 dB. tau_L grows
+       with Cf, and f_low at tt fell from 14.8 Hz (commit c33376a) to 12.9 Hz with Cf at 1.37 pF,
+       so five tau_L is about 15 % longer. Over the sign-off samples it reaches 138 ms entering
+       34 dB and 70 ms entering 40 dB (ss sample 9). The runs near the offset budget have not been
+       repeated on 1a06acd, so the blanking times are not yet confirmed for this design.
      - gain_change (row gain_change_settled), both ways at every corner over ten mismatch samples,
-       out within 10 mV of its level against five tau_L of the same sample's own f_low (worst 0.10
+       out within 10 mV of its level against five tau_L of the same sample's own f_low (worst 0.12
        of five tau_L, ff sample 7, the sample farthest from vref). A current into inn puts out near
-       the offset budget in runs outside CI (worst 0.54 of five tau_L, doc/datasheet.md)
-     - yes
+       the offset budget in runs outside CI (worst 0.54 of five tau_L at commit 4100b4f,
+       doc/datasheet.md)
+     - yes, apart from the runs near the offset budget on 1a06acd
    * - 22
      - With the reset in period 1 and the site gate in periods 2 to 4, every transition falls on
        the same kind of clock edge. The reset opening and the site gate closing share one edge,
@@ -227,9 +243,85 @@ multiplexer, the sequencer and the array bench are not built yet.
      - Line settling is set by the Miller stage's local loop, not by the gate's RC. At tt and
        40 dB, charge sharing pulls an output at +0.2 V by 67 mV, and the local loop recovers with
        a time constant of about 1.0 us. At the 3.75 us hold 1.4 mV remains, plus 2.6 mV from the
-       outer loop, about 1 % of the excursion and not symmetric in polarity.
+       outer loop, about 1 % of the excursion and not symmetric in polarity. With Cc at 7.4 pF the
+       reading of the fourth revision puts the dip at about 46 mV and the time constant near
+       1.3 us.
      - minor
      - Settling is budgeted from the local loop, and the array bench prints each site's error at
        the hold.
      - array_sites at every corner; the hold error per site
      - no, not built yet (krespike_array and array_sites on signoff/pending)
+   * - 25
+     - The band was set by the bench's reference electrode, not by the amplifier. A copy of the
+       site model on the reference input put its 110 kOhm in series with the inn-side 140 pF Cin,
+       a pole at 10.3 kHz inside the gain-setting network. With the probe's shared reference an
+       all-schematic deck at commit 85f3bd5 read 41.21 to 41.27 dB and f_H 10.9 to 13.6 kHz at tt,
+       ss, ff and ff at 1.08 V, outside the gain and upper_corner rows, and the array's locked
+       gain rows would fail for the same reason. With a site model on both inputs, the band held
+       only for sealing resistances of about 60 to 130 kOhm.
+     - serious, blocks gain and upper_corner on the probe
+     - The shared reference in every channel bench but cmrr. Cf1, Cf2 and their copies on inp
+       went to 1.37 pF (30.25 um) for 40.0 and 34.0 dB at tt, and Cc and Cc2 to 7.4 pF (70.1 um),
+       so that gm1 beta / (2 pi Cc) sets f_H. Gain reads 39.97 to 40.07 dB and f_H 5751 to
+       6983 Hz (5780 to 7005 Hz at 34 dB). The OTA phase margin is 82.9 to 85.0 degrees (84.7 to
+       86.1 at 34 dB), against about 120 degrees before, when the reference's resistance put a
+       zero near 10 kHz into the loop (doc/failures/reference_sets_band.md).
+     - gain, upper_corner and the other channel rows with the shared reference in every bench but
+       cmrr; upper_corner_site_10k (5670 to 6788 Hz), upper_corner_site_300k (5919 to 7437 Hz)
+       and gain_site_0n5 (39.93 to 40.05 dB) at every corner at 40 dB
+     - yes
+   * - 26
+     - Without the reference pole, f_H follows gm1 and so iref in full. On the plan's check copy,
+       iref at 1.1 raised f_H at ff from 6.87 to 7.52 kHz (8.01 kHz with the site's sealing
+       resistance at 300 kOhm). The corner spread times the 10 % tolerance nearly fills the 5 to
+       8 kHz window.
+     - serious, risks upper_corner in use
+     - Cc is centred on the two outer crossings, ss at iref 0.9 and ff at iref 1.1. With Cc at
+       70.3 um they read 5205 and 7592 Hz (``python3 -m krespike.crossings ac``, extracted core),
+       4.1 % and 5.1 % inside the window, and Cc at 70.1 um centres them on the geometric middle
+       of 5 to 8 kHz (doc/sizing.md). The crossings on the as-built Cc are not run yet.
+     - ac crossings at iref 0.9 and 1.1 at ss and ff with the bench's site model (make crossings,
+       doc/crossings.md). The site at 300 kOhm together with iref at 1.1 at ff is in no row or
+       crossing.
+     - no, doc/crossings.md is of commit 538cca9 and is not yet regenerated on 1a06acd
+   * - 27
+     - A local reference (another site's electrode on the reference input) brings the pole back.
+       The plan's check copy read 38.5 to 38.8 dB and f_H 4.2 to 4.9 kHz, outside both rows, and
+       the plan set no limit on the reference electrode.
+     - minor
+     - No circuit change. The datasheet states the reference electrode that the rows hold for
+       (at most about 9 kOhm in series and at least 6 nF of double layer) and gives the
+       local-reference case as a table, with no row.
+     - the datasheet's local-reference table, from one run of krespike/electrodes.py
+       (doc/electrodes.md)
+     - no, krespike/electrodes.py and doc/electrodes.md are not written yet
+   * - 28
+     - The balanced cmrr bench does not describe the probe's common mode. With the shared
+       reference, the site electrode against the 7.7 pF at the site node (the Cin bottom plate,
+       Cin in series with the Cf copies, the lead) converts common mode to a difference at about
+       -43 dB at 1 kHz (the plan's estimate).
+     - minor
+     - The cmrr row keeps the site model on both inputs (reference_scale = 1 in benches/cmrr.sp)
+       as the channel's own rejection, worst of 30 samples 78.2 dB. The datasheet gives the
+       conversion with the shared reference and its cause beside that row.
+     - one cmrr run with the shared reference (doc/electrodes.md)
+     - no, not run yet (krespike/electrodes.py)
+   * - 29
+     - The planted feedback-capacitor fault would neither apply nor be caught. Its context
+       (28.3 um) no longer matched the circuit, and its 31 um would take only about 0.34 dB off
+       the gain against Cf at 30.4 um (the plan's estimate), inside the gain row.
+     - minor
+     - The patch draws Cf1 on inn at 35 um instead of 30.25 um (1.37 to 1.84 pF, about -2.5 dB),
+       and its header gives the new values.
+     - the faults check; feedback_capacitor_too_large is caught by channel_typical (37.46 dB
+       against 39 to 41 dB), and 2 of 2 faults are caught
+     - yes
+   * - 30
+     - Figures of the plan were out of date. The 14 % gain error was the old reference's divider,
+       while the loop gain of about -j6.3 at 1 kHz costs 1.2 %. Crosstalk of -60 dB needs at most
+       1.14 kOhm of reference with 140 pF, not 1.6 kOhm. The scaled reference is 193 Ohm at
+       1 kHz, and the larger capacitors add about 6,000 um2 of MIM per site.
+     - minor
+     - Corrected in the plan. No bench or row uses these figures.
+     - none needed
+     - not needed

@@ -1,19 +1,20 @@
 # krespikeamp datasheet
 
 krespikeamp amplifies the signal of one electrode site by 40 dB, or by 34 dB with gain_low high, from
-about 15 Hz to 6.3 kHz, and drives the site multiplexer from an output at mid-rail. The site electrode
-and the reference electrode are AC-coupled through 140 pF cap_cmim capacitors into a two-stage Miller
-OTA with a PMOS input pair. Feedback capacitors of 1.2 pF set the gain, and bias-tracked PMOS
-pseudo-resistors set the DC level of both inputs. The output is out - vref = (Cin / Cf) (electrode -
-reference), with no inversion. The input noise over 50 Hz to 5 kHz is 5.40 uVrms at worst (ff, 70 C,
-1.08 V) with the OTA core drawn and extracted, in both gain settings.
+about 13 Hz to 6.3 kHz, and drives the site multiplexer from an output at mid-rail. The site electrode
+and the probe's shared reference electrode are AC-coupled through 140 pF cap_cmim capacitors into a
+two-stage Miller OTA with a PMOS input pair. Feedback capacitors of 1.37 pF set the gain, a 7.4 pF
+Miller capacitor sets the upper corner, and bias-tracked PMOS pseudo-resistors set the DC level of both
+inputs. The output is out - vref = (Cin / Cf) (electrode - reference), with no inversion. The input
+noise over 50 Hz to 5 kHz is 5.34 uVrms at worst (ff, 70 C, 1.08 V) with the OTA core drawn and
+extracted, in both gain settings.
 
 ## Ports
 
 | port | direction | meaning |
 |---|---|---|
 | electrode | in | site electrode, AC-coupled |
-| reference | in | reference electrode, AC-coupled |
+| reference | in | reference electrode, AC-coupled, the probe's shared one |
 | out | out | channel output, vref plus 100 (or 50) times the difference, into 2 pF through the multiplexer switch |
 | vref | out | mid-rail, vdd / 2 |
 | iref | in | reference current, 1 uA at 37 C, PTAT, within 10 %, sunk from the pin |
@@ -24,12 +25,110 @@ reference), with no inversion. The input noise over 50 Hz to 5 kHz is 5.40 uVrms
 
 | block | contents | current at tt |
 |---|---|---|
-| krespike_input | 2 x 140 pF Cin, 2 x 1.2 pF Cf1, 2 x 1.2 pF Cf2 (the inn one switched from vref to out at 34 dB), two pseudo-resistor units per input gated from vpr, inn units on a tap at a tenth of out - vref (9 + 1 MOhm rhigh), two recovery units on inp, two PMOS gate-current sinks (2u/20u), four lv transmission gates and a kit inverter | nA |
+| krespike_input | 2 x 140 pF Cin, 2 x 1.37 pF Cf1, 2 x 1.37 pF Cf2 (the inn one switched from vref to out at 34 dB), two pseudo-resistor units per input gated from vpr, inn units on a tap at a tenth of out - vref (9 + 1 MOhm rhigh), two recovery units on inp, two PMOS gate-current sinks (2u/20u), four lv transmission gates and a kit inverter | nA |
 | krespike_ota_core (drawn) | PMOS pair 200u/3u (600 um2 each, 16 fingers) in weak inversion in its own well on the common source, NMOS mirror 8u/40u, 60u/2u tail | 2 uA |
-| krespike_ota | the core, NMOS second stage at the mirror's density, cascoded PMOS source, 3.5 pF Miller capacitor Cc, 3.5 pF Cc2 switched in parallel at 34 dB and parked on vss at 40 dB, four lv transmission gates and a kit inverter | 2 uA |
+| krespike_ota | the core, NMOS second stage at the mirror's density, cascoded PMOS source, 7.4 pF Miller capacitor Cc, 7.4 pF Cc2 switched in parallel at 34 dB and parked on vss at 40 dB, four lv transmission gates and a kit inverter | 2 uA |
 | krespike_servo | copy of one input device with copies of the mirror diode and of a sink, 2 pF integrating node, weak-inversion amplifier driving vc; a 1280-unit PMOS diode at vref fed 16 nA, whose gate is vpr | 2 uA |
 | krespike_bias | cascoded PMOS diode for iref, vbpc and vbn branches | 4.2 uA with iref |
 | krespike_midrail | 2 x 600 kOhm rhigh, 1.5 pF tap filter, NMOS-input follower with 3 pF at vref | 2.0 uA |
+
+## Electrodes and band
+
+The channel is specified with two electrode models around it. Both follow the equivalent circuit of the
+electrode-electrolyte interface in Noise Performance Design of CMOS Preamplifier for the Active
+Semiconductor Neural Probe (Figure 3): a sealing resistance to the bath, the double layer as Ce in
+parallel with Re, and the spreading and line resistance, with a shunt to the substrate. That paper's
+equation 4 gives the thermal noise of Rseal and Re. The benches make every electrode resistor noiseless,
+so that .noise reports the channel alone, as the noise row asks.
+
+| element | site electrode | shared reference electrode |
+|---|---|---|
+| sealing resistance Rseal | 100 kOhm | 100 Ohm |
+| double layer Ce, parallel Re | 1 nF, 100 MOhm | 1 uF, 100 kOhm |
+| spreading and line resistance | 10 kOhm | 10 Ohm |
+| shunt to the substrate | 2 pF | 2 nF |
+| impedance at 1 kHz | 193 kOhm | 193 Ohm |
+
+The site electrode is the specification's electrode model, a coated site. The reference input sees the
+probe's shared reference, one large electrode that every site's inn-side Cin hangs on. It is the site
+model with every resistance divided by 1000 and every capacitance multiplied by 1000. Every bench uses
+this pair, except the CMRR bench, which puts the site model on both inputs so that its row is the
+channel's own rejection.
+
+The upper corner is the amplifier's own, f_H = gm1 beta / (2 pi Cc) with beta = Cf1 / (Cin + Cf1 + Cf2
++ Cp). The reference electrode is small beside Cin, so it adds no pole to the gain-setting network,
+and the site electrode reaches only inp, which is not a virtual ground. gm1 is flat over the corners,
+because the reference current is PTAT and the pair is in weak inversion, so f_H follows the MIM corner
+through Cc. The model bench gives the amplifier's own corner from each corner's operating point (gm1 and
+the noise gain at the channel's bias, Cc simulated with the corner's cap model), beside the ac bench's
+f_H of the same sign-off run (commit d2e9d8e, extracted core):
+
+| corner | gm1 (uS) | 1 / beta | Cc (pF) | gm1 beta / (2 pi Cc) (kHz) | f_H, ac bench (kHz) |
+|---|---|---|---|---|---|
+| tt, 1.2 V, 37 C | 29.55 | 103.0 | 7.38 | 6.18 | 6.32 |
+| ss, 1.08 V, 0 C | 29.46 | 102.5 | 8.12 | 5.63 | 5.75 |
+| ff, 1.32 V, 70 C | 29.53 | 103.6 | 6.65 | 6.82 | 6.98 |
+
+With the site's sealing resistance at 10 kOhm, f_H equals the amplifier's own corner within 1 %.
+A larger sealing resistance raises f_H, by 6 to 10 % from 10 to 300 kOhm, so the nominal site reads
+2 % above it. With the site at 300 kOhm the response lies above the 10 kOhm one from 2 to 10 kHz
+(0.24 dB at 5 kHz at tt, all-schematic) and below it above 30 kHz, where the site's resistance against
+the capacitance at inp rolls it off. We attribute the lift to the pair's gate capacitance at inp, which
+the common source bootstraps inside the loop's band but not near f_H, so that inp shows a negative
+conductance there. That mechanism was not simulated on its own.
+
+![gain and f_H against the site electrode](plots/site_band.png)
+
+| site electrode | gain, tt / ss / ff (dB) | f_H, tt / ss / ff (kHz) |
+|---|---|---|
+| Rseal 10 kOhm, Ce 1 nF | 40.01 / 39.96 / 40.06 | 6.19 / 5.67 / 6.79 |
+| Rseal 100 kOhm, Ce 1 nF | 40.02 / 39.97 / 40.07 | 6.32 / 5.75 / 6.98 |
+| Rseal 300 kOhm, Ce 1 nF | 40.03 / 39.98 / 40.08 | 6.58 / 5.92 / 7.44 |
+| Rseal 100 kOhm, Ce 0.5 nF | 39.99 / 39.93 / 40.05 | 6.27 / 5.72 / 6.93 |
+| Rseal 100 kOhm, Ce 2 nF | 40.03 / 39.99 / 40.07 | 6.34 / 5.77 / 7.01 |
+
+The sweep is `make electrodes` (doc/electrodes.md, extracted core, 40 dB, outside sign-off, at commit
+2549c5b). The rows upper_corner_site_10k, upper_corner_site_300k and gain_site_0n5 hold the two ends
+at every corner in sign-off (Results below).
+
+With the reference current at 0.9 and 1.1 of nominal, f_H reads 5.24 kHz at ss and 7.64 kHz at ff with
+the nominal site, and Cc is centred on these two cases. With the site's sealing resistance at the same
+end of its range as well, ss at iref 0.9 with 10 kOhm still meets (5.17 kHz), but ff at iref 1.1 with
+300 kOhm reads 8.16 kHz at 40 dB (7.89 kHz at 34 dB), 2 % above the 8 kHz of the upper_corner row.
+That case is outside the rows and is listed in signoff/pending (doc/crossings.md). The whole spread of
+those two cases (a ratio of 1.58) fits inside 5 to 8 kHz (1.6) only with under 1 % at either end, so Cc
+was centred on the cases with the bench's site electrode instead.
+
+### Reference electrode
+
+Every row holds for the probe's shared reference. A reference electrode with a larger series
+resistance puts a pole back into the gain-setting network, and a smaller double layer forms a divider
+with Cin. The rows still hold for a reference of at most 9 kOhm in series and at least 6 nF of double
+layer, at 39.74 to 39.88 dB (33.73 to 33.87 dB at 34 dB) and f_H of 5.63 to 6.82 kHz in both settings
+(doc/electrodes.md).
+Some users take another site's electrode as a local reference. No row holds that case, and it reads:
+
+| local reference (site model on the reference input) | tt | ss | ff |
+|---|---|---|---|
+| gain at 1 kHz, 40 dB (dB) | 38.76 | 38.60 | 38.92 |
+| f_H (kHz) | 4.55 | 4.23 | 4.93 |
+
+Crosstalk between sites through a shared reference is a property of the electrodes. Each channel's
+inn current flows through the reference's impedance Z_ref, which every other site sees through its own
+Cin, so each aggressor reaches a victim at about Z_ref omega Cin. For -60 dB at 1 kHz with Cin at
+140 pF, Z_ref must stay at or below 1.14 kOhm. The shared reference of the benches (193 Ohm at 1 kHz)
+gives -75 dB.
+
+### Common mode
+
+The CMRR row is the channel's own rejection, with the site model on both inputs: 78.2 dB at worst over
+30 mismatch samples at tt. On the probe the two electrodes differ, and the site electrode's 193 kOhm at
+1 kHz against the capacitance at the site node (the Cin bottom plate and Cin in series with the Cf
+copies at inp, about 5.7 pF once the lead's share, which the reference has too, is taken out) divides
+the site's common mode where the reference's 193 Ohm does not. Common mode then reaches the output at
+-43.2 dB of the differential gain at 1 kHz (cmrr bench with the shared reference, tt, nominal models,
+`make electrodes` at commit 2549c5b). That conversion is set by the electrodes, and a bath common mode
+of 1 mV at 1 kHz reads as about 7 uV at the site.
 
 ## Gain setting
 
@@ -43,27 +142,30 @@ the kit's sg13g2_inv_1.
 
 A gain change conserves the charge on inn. out - vref jumps by about half its DC offset going to
 34 dB and by about the whole offset going back to 40 dB, and only the tap units pull it back, with
-tau_L = 1 / (2 pi f_L) of the setting entered. Each edge also kicks out by 230 to 370 mV for 1 to 2 us,
-as Cc2's plate moves between vss and out, and that kick is back within 10 mV of its level in 0.06 to
-0.2 ms. Readings after a change must be blanked:
+tau_L = 1 / (2 pi f_L) of the setting entered. Each edge also kicks out for 1 to 2 us, as Cc2's plate
+moves between vss and out, and that kick is back within 10 mV of its level well inside the blanking time.
+Readings after a change must be blanked:
 
 | setting entered | blanking time | longest five tau_L near the offset budget (tt / ss / ff) | longest settle to 10 mV there |
 |---|---|---|---|
-| 34 dB | 150 ms | 147 / 146 / 122 ms | 46 ms |
-| 40 dB | 75 ms | 72 / 72 / 61 ms | 36 ms |
+| 34 dB | 170 ms | 160 / 161 / 136 ms | 52 ms |
+| 40 dB | 85 ms | 83 / 82 / 70 ms | 41 ms |
 
-These come from the gain_change bench with a bench current into inn that puts out within 95 % of its
-offset budget on either side (`signoff sim signoff/krespikeamp.toml gain_change --corner C --samples 0
---at inn_current=I`, extracted core, at commit 4100b4f, outside CI), with out at -122 and +124 mV at tt,
--65 and +65 mV at ss, and -144 and +138 mV at ff. Out settled within 0.54 of five tau_L in each of
-them. Five tau_L is longest with a negative offset, because f_L falls with it. Over the ten mismatch
-samples of the sign-off run, whose offsets stay within 17 mV, out settles within 0.10 of five tau_L.
+These come from the gain_change bench with a bench current into inn that puts out within 92 to 95 % of
+its offset budget on either side (`signoff sim signoff/krespikeamp.toml gain_change --corner C --samples
+0 --at inn_current=I`, extracted core, commit 1a06acd with the reference electrode's parameters of
+8de45d6, which leave its values as they are, outside CI), with out at -120 and +122 mV at tt, -64 and
++65 mV at ss, and -142 and +140 mV at ff. Out settled within 0.54 of five tau_L in each of them. Five
+tau_L is longest with a negative offset, because f_L falls with it, and it grew by 9 to 15 % when Cf
+went from 1.2 to 1.37 pF. Over the ten mismatch samples of the sign-off run, whose offsets stay within
+17 mV, out settles within 0.12 of five tau_L.
 
 ## Differences from the published design
 
 - The band is set by the closed loop. The upper corner is f_H = beta gm1 / (2 pi Cc) with
   beta = Cf / (Cin + Cf + Cp), so gain holds across corners, where the paper set its band with the
-  open-loop dominant pole.
+  open-loop dominant pole. The reference input sees the probe's shared reference, which adds no pole,
+  so f_H is the amplifier's own (Electrodes and band).
 - The flicker coefficients are refitted from SG13G2 single-device benches, from the total drain-current
   noise less its white floor, because PSP labels both of its flicker sources alike. At the channel's own
   bias the pair's K is 8.7e-24 to 1.03e-23 V2 F and the mirror's 3.7e-24 to 4.6e-24 V2 F, both with

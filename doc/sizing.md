@@ -4,8 +4,8 @@ We size the input pair and the coupling capacitors by the closed-form noise inte
 Performance Design of CMOS Preamplifier for the Active Semiconductor Neural Probe (Section II.2,
 equations 12 to 14), carried over to a closed loop. `krespike/model.py` integrates each input noise
 density over the two-pole, one-zero response from 50 Hz to 5 kHz and multiplies the OTA's own noise by
-the noise gain (Cin + Cf + Cp) / Cin and by the electrode divider. The currents at the input nodes (gate
-current noise, sink shot noise, pseudo-resistor noise) are referred to the site as i / (omega Cin).
+the noise gain (Cin + Cf + Cp) / Cin. The currents at the input nodes (gate current noise, sink shot
+noise, pseudo-resistor noise) are referred to the site as i / (omega Cin).
 
 ## Device data
 
@@ -25,23 +25,26 @@ fitted from the total drain noise less its white floor (doc/devices.md).
 ## Sweep
 
 `python3 -m krespike.sizing` sweeps gate area (250 to 4000 um2), length at each area (0.5 to 4 um), pair
-current (1 to 3 uA per side) and Cin (40 to 100 pF) at ff and 70 C. Cf follows Cin at a ratio of 111. The
-second stage, bias, vref and servo are a budget line of 1.0 uVrms. A point whose net gate current enters
-the gate is not served, because the PMOS sinks can only draw current from the inputs.
+current (1 to 3 uA per side) and Cin (40 to 100 pF) at ff and 70 C. Cf follows Cin at a ratio of 102.
+The second stage, bias, vref and servo are a budget line of 1.0 uVrms. A point whose net gate current
+enters the gate is not served, because the PMOS sinks can only draw current from the inputs.
 
 ![noise against gate area](plots/noise_vs_area.png)
 
 | area (um2) | L (um) | id (uA) | Cin (pF) | Ig (pA) | gm3/gm1 | model noise (uVrms) |
 |---|---|---|---|---|---|---|
-| 500 | 2 | 3 | 100 | 68 | 0.35 | 5.86 |
-| 500 | 2 | 2 | 100 | 44 | 0.40 | 5.90 |
-| 1000 | 4 | 2 | 100 | 118 | 0.42 | 5.97 |
-| 1000 | 2 | 2 | 100 | 25 | 0.39 | 6.01 |
+| 500 | 2 | 3 | 100 | 68 | 0.35 | 5.34 |
+| 500 | 2 | 2 | 100 | 44 | 0.40 | 5.38 |
+| 1000 | 4 | 2 | 100 | 118 | 0.42 | 5.44 |
+| 1000 | 2 | 2 | 100 | 25 | 0.39 | 5.48 |
 
-No point meets 6 uVrms at ff with margin. The best model figure is 5.86 uVrms. Cin was held at 100 pF
-here, because above that the electrode divider costs more than 0.9 dB, until the noise margin moved it
-to 140 pF (last section). Below 500 um2 flicker rises faster than
-gate noise falls, and above 1000 um2 the gate noise dominates.
+The table and plot are from `python3 -m krespike.devices --grid --corner ff` and `python3 -m
+krespike.sizing` at commit 1a06acd, after the model dropped the reference electrode's divider. When the
+first cut was sized, the model still divided by a site-sized reference's Ce / (Ce + Cin) and Cf followed
+Cin at 111, and the best point read 5.86 uVrms, so no point met 6 uVrms at ff with margin. Cin was held
+at 100 pF then, because above that the divider cost more than 0.9 dB, until the noise margin moved it
+to 140 pF ("Noise margin over the supply range"). Below 500 um2 flicker rises faster than gate noise
+falls, and above 1000 um2 the gate noise dominates.
 
 ## Chosen point and transistor results
 
@@ -50,7 +53,7 @@ section below moved it to 200u/3u. L = 4 um was kept in place of the
 model's best L = 2 um because the grid holds the drain at 0.4 V, and the mirror holds it near 0.3 V. A
 1000 um2 pair at L = 2 um draws a net -58 pA into its gate at ff with the drain at 0.3 V (single-device
 sweep, schematic), which the sinks cannot serve. At L = 4 um the net current leaves the gate at every
-corner for drains down to 0.2 V. Cin was 100 pF and Cf 0.90 pF, until the last section.
+corner for drains down to 0.2 V. Cin was 100 pF and Cf 0.90 pF, until the noise margin moved them.
 
 The schematic .noise of the whole channel (noise bench, `signoff run signoff/krespikeamp.toml`) reads
 4.87 uVrms at tt and 6.23 uVrms at ff. The ss corner has no operating point yet
@@ -178,7 +181,7 @@ The split at that point (extracted core, Cin 100 pF) was pair and mirror thermal
 3.24, pair gate current 3.02, sinks 1.88, pseudo-resistor units 2.32 and recovery units 0.37 uVrms.
 Every current at an input node (gate current, sinks, units) refers to the site as i / (omega Cin), so a
 larger Cin cuts all of them, while the electrode divider Ce / (Ce + Cin) raises the voltage terms. At
-140 pF the divider costs 1.1 dB against 0.8 dB at 100 pF, which is what limited Cin before. The lever
+140 pF the divider cost 1.1 dB against 0.8 dB at 100 pF, which is what had limited Cin. The lever
 that the earlier sections could not use (the units' conductance, held at 1 nS per side by the ss
 operating point) was left alone, because Cin alone reaches the target without touching the solver, and
 halving the units would double tau_L and with it the blanking time after a gain change.
@@ -188,17 +191,18 @@ halving the units would double tau_L and with it the blanking time after a gain 
 | start | Cin 100 pF, Cf 0.90 pF, Cc 4.2 pF | 5.997 |
 | 8, copy of the design, Cin and Cf scaled | Cin 120 pF | 5.61 |
 | 8, copy of the design, Cin and Cf scaled | Cin 140 pF | 5.36 |
-| 9, as built | Cin 140 pF, Cf1 1.2 pF (gain recentred), Cf2 1.2 pF to vref, Cc 3.5 pF | 5.40 |
+| 9 | Cin 140 pF, Cf1 1.2 pF (gain recentred), Cf2 1.2 pF to vref, Cc 3.5 pF | 5.40 |
 
-The two copies in attempt 8 scaled Cf with Cin, so their gain fell to 39.5 dB at ss. Attempt 9 is the
-design: Cf1 at 28.3 um (1.2 pF) puts the gain back at 40.0 dB at tt, Cf2 of the 34 dB setting adds the
-same capacitance to vref at 40 dB (0.6 % of noise through the noise gain), and Cc at 48 um (3.5 pF)
-recentres f_H at 6.3 kHz. Attempt 9 read 5.40 uVrms at ff, 1.08 V (`signoff sim` of the noise bench,
-extracted core, commit 7f57139), on the target.
+The two copies in attempt 8 scaled Cf with Cin, so their gain fell to 39.5 dB at ss. Attempt 9 became
+the design, until the shared reference moved Cf and Cc again (last section). Cf1 at 28.3 um (1.2 pF)
+put the gain back at 40.0 dB at tt, Cf2 of the 34 dB setting adds the same capacitance to vref at 40 dB
+(0.6 % of noise through the noise gain), and Cc at 48 um (3.5 pF) recentred f_H at 6.3 kHz. Attempt 9
+read 5.40 uVrms at ff, 1.08 V (`signoff sim` of the noise bench, extracted core, commit 7f57139), on
+the target.
 
 The sinks were then made smaller to keep vc inside the servo's range (next section), and the nodes
 behind tera-ohm elements got a nodeset at mid-rail (doc/failures/ss_schematic_sample.md). Over the nine
-points the design as built reads (uVrms, extracted core, `signoff run signoff/krespikeamp.toml` at commit
+points the design then read (uVrms, extracted core, `signoff run signoff/krespikeamp.toml` at commit
 c33376a, 34 dB in parentheses):
 
 | corner | 1.08 V | 1.2 V | 1.32 V |
@@ -207,12 +211,12 @@ c33376a, 34 dB in parentheses):
 | ss, 0 C | 4.46 (4.46) | 4.45 (4.46) | 4.45 (4.45) |
 | ff, 70 C | 5.40 (5.41) | 5.37 (5.38) | 5.34 (5.34) |
 
-The worst point is ff at 1.08 V, 5.404 uVrms at 40 dB and 5.408 at 34 dB, against the target of 5.4
+The worst point was ff at 1.08 V, 5.404 uVrms at 40 dB and 5.408 at 34 dB, against the target of 5.4
 and the limit of 6. inn sees the same capacitance in both settings, so the two settings differ only by
-the second stage's share. The split there (40 dB) is pair 4.61 (thermal 2.40, flicker 3.08, gate current
+the second stage's share. The split there (40 dB) was pair 4.61 (thermal 2.40, flicker 3.08, gate current
 2.44), pseudo-resistor units 1.75, mirror 1.69, sinks 1.38 and recovery units 0.27 uVrms. The pair's
-flicker and thermal noise are now the largest part, and the currents at the inputs follow. The
-all-schematic netlist reads 5.55 uVrms at the same point.
+flicker and thermal noise were the largest part, and the currents at the inputs followed. The
+all-schematic netlist read 5.55 uVrms at the same point.
 
 ## Sinks and the servo's range
 
@@ -249,3 +253,48 @@ Note that the servo amplifier's sense-side input device (20u/2u) puts 18 to 20 p
 current on the replica node at ff, which nothing matches at inp or inn, and the replica pair device is
 schematic while the pair is extracted. At ff the balance therefore leans on the pseudo-resistors, which
 puts inp 6 to 7 mV below vref, inside its 30 mV bound.
+
+## Recentring on the shared reference
+
+Every channel bench except cmrr now drives the reference input through the probe's shared reference
+(about 193 Ohm at 1 kHz) in place of a copy of the site model. The copy had put a 10.3 kHz pole into
+the gain-setting network and set half of the band (doc/failures/reference_sets_band.md). Without it,
+f_H = beta gm1 / (2 pi Cc) and the gain is Cin / Cf less the loop's loss at 1 kHz, so both Cf and Cc
+had to move. The electrode divider that held Cin at 100 pF before the noise margin, and cost 1.1 dB at
+140 pF, was the reference electrode's. It is gone with the shared reference, and krespike/model.py no
+longer applies it.
+
+Cf sets the gain at tt. Cc sets f_H, and with the reference pole gone f_H follows iref in full, so Cc
+was placed between the two outer crossings, ss at iref 0.9 and ff at iref 1.1, and not at tt. Attempts
+10 and 11 are `signoff sim signoff/krespikeamp.toml ac` with the extracted core, and the crossings are
+`python3 -m krespike.crossings ac` with the extracted core.
+
+| attempt | Cf1 and Cf2 | Cc and Cc2 | gain (dB) | f_H at tt, ss, ff (kHz) | f_H at ss, iref 0.9 and ff, iref 1.1 (Hz) |
+|---|---|---|---|---|---|
+| 10 | 30.4 um | 71 um | 39.93, 39.88, 39.98 | 6.22, 5.66, 6.87 | not run |
+| 11 | 30.25 um | 70.3 um | 40.01 at tt (34.00 at 34 dB) | 6.28, 5.72, 6.94 | 5205 and 7592 |
+| 12, as built | 30.25 um (1.37 pF) | 70.1 um (7.4 pF) | 40.02, 39.97, 40.07 | 6.32, 5.75, 6.98 | not run yet |
+
+- Attempt 10 took the copy values of the plan and read 0.07 dB low at tt, so Cf's square went from
+  30.4 to 30.25 um.
+- Attempt 11 put the two crossings 4.1 % and 5.1 % inside the 5 to 8 kHz window. Cc at 70.1 um raises
+  both by the same ratio, which puts them on the geometric middle of the window.
+- The wire estimates on out and on Cc2's plate now include the bottom plates of Cc (147 fF) and Cf1.
+
+Attempt 12 met every channel row in `signoff run signoff/krespikeamp.toml` at commit 1a06acd
+(extracted core). The gain at 34 dB is 33.96 to 34.06 dB and f_H there 5780 to 7005 Hz. With the site's
+sealing resistance at 10 and 300 kOhm f_H is 5670 to 6788 Hz and 5919 to 7437 Hz, and with its double
+layer at 0.5 nF the gain is 39.93 to 40.05 dB. The OTA phase margin fell from about 120 degrees to 82.9
+to 85.0 degrees (84.7 to 86.1 at 34 dB), because the reference's resistance no longer puts a zero near
+10 kHz into the loop. The crossings at iref 0.9 and 1.1 have not been run on attempt 12 yet
+(doc/crossings.md).
+
+Noise over the nine points (uVrms, same run, 34 dB in parentheses):
+
+| corner | 1.08 V | 1.2 V | 1.32 V |
+|---|---|---|---|
+| tt, 37 C | 4.80 (4.80) | 4.79 (4.80) | 4.78 (4.79) |
+| ss, 0 C | 4.44 (4.44) | 4.43 (4.44) | 4.43 (4.43) |
+| ff, 70 C | 5.34 (5.34) | 5.31 (5.31) | 5.28 (5.28) |
+
+The worst point is still ff at 1.08 V, 5.336 uVrms at 40 dB and 5.341 at 34 dB.

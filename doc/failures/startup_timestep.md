@@ -34,8 +34,8 @@ signoff/krespikeamp.toml startup --schematic`), and the sign-off netlist passed.
 steps of 5 and 20 us each passed but moved the drift over the last second from 0.04 to 0.86 mV at tt.
 So the figure was riding on the step control.
 
-The bench now also sets reltol = 1e-4, the aid that the kit's notes give for Gear integration with MOS
-devices. With it the bench ran through at printing steps of 5, 10 and 20 us on both netlists at all
+The bench now also sets reltol = 1e-4, which is known to help Gear integration through this kit's MOS
+models. With it the bench ran through at printing steps of 5, 10 and 20 us on both netlists at all
 three corners (18 runs), with the drift between 0.002 and 0.56 mV, inside its 1 mV row. The settle time
 to 10 mV grew from about 0.5 s to 0.6 to 1.7 s with the new Cf and the shared reference, and the
 datasheet gives the new figures.
