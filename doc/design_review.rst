@@ -107,7 +107,7 @@ multiplexer, the sequencer and the array bench are not built yet.
      - iref is specified as 1 uA PTAT within 10 %. The bench reference has a scale parameter.
        Without the reference electrode's pole, f_H follows iref in full (case 26).
      - ac crossing at iref of 0.9 and 1.1 (doc/crossings.md)
-     - yes, to be run again on 1a06acd (case 26)
+     - yes (doc/crossings.md, generated at commit 2549c5b)
    * - 10
      - The PSP model labels its two flicker sources alike, so a split by label can drop or double a
        part.
@@ -203,20 +203,18 @@ multiplexer, the sequencer and the array bench are not built yet.
        decays with tau_L (7 to 9 ms at 40 dB and 16 to 20 ms at 34 dB in the plan). An output at
        -18 mV is still 15 mV off 5 ms after the change at ff.
      - serious, risks every reading after a gain change
-     - A blanking time of five tau_L after each change, given in the datasheet as 150 ms entering
-       34 dB and 75 ms entering 40 dB, the longest five tau_L of runs with out held near the offset
-       budget at commit 4100b4f (147 and 72 ms). Cf2 equals Cf1, so out - vref jumps by about half
-       its offset going to 34 dB and by about its whole offset going back to 40 dB. tau_L grows
-       with Cf, and f_low at tt fell from 14.8 Hz (commit c33376a) to 12.9 Hz with Cf at 1.37 pF,
-       so five tau_L is about 15 % longer. Over the sign-off samples it reaches 138 ms entering
-       34 dB and 70 ms entering 40 dB (ss sample 9). The runs near the offset budget have not been
-       repeated on 1a06acd, so the blanking times are not yet confirmed for this design.
+     - A blanking time of five tau_L after each change, given in the datasheet as 170 ms entering
+       34 dB and 85 ms entering 40 dB, the longest five tau_L of runs with out held at 92 to 95 %
+       of the offset budget (161 and 83 ms, extracted core, commit 1a06acd). Cf2 equals Cf1, so
+       out - vref jumps by about half its offset going to 34 dB and by about its whole offset going
+       back to 40 dB. tau_L grows with Cf, so five tau_L grew by 9 to 15 % when Cf went from 1.2 to
+       1.37 pF, and the blanking times went up from 150 and 75 ms.
      - gain_change (row gain_change_settled), both ways at every corner over ten mismatch samples,
        out within 10 mV of its level against five tau_L of the same sample's own f_low (worst 0.12
        of five tau_L, ff sample 7, the sample farthest from vref). A current into inn puts out near
-       the offset budget in runs outside CI (worst 0.54 of five tau_L at commit 4100b4f,
+       the offset budget in runs outside CI (worst 0.535 of five tau_L at commit 1a06acd,
        doc/datasheet.md)
-     - yes, apart from the runs near the offset budget on 1a06acd
+     - yes
    * - 22
      - With the reset in period 1 and the site gate in periods 2 to 4, every transition falls on
        the same kind of clock edge. The reset opening and the site gate closing share one edge,
@@ -279,22 +277,28 @@ multiplexer, the sequencer and the array bench are not built yet.
      - Cc is centred on the two outer crossings, ss at iref 0.9 and ff at iref 1.1. With Cc at
        70.3 um they read 5205 and 7592 Hz (``python3 -m krespike.crossings ac``, extracted core),
        4.1 % and 5.1 % inside the window, and Cc at 70.1 um centres them on the geometric middle
-       of 5 to 8 kHz (doc/sizing.md). The crossings on the as-built Cc are not run yet.
-     - ac crossings at iref 0.9 and 1.1 at ss and ff with the bench's site model (make crossings,
-       doc/crossings.md). The site at 300 kOhm together with iref at 1.1 at ff is in no row or
-       crossing.
-     - no, doc/crossings.md is of commit 538cca9 and is not yet regenerated on 1a06acd
+       of 5 to 8 kHz (doc/sizing.md). As built they read 5237 Hz (ss, iref 0.9) and 7643 Hz (ff,
+       iref 1.1), and every iref crossing meets at both gain settings. With the site's sealing
+       resistance at the same end of its range, ss at iref 0.9 and 10 kOhm meets (5167 Hz), but
+       ff at iref 1.1 and 300 kOhm reads 8157 Hz at 40 dB (7894 Hz at 34 dB). That case lies
+       outside the rows. It is listed in signoff/pending and in the datasheet, because the spread of
+       the two cases leaves under 1 % at either end of the window.
+     - ac crossings at iref 0.9 and 1.1 at the three corners with the bench's site model, and at
+       ss, iref 0.9, site at 10 kOhm and ff, iref 1.1, site at 300 kOhm (make crossings,
+       doc/crossings.md)
+     - yes (doc/crossings.md, generated at commit 2549c5b), with the one listed miss
    * - 27
      - A local reference (another site's electrode on the reference input) brings the pole back.
        The plan's check copy read 38.5 to 38.8 dB and f_H 4.2 to 4.9 kHz, outside both rows, and
        the plan set no limit on the reference electrode.
      - minor
      - No circuit change. The datasheet states the reference electrode that the rows hold for
-       (at most about 9 kOhm in series and at least 6 nF of double layer) and gives the
-       local-reference case as a table, with no row.
-     - the datasheet's local-reference table, from one run of krespike/electrodes.py
-       (doc/electrodes.md)
-     - no, krespike/electrodes.py and doc/electrodes.md are not written yet
+       (at most 9 kOhm in series and at least 6 nF of double layer, run at three corners and both
+       settings, 39.74 to 39.88 dB and 33.73 to 33.87 dB) and gives the local-reference case as a
+       table, with no row (38.60 to 38.92 dB, f_H 4.23 to 4.93 kHz).
+     - make electrodes, its local-reference and reference-bound tables (doc/electrodes.md,
+       generated at commit 2549c5b)
+     - yes
    * - 28
      - The balanced cmrr bench does not describe the probe's common mode. With the shared
        reference, the site electrode against the 7.7 pF at the site node (the Cin bottom plate,
@@ -303,9 +307,11 @@ multiplexer, the sequencer and the array bench are not built yet.
      - minor
      - The cmrr row keeps the site model on both inputs (reference_scale = 1 in benches/cmrr.sp)
        as the channel's own rejection, worst of 30 samples 78.2 dB. The datasheet gives the
-       conversion with the shared reference and its cause beside that row.
-     - one cmrr run with the shared reference (doc/electrodes.md)
-     - no, not run yet (krespike/electrodes.py)
+       conversion with the shared reference and its cause beside that row: -43.2 dB at 1 kHz at
+       tt, through about 5.7 pF at the site node once the lead's share, which the reference has
+       too, is taken out.
+     - one cmrr run with the shared reference at tt (make electrodes, doc/electrodes.md)
+     - yes
    * - 29
      - The planted feedback-capacitor fault would neither apply nor be caught. Its context
        (28.3 um) no longer matched the circuit, and its 31 um would take only about 0.34 dB off

@@ -273,7 +273,7 @@ was placed between the two outer crossings, ss at iref 0.9 and ff at iref 1.1, a
 |---|---|---|---|---|---|
 | 10 | 30.4 um | 71 um | 39.93, 39.88, 39.98 | 6.22, 5.66, 6.87 | not run |
 | 11 | 30.25 um | 70.3 um | 40.01 at tt (34.00 at 34 dB) | 6.28, 5.72, 6.94 | 5205 and 7592 |
-| 12, as built | 30.25 um (1.37 pF) | 70.1 um (7.4 pF) | 40.02, 39.97, 40.07 | 6.32, 5.75, 6.98 | not run yet |
+| 12, as built | 30.25 um (1.37 pF) | 70.1 um (7.4 pF) | 40.02, 39.97, 40.07 | 6.32, 5.75, 6.98 | 5237 and 7643 |
 
 - Attempt 10 took the copy values of the plan and read 0.07 dB low at tt, so Cf's square went from
   30.4 to 30.25 um.
@@ -286,8 +286,10 @@ Attempt 12 met every channel row in `signoff run signoff/krespikeamp.toml` at co
 sealing resistance at 10 and 300 kOhm f_H is 5670 to 6788 Hz and 5919 to 7437 Hz, and with its double
 layer at 0.5 nF the gain is 39.93 to 40.05 dB. The OTA phase margin fell from about 120 degrees to 82.9
 to 85.0 degrees (84.7 to 86.1 at 34 dB), because the reference's resistance no longer puts a zero near
-10 kHz into the loop. The crossings at iref 0.9 and 1.1 have not been run on attempt 12 yet
-(doc/crossings.md).
+10 kHz into the loop. On attempt 12 the crossings at iref 0.9 and 1.1 read 5237 Hz at ss and 7643 Hz at
+ff (`make crossings` at commit 2549c5b, doc/crossings.md), 4.7 % and 4.5 % inside the window. With the
+site's sealing resistance at 300 kOhm as well, ff at iref 1.1 reads 8157 Hz, which is listed
+(doc/datasheet.md).
 
 Noise over the nine points (uVrms, same run, 34 dB in parentheses):
 

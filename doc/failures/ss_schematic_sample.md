@@ -11,7 +11,8 @@ point, so the three ss rows over samples are not measured on this netlist.
 | pair 200u/3u, Cin 100 pF (commit 2907be0) | ac and thd sample 2 | inn 18.7 mV above inp, out 288 mV above vref, after failed dynamic gmin stepping |
 | Cin 140 pF with the 34 dB setting (commit 7f57139) | thd sample 10 | transient operating point, out 260 mV below vref, vc 0.93 V |
 | sinks at w=2u l=20u ng=2 (commit 6ed04ec) | ac samples 3 and 10, thd sample 10 | transient operating point, out 250 to 340 mV below vref, vc 0.93 V |
-| the same, with the nodeset below (as built) | ac sample 10, thd sample 10 | transient operating point, out 235 mV below vref, vc 0.93 V |
+| the same, with the nodeset below | ac sample 10, thd sample 10 | transient operating point, out 235 mV below vref, vc 0.93 V |
+| Cf 1.37 pF, Cc 7.4 pF and the shared reference (commit 1a06acd, as built) | ac sample 10, thd sample 10 | transient operating point, out 165 to 211 mV below vref, inp 426 to 457 mV below vref, vc 0.93 V |
 
 The sign-off netlist, with the extracted core, met every row at these samples until the sinks were made
 smaller. Then its thd sample 1 at ss fell back in the same way (`signoff run signoff/krespikeamp.toml`
