@@ -1,9 +1,10 @@
 # krespikeamp
 
 krespikeamp is the recording channel of one site of an active neural probe on IHP SG13G2. It takes a
-site electrode and a reference electrode, AC-coupled through 140 pF MIM capacitors, into a two-stage
-Miller OTA closed in capacitive feedback for 40 dB (34 dB with gain_low high), and drives the probe's
-site multiplexer from an output at mid-rail. The input pair is sized by closed-form integration of the
+site electrode and the probe's shared reference electrode, AC-coupled through 140 pF MIM capacitors,
+into a two-stage Miller OTA closed in capacitive feedback for 40 dB (34 dB with gain_low high), and
+drives the probe's site multiplexer from an output at mid-rail. Its band is the amplifier's own, with
+the upper corner at gm1 beta / (2 pi Cc). The input pair is sized by closed-form integration of the
 output noise power, after Noise Performance Design of CMOS Preamplifier for the Active Semiconductor
 Neural Probe (Section II.2). Its main figure is 6 uVrms input-referred noise from 50 Hz to 5 kHz on a
 1.2 V supply.
@@ -11,7 +12,7 @@ Neural Probe (Section II.2). Its main figure is 6 uVrms input-referred noise fro
 ```
  site source --[electrode]--> electrode --+                              +--> out (multiplexer, 2 pF)
                                           |  krespike_input              |
- bath source --[electrode]--> reference --+  Cin, Cf1, switched Cf2,     |
+ bath source --[shared ref]--> reference -+  Cin, Cf1, switched Cf2,     |
                                           |  pseudo-resistors, sinks     |
                                           |     inp, inn         out     |
                                           +--> krespike_ota -------------+
@@ -25,46 +26,54 @@ Neural Probe (Section II.2). Its main figure is 6 uVrms input-referred noise fro
 
 ## Results
 
-Every figure is from one run, `signoff run signoff/krespikeamp.toml` at commit c33376a, which ended
+Every figure is from one run, `signoff run signoff/krespikeamp.toml` at commit 21f3ac9, which ended
 SIGNOFF OPEN with only the site multiplexer's, sequencer's and flow's rows open (not built yet). The OTA
-core is simulated from its extracted layout and the other blocks from their schematics, with the
-electrode model in place and its resistors noiseless. The model column is the model bench of the same
-run. Mismatch rows give the worst of their fixed-seed samples. Corners are tt (1.2 V, 37 C), ss
-(1.08 V, 0 C) and ff (1.32 V, 70 C).
+core is simulated from its extracted layout and the other blocks from their schematics. The site
+electrode model drives the site input and the probe's shared reference (the same model with every
+resistance divided and every capacitance multiplied by 1000) the reference input, both with noiseless
+resistors. The CMRR row alone has the site model on both inputs. The model column is the model bench of
+the same run. Mismatch rows give the worst of their fixed-seed samples. Corners are tt (1.2 V, 37 C),
+ss (1.08 V, 0 C) and ff (1.32 V, 70 C).
 
 | row | limit | tt | ss | ff | model (tt / ss / ff) | status |
 |---|---|---|---|---|---|---|
-| gain, 40 dB (dB) | 39 to 41 | 40.01 | 39.88 | 40.15 | | met |
-| gain, 34 dB (dB) | 33 to 35 | 34.03 | 33.89 | 34.18 | | met |
-| lower corner, 40 / 34 dB (Hz) | at most 50 | 14.8 / 7.4 | 13.3 / 6.6 | 17.2 / 8.6 | | met |
-| upper corner, 40 / 34 dB (kHz) | 5 to 8 | 6.28 / 6.32 | 5.81 / 5.84 | 6.83 / 6.87 | | met |
-| input noise, worst of 1.08, 1.2, 1.32 V, 40 / 34 dB (uVrms) | at most 6 | 4.83 / 4.84 | 4.46 / 4.46 | 5.40 / 5.41 | 4.76 / 4.39 / 5.27 (nominal supply) | met |
-| model against transistor noise (dB) | -1 to 1 | -0.12 | -0.12 | -0.11 | | met |
-| spike SNR, stretch | at least 5 | | | | 16.4 / 19.6 / 13.1 | met |
-| dynamic range (dB), stretch | at least 50 | | | | 55.1 / 54.6 / 55.5 | met |
-| THD, 4 mVpp at 40 dB / 8 mVpp at 34 dB (%) | at most 1 | 0.135 / 0.091 | 0.142 / 0.103 | 0.127 / 0.087 | | met |
-| OTA phase margin, 40 / 34 dB (deg) | at least 55 | 122.9 / 121.0 | 125.9 / 123.5 | 119.9 / 119.5 | | met |
+| gain, 40 dB (dB) | 39 to 41 | 40.02 | 39.97 | 40.07 | | met |
+| gain, 34 dB (dB) | 33 to 35 | 34.00 | 33.96 | 34.06 | | met |
+| lower corner, 40 / 34 dB (Hz) | at most 50 | 12.9 / 6.6 | 11.6 / 6.0 | 14.9 / 7.6 | | met |
+| upper corner, 40 / 34 dB (kHz) | 5 to 8 | 6.32 / 6.35 | 5.75 / 5.78 | 6.98 / 7.00 | 6.18 / 5.63 / 6.82 (gm1 beta / 2 pi Cc) | met |
+| upper corner, site sealing at 10 / 300 kOhm (kHz) | 5 to 8 | 6.19 / 6.58 | 5.67 / 5.92 | 6.79 / 7.44 | | met |
+| gain, site double layer at 0.5 nF (dB) | 39 to 41 | 39.99 | 39.93 | 40.05 | | met |
+| input noise, worst of 1.08, 1.2, 1.32 V, 40 / 34 dB (uVrms) | at most 6 | 4.80 / 4.80 | 4.44 / 4.44 | 5.34 / 5.34 | 4.72 / 4.37 / 5.20 (nominal supply) | met |
+| model against transistor noise (dB) | -1 to 1 | -0.13 | -0.13 | -0.12 | | met |
+| spike SNR, stretch | at least 5 | | | | 16.7 / 19.9 / 13.5 | met |
+| dynamic range (dB), stretch | at least 50 | | | | 54.6 / 53.9 / 55.3 | met |
+| THD, 4 mVpp at 40 dB / 8 mVpp at 34 dB (%) | at most 1 | 0.147 / 0.094 | 0.158 / 0.108 | 0.135 / 0.089 | | met |
+| OTA phase margin, 40 / 34 dB (deg) | at least 55 | 84.1 / 85.5 | 85.0 / 86.1 | 82.9 / 84.7 | | met |
 | follower phase margin (deg) | at least 55 | 72.8 | 74.5 | 71.8 | | met |
-| servo phase margin (deg) | at least 55 | 121.1 | 125.0 | 118.5 | | met |
-| CMRR, worst of 30 samples (dB) | at least 50 | 78.8 | | | | met |
+| servo phase margin (deg) | at least 55 | 122.4 | 126.5 | 119.8 | | met |
+| CMRR, worst of 30 samples (dB) | at least 50 | 78.2 | | | | met |
 | power (uW) | at most 45 | 14.7 | | | | met |
-| channel tone gain (dB) | 39 to 41 | 39.91 | | | | met |
-| channel spike gain (V/V) | 85 to 112 | 97.7 | 96.2 | 98.5 | | met |
-| start-up drift, last second of 4 s (mV) | at most 1 | 0.15 | 0.38 | 0.24 | | met |
-| lower corner, worst of 10 samples (Hz) | at most 50 | 16.3 | 15.5 | 17.9 | | met |
+| channel tone gain (dB) | 39 to 41 | 39.92 | | | | met |
+| channel spike gain (V/V) | 85 to 112 | 98.6 | 97.0 | 98.2 | | met |
+| start-up drift, last second of 4 s (mV) | at most 1 | 0.07 | 0.04 | 0.24 | | met |
+| lower corner, worst of 10 samples (Hz) | at most 50 | 14.2 | 13.6 | 15.6 | | met |
 | output offset, worst of 10 samples (mV) | within 130, 70, 150 | -11.0 | -7.2 | -16.8 | | met |
-| THD, worst of 10 samples (%) | at most 1 | 0.140 | 0.153 | 0.131 | | met |
-| gain change, settle over five tau_L, worst of 10 samples | at most 1 | 0.039 | 0.006 | 0.101 | | met |
+| THD, worst of 10 samples (%) | at most 1 | 0.151 | 0.168 | 0.138 | | met |
+| gain change, settle over five tau_L, worst of 10 samples | at most 1 | 0.052 | 0.005 | 0.118 | | met |
 
-The worst noise point is ff at 1.08 V, 5.404 uVrms, against a target of 5.4 and the limit of 6. The
-drawn core passes its own sign-off (`signoff run signoff/krespike_ota_core.toml`: zero DRC errors, LVS
-match, and the planted layout fault is caught), and the channel's two planted circuit faults are caught,
-one of which moves the model's noise figure. The all-schematic netlist finds no operating point of its
-own at two ss mismatch samples, which its three ss sample rows therefore lack (listed in signoff/pending,
-doc/failures/ss_schematic_sample.md). The design notes are in doc/: the datasheet (doc/datasheet.md,
-with the gain setting's blanking times, area and noise efficiency), the sizing (doc/sizing.md), the
-layout (doc/layout.md), the crossings (doc/crossings.md), the THD sweep (doc/thd_sweep.md), the design
-review (doc/design_review.rst) and one note per design failure (doc/failures/).
+The worst noise point of the nine is ff at 1.08 V, 5.336 uVrms at 40 dB and 5.341 uVrms at 34 dB,
+against a target of 5.4 and the limit of 6. The drawn core passes its own sign-off (`signoff run
+signoff/krespike_ota_core.toml`: zero DRC errors, LVS match, and the planted layout fault is caught),
+and the channel's two planted circuit faults are caught, one of which moves the model's noise figure.
+Two items stay open in signoff/pending beside the unbuilt array. The all-schematic netlist finds no
+operating point of its own at two ss mismatch samples, which its three ss sample rows therefore lack
+(doc/failures/ss_schematic_sample.md). One crossing outside the rows misses: f_H reads 8.16 kHz at ff
+with iref at 1.1 and the site's sealing resistance at 300 kOhm (doc/crossings.md). The design notes
+are in doc/: the datasheet (doc/datasheet.md, with both electrode models, the band against the site
+electrode, the local reference, the gain setting's blanking times, area and noise efficiency), the
+sizing (doc/sizing.md), the layout (doc/layout.md), the crossings (doc/crossings.md), the electrode
+sweep (doc/electrodes.md), the THD sweep (doc/thd_sweep.md), the design review
+(doc/design_review.rst) and one note per design failure (doc/failures/).
 
 ## Set-up
 

@@ -61,7 +61,7 @@ and the site electrode reaches only inp, which is not a virtual ground. gm1 is f
 because the reference current is PTAT and the pair is in weak inversion, so f_H follows the MIM corner
 through Cc. The model bench gives the amplifier's own corner from each corner's operating point (gm1 and
 the noise gain at the channel's bias, Cc simulated with the corner's cap model), beside the ac bench's
-f_H of the same sign-off run (commit d2e9d8e, extracted core):
+f_H of the same sign-off run (commit 21f3ac9, extracted core):
 
 | corner | gm1 (uS) | 1 / beta | Cc (pF) | gm1 beta / (2 pi Cc) (kHz) | f_H, ac bench (kHz) |
 |---|---|---|---|---|---|
@@ -180,7 +180,7 @@ went from 1.2 to 1.37 pF. Over the ten mismatch samples of the sign-off run, who
 
 ## Results
 
-Every figure below is from one run, `signoff run signoff/krespikeamp.toml` at commit c33376a (SIGNOFF
+Every figure below is from one run, `signoff run signoff/krespikeamp.toml` at commit 21f3ac9 (SIGNOFF
 OPEN, with only the array's, sequencer's and flow's rows open, which are not built yet). The OTA core is
 simulated from its extracted layout and every other block from its schematic. The model column is the
 model bench of the same run, whose parameters come from block simulations of that netlist at that
@@ -189,96 +189,112 @@ passives). Later commits change no circuit or bench.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| gain at 1 kHz, 40 dB (dB) | 39 to 41 | 40.01 | 39.88 | 40.15 |
-| gain at 1 kHz, 34 dB (dB) | 33 to 35 | 34.03 | 33.89 | 34.18 |
-| lower corner, 40 dB (Hz) | at most 50 | 14.8 | 13.3 | 17.2 |
-| lower corner, 34 dB (Hz) | at most 50 | 7.4 | 6.6 | 8.6 |
-| lower corner, 40 dB, worst of 10 samples (Hz) | at most 50 | 16.3 | 15.5 | 17.9 |
-| upper corner, 40 dB (kHz) | 5 to 8 | 6.28 | 5.81 | 6.83 |
-| upper corner, 34 dB (kHz) | 5 to 8 | 6.32 | 5.84 | 6.87 |
-| input noise, 50 Hz to 5 kHz, 40 dB, worst of 1.08, 1.2 and 1.32 V (uVrms) | at most 6 | 4.83 | 4.46 | 5.40 |
-| input noise, 34 dB, worst of 1.08, 1.2 and 1.32 V (uVrms) | at most 6 | 4.84 | 4.46 | 5.41 |
-| THD at 4 mVpp, 40 dB (%) | at most 1 | 0.135 | 0.142 | 0.127 |
-| THD at 8 mVpp, 34 dB (%) | at most 1 | 0.091 | 0.103 | 0.087 |
-| THD at 4 mVpp, 40 dB, worst of 10 samples (%) | at most 1 | 0.140 | 0.153 | 0.131 |
-| OTA loop phase margin, 40 dB (deg) | at least 55 | 122.9 | 125.9 | 119.9 |
-| OTA loop phase margin, 34 dB (deg) | at least 55 | 121.0 | 123.5 | 119.5 |
+| gain at 1 kHz, 40 dB (dB) | 39 to 41 | 40.02 | 39.97 | 40.07 |
+| gain at 1 kHz, 34 dB (dB) | 33 to 35 | 34.00 | 33.96 | 34.06 |
+| gain at 1 kHz, site double layer at 0.5 nF (dB) | 39 to 41 | 39.99 | 39.93 | 40.05 |
+| lower corner, 40 dB (Hz) | at most 50 | 12.9 | 11.6 | 14.9 |
+| lower corner, 34 dB (Hz) | at most 50 | 6.6 | 6.0 | 7.6 |
+| lower corner, 40 dB, worst of 10 samples (Hz) | at most 50 | 14.2 | 13.6 | 15.6 |
+| upper corner, 40 dB (kHz) | 5 to 8 | 6.32 | 5.75 | 6.98 |
+| upper corner, 34 dB (kHz) | 5 to 8 | 6.35 | 5.78 | 7.00 |
+| upper corner, site sealing at 10 kOhm (kHz) | 5 to 8 | 6.19 | 5.67 | 6.79 |
+| upper corner, site sealing at 300 kOhm (kHz) | 5 to 8 | 6.58 | 5.92 | 7.44 |
+| amplifier's own corner gm1 beta / (2 pi Cc), model bench (kHz) | | 6.18 | 5.63 | 6.82 |
+| input noise, 50 Hz to 5 kHz, 40 dB, worst of 1.08, 1.2 and 1.32 V (uVrms) | at most 6 | 4.80 | 4.44 | 5.34 |
+| input noise, 34 dB, worst of 1.08, 1.2 and 1.32 V (uVrms) | at most 6 | 4.80 | 4.44 | 5.34 |
+| THD at 4 mVpp, 40 dB (%) | at most 1 | 0.147 | 0.158 | 0.135 |
+| THD at 8 mVpp, 34 dB (%) | at most 1 | 0.094 | 0.108 | 0.089 |
+| THD at 4 mVpp, 40 dB, worst of 10 samples (%) | at most 1 | 0.151 | 0.168 | 0.138 |
+| OTA loop phase margin, 40 dB (deg) | at least 55 | 84.1 | 85.0 | 82.9 |
+| OTA loop phase margin, 34 dB (deg) | at least 55 | 85.5 | 86.1 | 84.7 |
 | follower loop phase margin (deg) | at least 55 | 72.8 | 74.5 | 71.8 |
-| servo loop phase margin (deg) | at least 55 | 121.1 | 125.0 | 118.5 |
-| CMRR at 1 kHz, worst of 30 samples (dB) | at least 50 | 78.8 | | |
+| servo loop phase margin (deg) | at least 55 | 122.4 | 126.5 | 119.8 |
+| CMRR at 1 kHz, worst of 30 samples, site model on both inputs (dB) | at least 50 | 78.2 | | |
 | supply power, iref included (uW) | at most 45 | 14.7 | | |
-| channel tone gain (dB) | 39 to 41 | 39.91 | | |
-| channel spike gain (V/V) | 85 to 112 | 97.7 | 96.2 | 98.5 |
+| channel tone gain (dB) | 39 to 41 | 39.92 | | |
+| channel spike gain (V/V) | 85 to 112 | 98.6 | 97.0 | 98.2 |
 | output offset, 10 samples (mV) | within 130, 70, 150 | -11.0 to 6.6 | -7.2 to 6.1 | -16.8 to -3.5 |
-| gain change, settle over five tau_L, worst of 10 samples | at most 1 | 0.039 | 0.006 | 0.101 |
-| start-up drift, last second of 4 s (mV) | at most 1 | 0.15 | 0.38 | 0.24 |
-| start-up settle to 10 mV (s) | | 0.50 | 0.48 | 0.51 |
-| model against transistor noise, 40 dB, nominal supply (dB) | -1 to 1 | -0.12 | -0.12 | -0.11 |
+| gain change, settle over five tau_L, worst of 10 samples | at most 1 | 0.052 | 0.005 | 0.118 |
+| start-up drift, last second of 4 s (mV) | at most 1 | 0.07 | 0.04 | 0.24 |
+| start-up settle to 10 mV (s) | | 1.00 | 1.69 | 0.62 |
+| model against transistor noise, 40 dB, nominal supply (dB) | -1 to 1 | -0.13 | -0.13 | -0.12 |
+
+The OTA loop's phase margin is 83 to 86 degrees. With a site model on the reference input it read about
+120 degrees, because that electrode's resistance put a zero near 10 kHz into the loop. Start-up now
+takes 0.6 to 1.7 s to come within 10 mV, against about 0.5 s before the recentring, as out undershoots
+by 10 to 20 mV after it leaves the rail (start-up curve below). The drift over the last second stays
+under 0.3 mV.
 
 Input noise at each supply (uVrms, 40 dB, with 34 dB in parentheses):
 
 | corner | 1.08 V | 1.2 V | 1.32 V |
 |---|---|---|---|
-| tt, 37 C | 4.83 (4.84) | 4.83 (4.83) | 4.82 (4.82) |
-| ss, 0 C | 4.46 (4.46) | 4.45 (4.46) | 4.45 (4.45) |
-| ff, 70 C | 5.40 (5.41) | 5.37 (5.38) | 5.34 (5.34) |
+| tt, 37 C | 4.80 (4.80) | 4.79 (4.80) | 4.78 (4.79) |
+| ss, 0 C | 4.44 (4.44) | 4.43 (4.44) | 4.43 (4.43) |
+| ff, 70 C | 5.34 (5.34) | 5.31 (5.31) | 5.28 (5.28) |
+
+The worst of the nine points is ff at 1.08 V, 5.336 uVrms at 40 dB and 5.341 uVrms at 34 dB.
 
 ### Model
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| input noise, 50 Hz to 5 kHz (uVrms), transistors in parentheses | at most 6 | 4.76 (4.83) | 4.39 (4.46) | 5.27 (5.34) |
-| output noise through the fitted response (uVrms), transistors in parentheses | | 461 (464) | 416 (419) | 523 (525) |
-| spike SNR (stretch) | at least 5 | 16.4 | 19.6 | 13.1 |
-| input at 1 % THD from the cubic (mV peak) | | 3.82 | 3.32 | 4.45 |
-| dynamic range (dB, stretch) | at least 50 | 55.1 | 54.6 | 55.5 |
+| input noise, 50 Hz to 5 kHz (uVrms), transistors in parentheses | at most 6 | 4.72 (4.79) | 4.37 (4.44) | 5.20 (5.28) |
+| output noise through the fitted response (uVrms), transistors in parentheses | | 458 (461) | 418 (422) | 512 (514) |
+| spike SNR (stretch) | at least 5 | 16.7 | 19.9 | 13.5 |
+| input at 1 % THD from the cubic (mV peak) | | 3.60 | 3.07 | 4.28 |
+| dynamic range (dB, stretch) | at least 50 | 54.6 | 53.9 | 55.3 |
 | gm1 (uS) | | 29.5 | 29.5 | 29.5 |
 | gm3 / gm1 | | 0.35 | 0.35 | 0.34 |
-| Cp at inn (pF) | | 1.92 | 2.07 | 1.75 |
-| first pole of the closed loop (kHz) | | 6.10 | 5.62 | 6.65 |
+| Cp at inn (pF) | | 2.59 | 2.85 | 2.32 |
+| Cc at the corner (pF) | | 7.38 | 8.12 | 6.65 |
+| first pole of the closed loop (kHz) | | 6.24 | 5.63 | 6.95 |
 | gate-current noise per input (fA/rtHz) | | 3.57 | 1.92 | 7.13 |
 | sink current per input (pA) | | 21.3 | 10.7 | 11.3 |
 
 The model's split at ff, with the transistors' split of the same run in parentheses (uVrms): pair
-thermal 2.82 (2.86), pair flicker 3.02 (3.08), pair gate current 2.03 (2.03), mirror 1.65 (1.68), sinks
-0.72 (0.72), pseudo-resistor units 1.81 (1.80), second stage, bias and vref 0.14 (0.17). The
+thermal 2.83 (2.87), pair flicker 3.03 (3.08), pair gate current 1.93 (1.92), mirror 1.66 (1.68), sinks
+0.68 (0.68), pseudo-resistor units 1.71 (1.71), second stage, bias and vref 0.15 (0.29). The
 transistors' induced gate noise (PSP's igig) is counted with the pair's thermal part, as the model's
-drain-current floor counts it. The model bench runs at 40 dB only.
+drain-current floor counts it. The model bench runs at 40 dB only. With the shared reference the model
+no longer divides the site's signal by a reference electrode's Ce / (Ce + Cin), because the reference's
+1 uF makes that divider 0.9999.
 
 ### All-schematic netlist
 
 With every block schematic (`signoff sim signoff/krespikeamp.toml noise --corner ff_1v32_70C --at
-vdd=1.08,1.2,1.32 --schematic`, commit c33376a), the noise at ff is 5.47 to 5.55 uVrms, 0.15 uVrms over
+vdd=1.08,1.2,1.32 --schematic`, commit d2e9d8e), the noise at ff is 5.39 to 5.47 uVrms, 0.13 uVrms over
 the extracted core. The extractor marks its devices post-layout (pre_layout=0), and the kit then draws a
 shorter gate overlap, which carries less overlap tunnelling current and so less gate-current noise
 (doc/sizing.md). The specification holds the extracted figure.
 
-At ss some mismatch samples of the all-schematic netlist (ac sample 10 and thd sample 10) find no
-operating point of their own, which the benches' check rejects, so its three ss sample rows are not
-measured on that netlist. The sign-off netlist meets them at every sample. This is open, and listed in
-signoff/pending (doc/failures/ss_schematic_sample.md).
+At ss two mismatch samples of the all-schematic netlist (ac sample 10 and thd sample 10, commit
+1a06acd) find no operating point of their own, which the benches' check rejects, so its three ss sample
+rows are not measured on that netlist. The sign-off netlist meets them at every sample. This is open,
+and listed in signoff/pending (doc/failures/ss_schematic_sample.md).
 
 ## Area and noise efficiency
 
 | part | area (um2) | source |
 |---|---|---|
 | OTA core, drawn | 9,855 | bounding box of its GDS |
-| capacitors (Cin, Cf1, Cf2, Cc, Cc2, servo, mid-rail) | 198,207 | cap_cmim sizes in circuits/ |
+| capacitors (Cin, Cf1, Cf2, Cc, Cc2, servo, mid-rail) | 203,883 | cap_cmim sizes in circuits/ |
 | everything else | 61,586 | estimate: four times each MOS gate area, twice each rhigh body, plus a quarter for routing |
-| channel | 269,648 | sum, about 0.27 mm2 |
+| channel | 275,325 | sum, about 0.28 mm2 |
 
-The figures are printed by `make area` (krespike/area.py). The two Cin take 186,050 um2, 69 % of the
-channel.
+The figures are printed by `make area` (krespike/area.py). The two Cin take 186,050 um2, 68 % of the
+channel. The larger Cf and Cc of the recentring added 5,676 um2.
 
-The noise efficiency factor NEF = v_ni sqrt(2 I_tot / (pi U_T 4 k T BW)), with v_ni = 4.83 uVrms over
-BW = 4.95 kHz (50 Hz to 5 kHz) at tt and 37 C from the run above, is 8.95 for the whole channel's
-12.25 uA (14.7 uW at 1.2 V, bias, mid-rail, servo and reference current included) and 5.12 for the
+The noise efficiency factor NEF = v_ni sqrt(2 I_tot / (pi U_T 4 k T BW)), with v_ni = 4.79 uVrms over
+BW = 4.95 kHz (50 Hz to 5 kHz) at tt, 1.2 V and 37 C from the run above, is 8.89 for the whole channel's
+12.25 uA (14.7 uW at 1.2 V, bias, mid-rail, servo and reference current included) and 5.08 for the
 OTA's own 4 uA (tail and second stage).
 
 ## Curves
 
 Every curve is made by a committed script outside sign-off, on the circuits and benches of commit
-c33376a at 40 dB, and says so on the plot. `python3 -m krespike.curves` (gain and phase, f_H, mismatch,
+21f3ac9 at 40 dB (the THD sweep, noise density and area sweep at 1a06acd, whose circuits are the same),
+and says so on the plot. `python3 -m krespike.curves` (gain and phase, f_H, mismatch,
 start-up) simulates the drawn core extracted, as sign-off does, and its 84 runs all passed their
 operating-point check. The noise density (`python3 -m krespike.noisedensity`) and the THD sweep (`make
 thd-sweep`) are all-schematic.
