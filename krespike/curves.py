@@ -150,24 +150,31 @@ def run_one(run, core):
                      mismatch=run.seed is not None, seed=run.seed or 1, core=core)
 
 
-def run_all(runs, core):
-    """Figures of every run by Run, or CurvesError listing every run that failed."""
+def run_parallel(runs, job, workers, tool, describe):
+    """job(run) for every run, at most workers at once: results by run, and each failure as describe gives it."""
     results = {}
     failures = []
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {pool.submit(run_one, run, core): run for run in runs}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(job, run): run for run in runs}
         try:
             for future in as_completed(futures):
                 run = futures[future]
                 try:
                     results[run] = future.result()
                 except (spice.SpiceError, post.PostError, MeasureError, RawFileError) as error:
-                    failures.append(f"{run.folder().name}: {error}")
-                    print(f"curves: {run.folder().name} fails", file=sys.stderr)
+                    failures.append(describe(run, error))
+                    print(f"{tool}: {run.folder().name} fails", file=sys.stderr)
         except BaseException:
             for future in futures:
                 future.cancel()
             raise
+    return results, failures
+
+
+def run_all(runs, core):
+    """Figures of every run by Run, or CurvesError listing every run that failed."""
+    results, failures = run_parallel(runs, lambda run: run_one(run, core), WORKERS, "curves",
+                                     lambda run, error: f"{run.folder().name}: {error}")
     # A mismatch sample whose operating point fails its check is drawn as a failed seed, not dropped
     tolerated = [run for run in runs if run not in results and run.seed is not None and run.bench == "ac"]
     if len(failures) > len(tolerated):

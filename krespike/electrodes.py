@@ -5,12 +5,9 @@ import math
 import shutil
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 
-from krespike import bench, crossings, curves, post, spice
-from krespike.measure import MeasureError
-from krespike.rawfile import RawFileError
+from krespike import bench, crossings, curves, spice
 
 FOLDER = spice.ROOT / "build" / "electrodes"
 TABLE = spice.ROOT / "doc" / "electrodes.md"
@@ -112,22 +109,7 @@ def failure(run, error):
 
 def run_all(runs, core):
     """Figures of every run by Run, or ElectrodesError naming the log of every run that failed."""
-    results = {}
-    failures = []
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {pool.submit(run_one, run, core): run for run in runs}
-        try:
-            for future in as_completed(futures):
-                run = futures[future]
-                try:
-                    results[run] = future.result()
-                except (spice.SpiceError, post.PostError, MeasureError, RawFileError) as error:
-                    failures.append(failure(run, error))
-                    print(f"electrodes: {run.folder().name} fails", file=sys.stderr)
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
+    results, failures = curves.run_parallel(runs, lambda run: run_one(run, core), WORKERS, "electrodes", failure)
     if failures:
         raise ElectrodesError(f"{len(failures)} of {len(runs)} runs failed:\n  " + "\n  ".join(sorted(failures)))
     return results
