@@ -56,8 +56,8 @@ this pair, except the CMRR bench, which puts the site model on both inputs so th
 channel's own rejection.
 
 The upper corner is the amplifier's own, f_H = gm1 beta / (2 pi Cc) with beta = Cf1 / (Cin + Cf1 + Cf2
-+ Cp). The reference electrode is small beside Cin, so it adds no pole to the gain-setting network,
-and the site electrode reaches only inp, which is not a virtual ground. gm1 is flat over the corners,
++ Cp). The reference electrode's impedance is small against that of Cin, so it adds no pole to the
+gain-setting network, and the site electrode reaches only inp, which is not a virtual ground. gm1 is flat over the corners,
 because the reference current is PTAT and the pair is in weak inversion, so f_H follows the MIM corner
 through Cc. The model bench gives the amplifier's own corner from each corner's operating point (gm1 and
 the noise gain at the channel's bias, Cc simulated with the corner's cap model), beside the ac bench's
@@ -106,6 +106,7 @@ resistance puts a pole back into the gain-setting network, and a smaller double 
 with Cin. The rows still hold for a reference of at most 9 kOhm in series and at least 6 nF of double
 layer, at 39.74 to 39.88 dB (33.73 to 33.87 dB at 34 dB) and f_H of 5.63 to 6.82 kHz in both settings
 (doc/electrodes.md).
+
 Some users take another site's electrode as a local reference. No row holds that case, and it reads:
 
 | local reference (site model on the reference input) | tt | ss | ff |
@@ -163,7 +164,7 @@ went from 1.2 to 1.37 pF. Over the ten mismatch samples of the sign-off run, who
 ## Differences from the published design
 
 - The band is set by the closed loop. The upper corner is f_H = beta gm1 / (2 pi Cc) with
-  beta = Cf / (Cin + Cf + Cp), so gain holds across corners, where the paper set its band with the
+  beta = Cf1 / (Cin + Cf1 + Cf2 + Cp), so gain holds across corners, where the paper set its band with the
   open-loop dominant pole. The reference input sees the probe's shared reference, which adds no pole,
   so f_H is the amplifier's own (Electrodes and band).
 - The flicker coefficients are refitted from SG13G2 single-device benches, from the total drain-current
