@@ -220,10 +220,13 @@ def deck_text(case, deck, core):
     path, lines = bench.deck_text(deck)
     if case.iref_scale is not None:
         lines = bench.scaled_reference(lines, case.iref_scale, path)
+    params = {}
     if case.gain_low is not None:
-        lines = bench.with_gain_low(lines, case.gain_low, path)
+        params["gain_low"] = int(case.gain_low)
     if case.site_rseal is not None:
-        lines = bench.with_params(lines, {"site_rseal": case.site_rseal}, path)
+        params["site_rseal"] = case.site_rseal
+    if params:
+        lines = bench.with_params(lines, params, path)
     if uses_core(deck):
         lines = with_core(lines, core, path)
     header = spice.header(case.process, case.vdd, case.temp, case.passives)

@@ -121,13 +121,10 @@ def read_figure(results, run, name):
     """One finite figure of a run, or ElectrodesError naming the log that should hold it."""
     if run not in results:
         raise ElectrodesError(f"{run.log()}: the run has no figures")
-    found = results[run][1]
-    if name not in found:
-        raise ElectrodesError(f"{run.log()}: no figure '{name}'")
-    value = found[name]
-    if not math.isfinite(value):
-        raise ElectrodesError(f"{run.log()}: figure '{name}' is not finite ({value})")
-    return float(value)
+    try:
+        return curves.read_figure(results[run][1], name, run.log())
+    except curves.CurvesError as error:
+        raise ElectrodesError(str(error)) from error
 
 
 def conversion_db(cmrr_db):
