@@ -6,10 +6,11 @@ TEMP_FLAG := $(if $(TEMP),--temp $(TEMP))
 IREF_FLAG := $(if $(IREF),--iref-scale $(IREF))
 GAIN_FLAG := $(if $(GAIN_LOW),--gain-low $(GAIN_LOW))
 GDS := build/layout/krespike_ota_core.gds
+COSIM := build/cosim/krespike_sequencer.vvp
 PACKAGES := build/requirements.stamp
 DRAW := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/krespike_ota_core.py
 
-.PHONY: all channel noise model thd-sweep bench crossings electrodes plots devices sizing area test signoff layout pex rules clean
+.PHONY: all cosim channel noise model thd-sweep bench crossings electrodes plots devices sizing area test signoff layout pex rules clean
 
 all: test
 
@@ -22,6 +23,13 @@ $(PACKAGES): requirements.txt
 
 $(GDS): layout/krespike_ota_core.py
 	$(DRAW)
+
+# The sequencer's RTL for the array bench's d_cosim
+$(COSIM): rtl/krespike_sequencer.sv benches/krespike_sequencer_cosim.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -o $@ benches/krespike_sequencer_cosim.sv rtl/krespike_sequencer.sv
+
+cosim: $(COSIM)
 
 channel: $(GDS) $(PACKAGES)
 	signoff sim signoff/krespikeamp.toml channel --corner tt_1v20_37C

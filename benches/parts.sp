@@ -49,3 +49,15 @@ Xchannel electrode reference out vref iref gain_low vdd vss krespike_channel
 * Sealing resistance and double layer of each electrode before its scale
 .param site_rseal=100k site_ce=1n
 .param reference_scale=1000 reference_rseal=100k reference_ce=1n
+
+* Probe ADC: 2 pF through a kit switch. It tracks from the start of each slot, so the line reset clears
+* it with the line, and holds from sample's falling edge to the next rising clock edge. The flip-flop's
+* reset follows clk, so it is released about a nanosecond before sample falls.
+.subckt krespike_bench_adc line held sample clk vdd vss
+Xclock_n clock_n clk vdd vss sg13g2_inv_1
+Xsample_n sample_n sample vdd vss sg13g2_inv_1
+Xlate late late_n sample_n vdd clock_n vdd vss sg13g2_dfrbp_1
+XMn line late_n held vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMp line late held vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Chold held vss 2p
+.ends krespike_bench_adc
