@@ -9,7 +9,7 @@ GDS := build/layout/krespike_ota_core.gds
 PACKAGES := build/requirements.stamp
 DRAW := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/krespike_ota_core.py
 
-.PHONY: all channel noise model thd-sweep bench crossings electrodes plots devices sizing area test signoff layout pex rules clean
+.PHONY: all channel noise model sequencer thd-sweep bench crossings electrodes plots devices sizing area test signoff layout pex rules clean
 
 all: test
 
@@ -31,6 +31,10 @@ noise: $(PACKAGES)
 
 model: $(PACKAGES)
 	$(PYTHON) -m krespike.modelbench --corner $(CORNER) $(TEMP_FLAG)
+
+# Sequencer testbench and reset test in Icarus, into build/sequencer
+sequencer:
+	$(PYTHON) -m krespike.sequencer build/sequencer
 
 # THD against amplitude at the three corners, outside CI, into doc/thd_sweep.md
 thd-sweep: $(PACKAGES)
