@@ -10,7 +10,7 @@ COSIM := build/cosim/krespike_sequencer.vvp
 PACKAGES := build/requirements.stamp
 DRAW := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/krespike_ota_core.py
 
-.PHONY: all cosim channel noise model thd-sweep bench crossings electrodes plots devices sizing area test signoff layout pex rules clean
+.PHONY: all cosim channel noise model sequencer thd-sweep bench crossings electrodes plots devices sizing area test signoff layout pex rules clean
 
 all: test
 
@@ -39,6 +39,10 @@ noise: $(PACKAGES)
 
 model: $(PACKAGES)
 	$(PYTHON) -m krespike.modelbench --corner $(CORNER) $(TEMP_FLAG)
+
+# Sequencer testbench and reset test in Icarus, into build/sequencer
+sequencer:
+	$(PYTHON) -m krespike.sequencer build/sequencer
 
 # THD against amplitude at the three corners, outside CI, into doc/thd_sweep.md
 thd-sweep: $(PACKAGES)
