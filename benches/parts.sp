@@ -52,7 +52,9 @@ Xchannel electrode reference out vref iref gain_low vdd vss krespike_channel
 
 * Probe ADC: 2 pF through a kit switch. It tracks from the start of each slot, so the line reset clears
 * it with the line, and holds from sample's falling edge to the next rising clock edge. The flip-flop's
-* reset follows clk, so it is released about a nanosecond before sample falls.
+* reset follows clk, so it is released about a nanosecond before sample falls. The ADC's input bias
+* holds the line at mid-rail while reset leaves every gate open, as it holds the capacitor in a hold,
+* through 1 GOhm (16 uV of droop over a hold at 0.1 V).
 .subckt krespike_bench_adc line held sample clk vdd vss
 Xclock_n clock_n clk vdd vss sg13g2_inv_1
 Xsample_n sample_n sample vdd vss sg13g2_inv_1
@@ -60,4 +62,7 @@ Xlate late late_n sample_n vdd clock_n vdd vss sg13g2_dfrbp_1
 XMn line late_n held vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMp line late held vdd sg13_lv_pmos w=2u l=0.13u ng=1
 Chold held vss 2p
+Ebias bias vss vdd vss 0.5
+Rline line bias 1g noisy=0
+Rheld held bias 1g noisy=0
 .ends krespike_bench_adc

@@ -505,19 +505,15 @@ def figures(bench, folder):
     return BENCHES[bench](folder, log)
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m krespike.post BENCH", file=sys.stderr)
-        return 2
-    bench = argv[0]
+def run(bench, figures_of):
+    """Print the figures that figures_of(folder) finds in $SIGNOFF_DIR, or the reason that there are none."""
     folder = os.environ.get("SIGNOFF_DIR")
     try:
         if not folder:
             raise PostError("SIGNOFF_DIR is not set")
         if not Path(folder).is_dir():
             raise PostError(f"{folder}: SIGNOFF_DIR is not a folder")
-        found = figures(bench, folder)
+        found = figures_of(Path(folder))
         for name, value in found.items():
             if not np.isfinite(value):
                 raise PostError(f"{folder}: figure {name} is not finite ({value})")
@@ -527,6 +523,15 @@ def main(argv=None):
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m krespike.post BENCH", file=sys.stderr)
+        return 2
+    bench = argv[0]
+    return run(bench, lambda folder: figures(bench, folder))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,71 @@
+krespikeamp array noise at site 0 with its gate closed
+.include circuits/krespike_input.sp
+.include circuits/krespike_ota_core.sp
+.include circuits/krespike_ota.sp
+.include circuits/krespike_servo.sp
+.include circuits/krespike_bias.sp
+.include circuits/krespike_midrail.sp
+.include circuits/krespike_mux.sp
+.include circuits/krespike_array.sp
+.include benches/parts.sp
+.include benches/array_opcheck.sp
+
+* Site 0's gate is held closed, the ADC tracks and the line carries site 0, as from the middle of
+* period 2 to the hold. The levels enter the multiplexer's own drivers.
+.subckt krespike_sequencer clk rst_n gain_low_req sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 line_reset
++ sample frame gain_low vdd vss
+Vsel0 sel0 vss {vdd}
+Vsel1 sel1 vss 0
+Vsel2 sel2 vss 0
+Vsel3 sel3 vss 0
+Vsel4 sel4 vss 0
+Vsel5 sel5 vss 0
+Vsel6 sel6 vss 0
+Vsel7 sel7 vss 0
+Vline_reset line_reset vss 0
+Vsample sample vss 0
+Vframe frame vss {vdd}
+Vgain gain_low vss {gain_low*vdd}
+.ends krespike_sequencer
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vadc adc_vdd 0 {vdd}
+vclk clk 0 {vdd}
+vrst rst_n 0 {vdd}
+vgain gain_low_req 0 {gain_low*vdd}
+Xiref iref vdd 0 krespike_bench_iref
+
+* ELECTRODES
+vbath bath 0 dc 0
+Xreference bath reference 0 krespike_bench_electrode scale={reference_scale} rseal={reference_rseal} ce={reference_ce}
+vsite0 site0 0 dc 0 ac 1
+Xelectrode0 site0 electrode0 0 krespike_bench_electrode rseal={site_rseal} ce={site_ce}
+vsite1 site1 0 dc 0
+Xelectrode1 site1 electrode1 0 krespike_bench_electrode rseal={site_rseal} ce={site_ce}
+vsite2 site2 0 dc 0
+Xelectrode2 site2 electrode2 0 krespike_bench_electrode rseal={site_rseal} ce={site_ce}
+vsite3 site3 0 dc 0
+Xelectrode3 site3 electrode3 0 krespike_bench_electrode rseal={site_rseal} ce={site_ce}
+vsite4 site4 0 dc 0
+Xelectrode4 site4 electrode4 0 krespike_bench_electrode rseal={site_rseal} ce={site_ce}
+vsite5 site5 0 dc 0
+Xelectrode5 site5 electrode5 0 krespike_bench_electrode rseal={site_rseal} ce={site_ce}
+vsite6 site6 0 dc 0
+Xelectrode6 site6 electrode6 0 krespike_bench_electrode rseal={site_rseal} ce={site_ce}
+vsite7 site7 0 dc 0
+Xelectrode7 site7 electrode7 0 krespike_bench_electrode rseal={site_rseal} ce={site_ce}
+
+* ARRAY AND ADC
+Xarray electrode0 electrode1 electrode2 electrode3 electrode4 electrode5 electrode6 electrode7 reference
++ line sample frame clk rst_n gain_low_req vref iref vdd 0 krespike_array
+Xadc line held sample clk adc_vdd 0 krespike_bench_adc
+
+.control
+ac dec 50 10 20meg
+write array_gain.raw v(held)
+noise v(held) vsite0 dec 50 10 20meg
+setplot previous
+write array_noise.raw onoise_spectrum
+.endc
+.end

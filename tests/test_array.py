@@ -1,0 +1,165 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from krespike import array
+from krespike.post import PostError
+
+ROOT = Path(__file__).resolve().parent.parent
+SPAN = 1.8e-3
+
+
+# DECKS
+
+def test_tones_match_the_deck():
+    deck = (ROOT / "benches" / "array.sp").read_text()
+    found = {int(site): float(value) for site, value in re.findall(r"tone(\d)_hz=(\S+)", deck)}
+    assert found == {site: frequency for site, frequency in enumerate(array.TONE_HZ)}
+    assert re.search(r"^\.param tone_amplitude=1m$", deck, re.MULTILINE)
+    assert array.TONE_AMPLITUDE_V == 1e-3
+
+
+def test_tones_lie_between_half_and_two_kilohertz_and_miss_each_other_harmonics():
+    assert len(set(array.TONE_HZ)) == array.SITES
+    assert all(500 <= frequency <= 2000 for frequency in array.TONE_HZ)
+    for own in array.TONE_HZ:
+        for other in array.TONE_HZ:
+            if other != own:
+                assert all(abs(h * own - other) > array.HARMONIC_GUARD_HZ for h in array.HARMONICS)
+
+
+# FITS
+
+def site_samples(site, start=0.2e-3, stop=2e-3):
+    time = np.arange(start, stop, 1 / array.SAMPLE_RATE_HZ) + site * 5e-6 + 4.2e-6
+    return time
+
+
+def test_own_tone_and_a_small_aggressor_are_recovered():
+    time = site_samples(0)
+    own = 0.1 * np.sin(2 * np.pi * 1000 * time + 0.3)
+    aggressor = 1e-4 * np.cos(2 * np.pi * 1100 * time - 1.0)
+    harmonic = 2e-4 * np.sin(2 * np.pi * 2000 * time)
+    values = -0.002 + 0.001 * (time - time.mean()) / SPAN + own + aggressor + harmonic
+    level, drift, tones = array.fit(time, values, array.own_terms(0, 1100.0), SPAN)
+    assert level == pytest.approx(-0.002, abs=1e-9)
+    assert drift == pytest.approx(0.001, abs=1e-9)
+    assert abs(tones[0]) == pytest.approx(0.1, rel=1e-9)
+    assert abs(tones[-1]) == pytest.approx(1e-4, rel=1e-6)
+
+
+def test_tone_model_follows_the_fitted_phase():
+    time = site_samples(3)
+    values = 0.05 * np.sin(2 * np.pi * 1300 * time + 0.7)
+    _, _, tones = array.fit(time, values, [1300.0], SPAN)
+    assert np.allclose(array.tone_model(time, 1300.0, tones[0]), values, atol=1e-12)
+
+
+def test_too_few_samples_are_refused():
+    time = site_samples(0)[:5]
+    with pytest.raises(PostError, match="5 samples cannot fit"):
+        array.fit(time, np.zeros_like(time), array.own_terms(0, 1100.0), SPAN)
+
+
+# EDGES AND SITES
+
+def test_crossings_interpolate_both_directions():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.0, 1.0, 1.0, 0.0])
+    assert np.allclose(array.crossings(time, values, 0.5, "rising"), [0.5])
+    assert np.allclose(array.crossings(time, values, 0.5, "falling"), [2.5])
+
+
+def square(time, start, stop, vdd=1.2):
+    return np.where((time >= start) & (time < stop), vdd, 0.0)
+
+
+def test_gate_gap_is_the_least_time_between_two_gates():
+    time = np.linspace(0, 10e-6, 100001)
+    first_on = square(time, 1e-6, 4e-6)
+    second_on = square(time, 4.3e-6, 8e-6)
+    drives = {"a": (first_on, 1.2 - first_on), "b": (second_on, 1.2 - second_on)}
+    gap, closings = array.gate_gap(time, drives, 1.2, "array.raw")
+    assert gap == pytest.approx(0.3e-6, abs=1e-9)
+    assert closings["b"] == pytest.approx([4.3e-6], abs=1e-9)
+
+
+def test_gate_gap_is_negative_when_two_gates_conduct_together():
+    time = np.linspace(0, 10e-6, 100001)
+    first_on = square(time, 1e-6, 4e-6)
+    second_on = square(time, 3.9e-6, 8e-6)
+    # the second gate's pmos drive alone already conducts
+    drives = {"a": (first_on, 1.2 - first_on), "b": (np.zeros_like(time), 1.2 - second_on)}
+    gap, _ = array.gate_gap(time, drives, 1.2, "array.raw")
+    assert gap == pytest.approx(-0.1e-6, abs=1e-9)
+
+
+def test_gate_that_never_closes_is_named():
+    time = np.linspace(0, 1e-6, 11)
+    drives = {"xarray.xmux.xgate3": (np.zeros_like(time), np.full_like(time, 1.2))}
+    with pytest.raises(PostError, match="gate xarray.xmux.xgate3 never closed"):
+        array.gate_gap(time, drives, 1.2, "array.raw")
+
+
+def test_sites_count_from_the_framed_hold():
+    frame = np.array([0, 0, 1.2, 0, 0, 0, 0, 0, 0, 0, 1.2, 0])
+    sites = array.sample_sites(np.arange(12), frame, 1.2, "array.raw")
+    assert list(sites) == [6, 7, 0, 1, 2, 3, 4, 5, 6, 7, 0, 1]
+
+
+def test_frame_out_of_step_is_refused():
+    frame = np.array([1.2, 0, 0, 1.2, 0, 0, 0, 0, 0])
+    with pytest.raises(PostError, match="every eighth"):
+        array.sample_sites(np.arange(9), frame, 1.2, "array.raw")
+
+
+# OPERATING POINT
+
+def operating_log(**changes):
+    point = {"op_vdd_v": 1.2, "op_replica_mv": -1.2, "op_vc_v": 0.47, "op_servo_tail_v": 0.93, "op_vline_mv": 2.7}
+    for site in range(array.SITES):
+        point.update({f"op_inp{site}_mv": -4.8, f"op_inn{site}_mv": -0.02, f"op_out{site}_mv": -1.2})
+    point.update(changes)
+    return "".join(f"{name} = {value}\n" for name, value in point.items())
+
+
+def test_operating_point_inside_its_bounds_passes():
+    assert array.check_operating_point(operating_log(), "run.log") == 1.2
+
+
+def test_operating_point_names_every_site_out_of_bounds():
+    with pytest.raises(PostError, match="op_vline_mv = 40 mV.*op_out5_mv = 300 mV"):
+        array.check_operating_point(operating_log(op_out5_mv=300, op_vline_mv=40), "run.log")
+
+
+def test_missing_site_figure_is_named():
+    log = operating_log().replace("op_inn7_mv", "op_other_mv")
+    with pytest.raises(PostError, match="no line 'op_inn7_mv = ...'"):
+        array.check_operating_point(log, "run.log")
+
+
+# COMMAND LINE
+
+def test_missing_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert array.main(["array"]) == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_missing_log_is_named(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert array.main(["array_noise"]) == 1
+    assert f"{tmp_path / 'run.log'}: cannot be read" in capsys.readouterr().err
+
+
+def test_transient_fallback_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text("Note: Transient op started\n" + operating_log())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert array.main(["array"]) == 1
+    assert "fell back to a transient" in capsys.readouterr().err
+
+
+def test_unknown_bench_is_refused(capsys):
+    assert array.main(["channel"]) == 2
