@@ -10,7 +10,7 @@ COSIM := build/cosim/krespike_sequencer.vvp
 PACKAGES := build/requirements.stamp
 DRAW := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/krespike_ota_core.py
 
-.PHONY: all cosim channel noise model sequencer thd-sweep bench crossings electrodes plots devices sizing area test signoff layout pex rules clean
+.PHONY: all cosim timing channel noise model sequencer thd-sweep bench crossings electrodes plots devices sizing area test signoff layout pex rules clean
 
 all: test
 
@@ -30,6 +30,10 @@ $(COSIM): rtl/krespike_sequencer.sv benches/krespike_sequencer_cosim.sv
 	iverilog -g2012 -o $@ benches/krespike_sequencer_cosim.sv rtl/krespike_sequencer.sv
 
 cosim: $(COSIM)
+
+# One slot of the multiplexer from the sequencer's RTL, into doc/plots/slot_timing.png
+timing: $(PACKAGES)
+	$(PYTHON) -m krespike.timing
 
 channel: $(GDS) $(PACKAGES)
 	signoff sim signoff/krespikeamp.toml channel --corner tt_1v20_37C
@@ -89,7 +93,7 @@ pex: $(GDS)
 rules: $(GDS) $(PACKAGES)
 	$(PYTHON) -m krespike.layout_rules $(GDS)
 
-signoff: $(GDS) $(PACKAGES)
+signoff: $(GDS) $(COSIM) $(PACKAGES)
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

@@ -9,7 +9,12 @@ krespikeamp array of eight sites through the site multiplexer, 2 ms with the seq
 .include circuits/krespike_array.sp
 .include benches/parts.sp
 .include benches/sequencer_cosim.sp
-.include benches/array_opcheck.sp
+.include benches/array_solver.sp
+
+* XSPICE devices cut the truncation-error tolerance trtol from 7 to 1, which nearly doubled the steps of
+* the run. No analog node here waits on a digital one except through the bridges' own edges, so the
+* analog default is kept.
+.options xtrtol=7
 
 .model krespike_sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/krespike_sequencer.vvp"]
 
@@ -20,11 +25,11 @@ krespikeamp array of eight sites through the site multiplexer, 2 ms with the seq
 
 * SUPPLIES AND LOGIC INPUTS
 * The run starts from the operating point under reset, and rst_n releases after two clock periods.
-* The clock starts high, so that the ADC model's flip-flop is held reset in the operating point, where
-* Newton met its two stable states and failed.
+* The clock is digital, with rising edges at multiples of 625 ns.
 vdd vdd 0 {vdd}
 vadc adc_vdd 0 {vdd}
-vclk clk 0 pulse({vdd} 0 312.5n 2n 2n 310.5n 625n)
+Aclock 0 clk krespike_bench_clock
+.model krespike_bench_clock d_osc(cntl_array=[-1 1] freq_array=[1.6meg 1.6meg] duty_cycle=0.5 init_phase=180)
 vrst rst_n 0 pwl(0 0 1.4u 0 1.402u {vdd})
 vgain gain_low_req 0 {gain_low*vdd}
 Xiref iref vdd 0 krespike_bench_iref
@@ -56,10 +61,14 @@ Xadc line held sample clk adc_vdd 0 krespike_bench_adc
 
 .control
 * RUN
-save v(held) v(sample) v(frame) v(line) v(vref) v(xarray.vline) i(vdd)
+* The transient is the deck's only analysis, because Icarus cannot run the sequencer twice. Its first
+* point is the operating point that the post script bounds.
+save v(vdd) v(held) v(sample) v(frame) v(line) v(vref) v(xarray.vline) i(vdd)
+save v(xarray.xservo.gate) v(xarray.vc) v(xarray.xservo.xamp.tail)
+save v(xarray.inp0) v(xarray.inn0) v(xarray.inp1) v(xarray.inn1) v(xarray.inp2) v(xarray.inn2) v(xarray.inp3) v(xarray.inn3) v(xarray.inp4) v(xarray.inn4) v(xarray.inp5) v(xarray.inn5) v(xarray.inp6) v(xarray.inn6) v(xarray.inp7) v(xarray.inn7)
 save v(xarray.out0) v(xarray.out1) v(xarray.out2) v(xarray.out3) v(xarray.out4) v(xarray.out5) v(xarray.out6) v(xarray.out7)
 save v(xarray.xmux.xgate0.on) v(xarray.xmux.xgate0.off) v(xarray.xmux.xgate1.on) v(xarray.xmux.xgate1.off) v(xarray.xmux.xgate2.on) v(xarray.xmux.xgate2.off) v(xarray.xmux.xgate3.on) v(xarray.xmux.xgate3.off) v(xarray.xmux.xgate4.on) v(xarray.xmux.xgate4.off) v(xarray.xmux.xgate5.on) v(xarray.xmux.xgate5.off) v(xarray.xmux.xgate6.on) v(xarray.xmux.xgate6.off) v(xarray.xmux.xgate7.on) v(xarray.xmux.xgate7.off) v(xarray.xmux.xreset.on) v(xarray.xmux.xreset.off)
-tran 10n 2m 0 100n
+tran 10n 2m 0 250n
 write array.raw
 .endc
 .end

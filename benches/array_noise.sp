@@ -8,7 +8,7 @@ krespikeamp array noise at site 0 with its gate closed
 .include circuits/krespike_mux.sp
 .include circuits/krespike_array.sp
 .include benches/parts.sp
-.include benches/array_opcheck.sp
+.include benches/array_solver.sp
 
 * Site 0's gate is held closed, the ADC tracks and the line carries site 0, as from the middle of
 * period 2 to the hold. The levels enter the multiplexer's own drivers.
@@ -62,6 +62,8 @@ Xarray electrode0 electrode1 electrode2 electrode3 electrode4 electrode5 electro
 Xadc line held sample clk adc_vdd 0 krespike_bench_adc
 
 .control
+op
+write array_op.raw all
 ac dec 50 10 20meg
 write array_gain.raw v(held)
 noise v(held) vsite0 dec 50 10 20meg

@@ -51,18 +51,29 @@ Xchannel electrode reference out vref iref gain_low vdd vss krespike_channel
 .param reference_scale=1000 reference_rseal=100k reference_ce=1n
 
 * Probe ADC: 2 pF through a kit switch. It tracks from the start of each slot, so the line reset clears
-* it with the line, and holds from sample's falling edge to the next rising clock edge. The flip-flop's
-* reset follows clk, so it is released about a nanosecond before sample falls. The ADC's input bias
-* holds the line at mid-rail while reset leaves every gate open, as it holds the capacitor in a hold,
-* through 1 GOhm (16 uV of droop over a hold at 0.1 V).
+* it with the line, and holds from sample's falling edge to the next rising edge of the digital clock.
+* The ADC's input bias holds the line at mid-rail while reset leaves every gate open, as it holds the
+* capacitor in a hold, through 1 GOhm (16 uV of droop over a hold at 0.1 V).
 .subckt krespike_bench_adc line held sample clk vdd vss
-Xclock_n clock_n clk vdd vss sg13g2_inv_1
-Xsample_n sample_n sample vdd vss sg13g2_inv_1
-Xlate late late_n sample_n vdd clock_n vdd vss sg13g2_dfrbp_1
-XMn line late_n held vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMp line late held vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Asample [sample] [sample_d] krespike_bench_adc_in
+Afalling sample_d sample_n krespike_bench_adc_not
+Ahigh high krespike_bench_adc_high
+Ahold high sample_n low clk hold_d hold_n_d krespike_bench_adc_flop
+Alow low krespike_bench_adc_low
+Aout [hold_d] [hold_level] krespike_bench_adc_out
+Xtrack track hold_level vdd vss sg13g2_inv_1
+Xhold hold track vdd vss sg13g2_inv_1
+XMn line track held vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMp line hold held vdd sg13_lv_pmos w=2u l=0.13u ng=1
 Chold held vss 2p
 Ebias bias vss vdd vss 0.5
 Rline line bias 1g noisy=0
 Rheld held bias 1g noisy=0
 .ends krespike_bench_adc
+
+.model krespike_bench_adc_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
+.model krespike_bench_adc_not d_inverter
+.model krespike_bench_adc_high d_pullup
+.model krespike_bench_adc_low d_pulldown
+.model krespike_bench_adc_flop d_dff
+.model krespike_bench_adc_out dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from krespike import measure, post
-from krespike.post import PostError, log_figure, plot_holding, vector
+from krespike.post import PostError, plot_holding, vector
 
 SITES = 8
 TONE_HZ = (1000.0, 1100.0, 1200.0, 1300.0, 1400.0, 1600.0, 1750.0, 1850.0)    # tone0_hz to tone7_hz of benches/array.sp
@@ -26,30 +26,40 @@ FOLDS = 400                    # images on each side of the band that the noise 
 
 # OPERATING POINT
 
-def check_operating_point(log, path):
-    """Raise PostError when a site, the servo or the line rail left its bounds at the operating point."""
-    vdd = log_figure(log, "op_vdd_v", path)
-    budget = post.offset_budget_mv(vdd)
-    faults = []
+def operating_point(plot, path):
+    """Figures of the first point of a plot, which is the operating point that Newton accepted."""
+    def node(name):
+        return float(np.real(vector(plot, f"v({name})", path)[0]))
 
-    def bound(name, limit):
-        value = log_figure(log, name, path)
-        if not abs(value) <= limit:
-            faults.append(f"{name} = {value:.4g} mV (bound {limit:g})")
-
-    bound("op_replica_mv", post.REPLICA_MV)
-    bound("op_vline_mv", LINE_MV)
+    ref = node("vref")
+    point = {
+        "op_vdd_v": node("vdd"),
+        "op_replica_mv": 1e3 * (node("xarray.xservo.gate") - ref),
+        "op_vc_v": node("xarray.vc"),
+        "op_servo_tail_v": node("xarray.xservo.xamp.tail"),
+        "op_vline_mv": 1e3 * (node("xarray.vline") - ref),
+    }
     for site in range(SITES):
-        bound(f"op_inp{site}_mv", post.INPUT_MV)
-        bound(f"op_inn{site}_mv", post.INVERTING_MV)
-        bound(f"op_out{site}_mv", budget)
-    vc = log_figure(log, "op_vc_v", path)
-    high = log_figure(log, "op_servo_tail_v", path) - post.SERVO_MARGIN_V
-    if not post.SERVO_MARGIN_V <= vc <= high:
-        faults.append(f"vc = {vc:.4g} V (servo range {post.SERVO_MARGIN_V:g} to {high:.4g} V)")
+        point[f"op_inp{site}_mv"] = 1e3 * (node(f"xarray.inp{site}") - ref)
+        point[f"op_inn{site}_mv"] = 1e3 * (node(f"xarray.inn{site}") - node(f"xarray.inp{site}"))
+        point[f"op_out{site}_mv"] = 1e3 * (node(f"xarray.out{site}") - ref)
+    return point
+
+
+def check_operating_point(point, path):
+    """Raise PostError when a site, the servo or the line rail left its bounds at the operating point."""
+    budget = post.offset_budget_mv(point["op_vdd_v"])
+    limits = {"op_replica_mv": post.REPLICA_MV, "op_vline_mv": LINE_MV}
+    for site in range(SITES):
+        limits.update({f"op_inp{site}_mv": post.INPUT_MV, f"op_inn{site}_mv": post.INVERTING_MV,
+                       f"op_out{site}_mv": budget})
+    faults = [f"{name} = {point[name]:.4g} mV (bound {limit:g})" for name, limit in limits.items()
+              if not abs(point[name]) <= limit]
+    high = point["op_servo_tail_v"] - post.SERVO_MARGIN_V
+    if not post.SERVO_MARGIN_V <= point["op_vc_v"] <= high:
+        faults.append(f"vc = {point['op_vc_v']:.4g} V (servo range {post.SERVO_MARGIN_V:g} to {high:.4g} V)")
     if faults:
         raise PostError(f"{path}: operating point outside its bounds: {'; '.join(faults)}")
-    return vdd
 
 
 # EDGES
@@ -144,10 +154,11 @@ def tone_model(time, frequency, amplitude):
 # TRANSIENT
 
 def transient(folder, log):
-    log_path = folder / "run.log"
-    vdd = check_operating_point(log, log_path)
     path = folder / "array.raw"
     plot = plot_holding(path, "time")
+    point = operating_point(plot, path)
+    check_operating_point(point, path)
+    vdd = point["op_vdd_v"]
     time = np.real(vector(plot, "time", path))
     ref = np.real(vector(plot, "v(vref)", path))
     held = np.real(vector(plot, "v(held)", path))
@@ -178,7 +189,7 @@ def transient(folder, log):
         amplitudes.append(tones[0])
         gains.append(20 * np.log10(abs(tones[0]) / TONE_AMPLITUDE_V))
         figures[f"gain{site}_db"] = gains[-1]
-        operating = log_figure(log, f"op_out{site}_mv", log_path)
+        operating = point[f"op_out{site}_mv"]
         if not (abs(1e3 * dc - operating) <= DRIFT_MV and abs(1e3 * drift) <= DRIFT_MV):
             raise PostError(f"{path}: site {site} level {1e3 * dc:.4g} mV and drift {1e3 * drift:.4g} mV over the"
                             f" record, from {operating:.4g} mV at the operating point (bound {DRIFT_MV:g} mV)")
@@ -219,6 +230,7 @@ def transient(folder, log):
         "hold_error_mv": worst_error[int(np.argmax(np.abs(worst_error)))],
         "site_power_uw": 1e6 * vdd * current / SITES,
     })
+    figures.update({name: value for name, value in point.items() if name.startswith("op_out")})
     return figures
 
 
@@ -229,7 +241,8 @@ def noise(folder, log):
 
     The held level is sampled at 25 kS/s, so every image of the output density at f + k fs lands on f.
     """
-    check_operating_point(log, folder / "run.log")
+    operating_path = folder / "array_op.raw"
+    check_operating_point(operating_point(plot_holding(operating_path, "v(vref)"), operating_path), operating_path)
     gain_path = folder / "array_gain.raw"
     noise_path = folder / "array_noise.raw"
     gain_plot = plot_holding(gain_path, "frequency")

@@ -117,27 +117,53 @@ def test_frame_out_of_step_is_refused():
 
 # OPERATING POINT
 
-def operating_log(**changes):
+def good_point(**changes):
     point = {"op_vdd_v": 1.2, "op_replica_mv": -1.2, "op_vc_v": 0.47, "op_servo_tail_v": 0.93, "op_vline_mv": 2.7}
     for site in range(array.SITES):
         point.update({f"op_inp{site}_mv": -4.8, f"op_inn{site}_mv": -0.02, f"op_out{site}_mv": -1.2})
     point.update(changes)
-    return "".join(f"{name} = {value}\n" for name, value in point.items())
+    return point
 
 
 def test_operating_point_inside_its_bounds_passes():
-    assert array.check_operating_point(operating_log(), "run.log") == 1.2
+    array.check_operating_point(good_point(), "array.raw")
 
 
 def test_operating_point_names_every_site_out_of_bounds():
     with pytest.raises(PostError, match="op_vline_mv = 40 mV.*op_out5_mv = 300 mV"):
-        array.check_operating_point(operating_log(op_out5_mv=300, op_vline_mv=40), "run.log")
+        array.check_operating_point(good_point(op_out5_mv=300, op_vline_mv=40), "array.raw")
 
 
-def test_missing_site_figure_is_named():
-    log = operating_log().replace("op_inn7_mv", "op_other_mv")
-    with pytest.raises(PostError, match="no line 'op_inn7_mv = ...'"):
-        array.check_operating_point(log, "run.log")
+def test_servo_at_the_end_of_its_range_fails():
+    with pytest.raises(PostError, match="vc = 0.9 V"):
+        array.check_operating_point(good_point(op_vc_v=0.9), "array.raw")
+
+
+class Plot:
+    plotname = "synthetic"
+
+    def __init__(self, values):
+        self.variables = list(values)
+        self.names = list(values)
+        self.vectors = {name: np.array([value, 0.0]) for name, value in values.items()}
+
+
+def test_operating_point_is_read_from_the_first_point():
+    values = {"v(vdd)": 1.2, "v(vref)": 0.6, "v(xarray.xservo.gate)": 0.599, "v(xarray.vc)": 0.47,
+              "v(xarray.xservo.xamp.tail)": 0.93, "v(xarray.vline)": 0.603}
+    for site in range(array.SITES):
+        values.update({f"v(xarray.inp{site})": 0.595, f"v(xarray.inn{site})": 0.595, f"v(xarray.out{site})": 0.61})
+    point = array.operating_point(Plot(values), "array.raw")
+    assert point["op_vline_mv"] == pytest.approx(3.0)
+    assert point["op_out7_mv"] == pytest.approx(10.0)
+    assert point["op_inp0_mv"] == pytest.approx(-5.0)
+
+
+def test_missing_site_node_is_named():
+    values = {"v(vdd)": 1.2, "v(vref)": 0.6, "v(xarray.xservo.gate)": 0.6, "v(xarray.vc)": 0.47,
+              "v(xarray.xservo.xamp.tail)": 0.93, "v(xarray.vline)": 0.6}
+    with pytest.raises(PostError, match="no vector 'v\\(xarray.inp0\\)'"):
+        array.operating_point(Plot(values), "array.raw")
 
 
 # COMMAND LINE
@@ -155,7 +181,7 @@ def test_missing_log_is_named(tmp_path, monkeypatch, capsys):
 
 
 def test_transient_fallback_fails(tmp_path, monkeypatch, capsys):
-    (tmp_path / "run.log").write_text("Note: Transient op started\n" + operating_log())
+    (tmp_path / "run.log").write_text("Note: Transient op started\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert array.main(["array"]) == 1
     assert "fell back to a transient" in capsys.readouterr().err

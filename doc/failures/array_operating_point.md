@@ -1,0 +1,35 @@
+# Operating point of the array fell back to a transient
+
+The first array bench (eight sites, shared bias, both mid-rails, the multiplexer, the d_cosim sequencer
+and the ADC model) found no operating point at tt. Dynamic gmin stepping, true gmin stepping and source
+stepping all failed, and the transient fallback left inp of every site near 20 mV instead of at vref.
+The bench rejects such a point, so no figure came out.
+
+## Cause
+
+Three things were found by cutting the deck down, one operating point at tt each:
+
+- Under reset every gate is open, so the line hung on off switches alone, and the ADC's capacitor did
+  too once its flip-flop came up in the hold state. A copy with the sequencer replaced by sources
+  and one site converged only once both nodes had 1 GOhm to a fixed level.
+- The ADC model's flip-flop had two stable states at the operating point, because its reset follows
+  clk and the clock started low. Every copy with the flip-flop live failed, and every copy with the
+  clock starting high (flip-flop held reset) converged.
+- With eight sites and those two fixed, dynamic gmin stepping still failed at the default limit of
+  100 iterations a step, where two, four and six sites converged. With itl1 = 2000 it converged.
+  With site 0's gate closed (the array_noise deck) it failed again until the shared bias lines had a
+  nodeset near their own levels.
+
+Neither the sites nor the multiplexer had a fault. Every converged copy gave the same channel operating
+point as the single-channel benches (inp about 4.8 mV below vref, out within 3 mV of vref at tt).
+
+## Fix
+
+All of it is in the benches, none in the circuits:
+
+- The ADC model has an input bias of 1 GOhm to mid-rail on the line and on its capacitor
+  (benches/parts.sp). That moves the held level by at most 16 uV over a 312 ns hold at 0.1 V.
+- The array deck's clock starts high, so the flip-flop is reset at the operating point.
+- benches/array_opcheck.sp sets itl1 = 2000 and a nodeset for the line, the ADC's capacitor, vref,
+  vline, vbp, vbpc, vbn, vc and vpr next to the channel benches' nodeset of inp, inn and out at mid-rail.
+  The post script bounds the point that Newton accepts at every site, as the channel benches do.
