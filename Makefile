@@ -9,7 +9,7 @@ GDS := build/layout/krespike_ota_core.gds
 PACKAGES := build/requirements.stamp
 DRAW := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/krespike_ota_core.py
 
-.PHONY: all channel noise model thd-sweep bench crossings electrodes plots devices sizing area test signoff layout pex rules clean
+.PHONY: all channel noise model thd-sweep bench crossings electrodes plots devices sizing area flow test signoff layout pex rules clean
 
 all: test
 
@@ -63,6 +63,10 @@ sizing: $(PACKAGES)
 # Drawn core from its GDS, capacitors from their sizes, the rest estimated
 area: $(GDS) $(PACKAGES)
 	$(PYTHON) -m krespike.area
+
+# The sequencer through the kit's stock OpenROAD flow, outside sign-off, into build/flow
+flow:
+	$(PYTHON) -m krespike.flow
 
 test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
