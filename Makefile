@@ -10,7 +10,7 @@ COSIM := build/cosim/krespike_sequencer.vvp
 PACKAGES := build/requirements.stamp
 DRAW := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/krespike_ota_core.py
 
-.PHONY: all cosim timing channel noise model sequencer thd-sweep bench crossings electrodes plots devices sizing area test signoff layout pex rules clean
+.PHONY: all cosim timing channel noise model sequencer flow thd-sweep bench crossings electrodes plots devices sizing area test signoff layout pex rules clean
 
 all: test
 
@@ -79,6 +79,10 @@ sizing: $(PACKAGES)
 # Drawn core from its GDS, capacitors from their sizes, the rest estimated
 area: $(GDS) $(PACKAGES)
 	$(PYTHON) -m krespike.area
+
+# The sequencer through the kit's stock OpenROAD flow, outside sign-off, into build/flow
+flow:
+	$(PYTHON) -m krespike.flow
 
 test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
