@@ -10,7 +10,7 @@ COSIM := build/cosim/krespike_sequencer.vvp
 PACKAGES := build/requirements.stamp
 DRAW := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/krespike_ota_core.py
 
-.PHONY: all cosim timing channel noise model sequencer flow thd-sweep bench crossings electrodes plots devices sizing area test signoff layout pex rules clean
+.PHONY: all cosim timing array-gates channel noise model sequencer flow thd-sweep bench crossings electrodes plots devices sizing area test signoff layout pex rules clean
 
 all: test
 
@@ -83,6 +83,11 @@ area: $(GDS) $(PACKAGES)
 # The sequencer through the kit's stock OpenROAD flow, outside sign-off, into build/flow
 flow:
 	$(PYTHON) -m krespike.flow
+
+# The array bench on the flow's gate netlist of the sequencer, outside CI, at tt, into doc/array_gates.md
+array-gates: $(GDS) $(PACKAGES)
+	$(PYTHON) -m krespike.flow
+	$(PYTHON) -m krespike.arraygates
 
 test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
