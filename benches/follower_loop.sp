@@ -22,8 +22,10 @@ Xfollower tap fb out vbn vdd 0 krespike_midrail_follower
 Vinject out fb dc 0 ac 0
 Iinject 0 fb dc 0 ac 0
 
-* CHANNEL LOAD ON VREF
-Cload out 0 2p      ; feedback capacitors of the input network and wiring
+* LOAD ON VREF
+* One channel's feedback capacitors and wiring, or a row's follower_load (the array's eight sites)
+.param follower_load=2p
+Cload out 0 {follower_load}
 Cwire out 0 5f      ; wire estimate
 
 .control
