@@ -19,9 +19,11 @@ krespikeamp array of eight sites through the site multiplexer, 2 ms with the seq
 .model krespike_sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/krespike_sequencer.vvp"]
 
 * Each site's own tone, 1 mV peak (0.1 V at out), at frequencies that a 1.8 ms record of 25 kS/s
-* samples tells apart pairwise and whose second and third harmonics miss every other tone.
+* samples tells apart pairwise and whose second and third harmonics miss every other tone. Sites next
+* to each other in the sequence are at least 300 Hz apart, so that what one leaves on the line is not
+* read against a tone of nearly the same frequency.
 .param tone_amplitude=1m
-.param tone0_hz=1000 tone1_hz=1100 tone2_hz=1200 tone3_hz=1300 tone4_hz=1400 tone5_hz=1600 tone6_hz=1750 tone7_hz=1850
+.param tone0_hz=1000 tone1_hz=1400 tone2_hz=1100 tone3_hz=1600 tone4_hz=1200 tone5_hz=1750 tone6_hz=1300 tone7_hz=1850
 
 * SUPPLIES AND LOGIC INPUTS
 * The run starts from the operating point under reset, and rst_n releases after two clock periods.

@@ -11,7 +11,8 @@ krespikeamp array noise at site 0 with its gate closed
 .include benches/array_solver.sp
 
 * Site 0's gate is held closed, the ADC tracks and the line carries site 0, as from the middle of
-* period 2 to the hold. The levels enter the multiplexer's own drivers.
+* period 2 to the hold. The levels enter the multiplexer's own drivers. The clock is the array deck's,
+* high at the operating point, which holds the ADC tracking.
 .subckt krespike_sequencer clk rst_n gain_low_req sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 line_reset
 + sample frame gain_low vdd vss
 Vsel0 sel0 vss {vdd}
@@ -24,14 +25,15 @@ Vsel6 sel6 vss 0
 Vsel7 sel7 vss 0
 Vline_reset line_reset vss 0
 Vsample sample vss 0
-Vframe frame vss {vdd}
+Vframe frame vss 0
 Vgain gain_low vss {gain_low*vdd}
 .ends krespike_sequencer
 
 * SUPPLIES
 vdd vdd 0 {vdd}
 vadc adc_vdd 0 {vdd}
-vclk clk 0 {vdd}
+Aclock 0 clk krespike_bench_clock
+.model krespike_bench_clock d_osc(cntl_array=[-1 1] freq_array=[1.6meg 1.6meg] duty_cycle=0.5 init_phase=180)
 vrst rst_n 0 {vdd}
 vgain gain_low_req 0 {gain_low*vdd}
 Xiref iref vdd 0 krespike_bench_iref

@@ -4,8 +4,7 @@
 * As in the channel benches, Newton starts the nodes behind tera-ohm elements at mid-rail. Under reset
 * every gate is open, so the line and the ADC's capacitor start there too. With eight sites, dynamic
 * gmin stepping needs more than the default 100 iterations at a step (six sites converged with them),
-* and the shared bias lines start near their own levels (at tt, site 0's gate closed, gmin stepping
-* failed without them and converged with them).
+* and steps of a third in place of a tenth (at ss it failed with a tenth and converged with a third).
 .nodeset v(xarray.inp0)={vdd/2} v(xarray.inn0)={vdd/2} v(xarray.out0)={vdd/2}
 + v(xarray.inp1)={vdd/2} v(xarray.inn1)={vdd/2} v(xarray.out1)={vdd/2}
 + v(xarray.inp2)={vdd/2} v(xarray.inn2)={vdd/2} v(xarray.out2)={vdd/2}
@@ -15,6 +14,4 @@
 + v(xarray.inp6)={vdd/2} v(xarray.inn6)={vdd/2} v(xarray.out6)={vdd/2}
 + v(xarray.inp7)={vdd/2} v(xarray.inn7)={vdd/2} v(xarray.out7)={vdd/2}
 + v(xarray.xservo.gate)={vdd/2} v(line)={vdd/2} v(held)={vdd/2}
-+ v(xarray.vbp)={vdd-0.4} v(xarray.vbpc)={vdd-0.62} v(xarray.vbn)=0.26 v(xarray.vc)=0.47
-+ v(xarray.vpr)={vdd/2-0.23} v(vref)={vdd/2} v(xarray.vline)={vdd/2}
-.options method=gear itl1=2000
+.options method=gear itl1=2000 gminfactor=3

@@ -10,9 +10,9 @@ Xservo vref vc vpr vbp vbn vdd vss krespike_servo
 * LINE RAIL
 * Every line reset dumps the last site's level from the line and the ADC's 2 pF into vline, and the
 * next site starts from what is left. The rail is held apart from vref and decoupled for that, as far
-* as the follower's phase margin allows (58 to 62 degrees with 82 pF).
+* as the follower's phase margin allows (63 to 65 degrees with 162 pF).
 Xline_rail vline vbn vdd vss krespike_midrail
-XCline vline vss cap_cmim w=231u l=231u                    ; 80 pF, a dump of 0.2 V from 2 pF moves vline by 5 mV
+XCline vline vss cap_cmim w=326u l=326u                    ; 160 pF, a dump of 0.2 V from 2 pF moves vline by 2.5 mV
 
 * SITES
 Xinput0 electrode0 reference inp0 inn0 out0 vref vc vpr gain_low vdd vss krespike_input

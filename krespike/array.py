@@ -7,7 +7,7 @@ from krespike import measure, post
 from krespike.post import PostError, plot_holding, vector
 
 SITES = 8
-TONE_HZ = (1000.0, 1100.0, 1200.0, 1300.0, 1400.0, 1600.0, 1750.0, 1850.0)    # tone0_hz to tone7_hz of benches/array.sp
+TONE_HZ = (1000.0, 1400.0, 1100.0, 1600.0, 1200.0, 1750.0, 1300.0, 1850.0)    # tone0_hz to tone7_hz of benches/array.sp
 TONE_AMPLITUDE_V = 1e-3
 NOMINAL_GAIN_DB = 40.0
 START_S = 0.2e-3               # samples before this still hold the upper corner's start transient

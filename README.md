@@ -86,6 +86,8 @@ The project needs these tools on PATH:
 | IHP SG13G2 under $PDK_ROOT | models for sg13_lv MOS, cap_cmim and rhigh |
 | python3 with the packages of requirements.txt | measurement code, model, layout rules and tests |
 | KLayout with Python | the drawn core, from the kit's PCells |
+| Icarus Verilog 13 (iverilog, vvp, and ngspice's ivlng) | the sequencer's testbench and reset test, and its RTL inside the array bench through d_cosim |
+| OpenROAD flow scripts at $FLOW_HOME, with Yosys (read_slang) and OpenROAD | the sequencer's place and route |
 
 ```
 make channel    # whole-channel transient at typical, with its figures
@@ -109,20 +111,30 @@ More targets:
 | make crossings | each block's shortest bench at the crossings, both gain settings, extracted core, outside CI, into doc/crossings.md |
 | make electrodes | gain and f_H against the site electrode, the local reference and CMRR with the shared reference, extracted core, outside CI, into doc/electrodes.md |
 | make area | the channel's area: drawn core from its GDS, capacitors from their sizes, the rest estimated |
+| make sequencer | the sequencer's testbench and its reset test in Icarus, printing failures and unknown_outputs |
+| make flow | the sequencer through the kit's stock OpenROAD flow into build/flow: routing violations and worst slack at the slow and fast corners |
+| make cosim | the sequencer's RTL compiled for the array bench's d_cosim (build/cosim/) |
+| make timing | one slot of the multiplexer from the RTL, into doc/plots/slot_timing.png |
+| make array-gates | the array bench at tt with the flow's gate netlist of the sequencer in the kit's standard cells, outside CI, into doc/array_gates.md |
+| python3 -m krespike.gatenetlist NETLIST -o OUT.sp | the flow's gate netlist (6_final.v) as a SPICE subcircuit of the kit's standard cells |
 | make signoff | `signoff run` on every configuration in signoff/ |
 
 CI runs `.ci/run`, which installs what it uses, runs `make test`, builds the layout and measures its
-rules, runs `signoff run` on every configuration, and prints signoff/pending.
+rules, compiles the sequencer for d_cosim, runs `signoff run` on every configuration, and prints
+signoff/pending.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| circuits/ | one hand-written SPICE subcircuit per block, krespike_channel on top |
+| circuits/ | one hand-written SPICE subcircuit per block, krespike_channel and krespike_array on top |
+| rtl/ | the sequencer in SystemVerilog, with its testbench and reset test in rtl/tb/ |
+| constraint/ | the sequencer's SDC |
+| flow/ | the sequencer's OpenROAD flow configuration and its slack script |
 | layout/ | the KLayout script that draws the OTA core |
 | benches/ | the sign-off decks, bench-only parts (electrode, reference current, multiplexer) and block checks |
 | devices/ | single-device decks of the input pair and the mirror load |
 | krespike/ | runner, measurement code, post scripts, device fits, noise model and its bench, sweeps and plot generators |
-| signoff/ | the configurations (channel, drawn core), the locked limits and the pending list |
+| signoff/ | the configurations (channel and array, drawn core), the locked limits and the pending list |
 | tests/ | pytest tests and the planted faults (tests/faults/) |
 | doc/ | datasheet, sizing, design review, failure notes and plots |

@@ -1,0 +1,38 @@
+# Crosstalk through the shared vref
+
+The first array run at tt (extracted cores, the one-stage mid-rail follower of the channel, 40 pF on
+vline) met the gain rows (site 0 at 39.95 dB, the worst site at 39.67 dB), but read crosstalk_db of
+-25.9 dB against the row's -60 dB. Each site's samples carried the other sites' tones at -26 to -44 dB
+in the pairwise fits.
+
+## Cause
+
+Every site's tap divider (9 + 1 MOhm rhigh from out to vref) returns (out - vref) / 10 MOhm into vref,
+10 nA at a 0.1 V tone. The follower's output resistance is 1/gm of its pair, and a regression of vref on
+the sum of the eight tap currents over the run gave 117 kOhm (a residual of 0.11 mV against 3.1 mV rms of
+vref). So each tone put about 1.2 mV on vref. A site's held level against vref then moved by 0.47 of
+vref (regression of each site's samples on vref at the hold, after its own tone). The capacitive paths
+from vref into inp and inn are balanced, but the site electrode's impedance in series with Cin on inp is
+not matched by the shared reference on inn, the same imbalance that sets the common-mode conversion of
+-43 dB in the datasheet. With vref in the fit, the samples' residual fell from 0.6 to 1.3 mV rms to
+22 to 67 uV, so vref carried all of the crosstalk. The line rail showed the same wander (its follower
+took the line's resets at the same 117 kOhm), and a fit of each site's samples on the previous site's
+sample gave coefficients of about 0.001, the level of the row.
+
+None of this shows in the single channel, where the tap current only returns the channel's own signal.
+
+## Fix
+
+The follower got a second stage (circuits/krespike_midrail.sp). A PMOS common-source stage with a 2 uA
+sink drives the output, the loop closes on the mirror diode's side of the pair, and a 25 pF Miller
+capacitor sets a unity gain near 22 kHz. The pair's tail went from 1 to 0.25 uA so that the unity gain
+stays under gm6 over the line rail's load. The closed-loop output impedance at 0.5 to 2 kHz is then
+1/gm6 divided by the loop gain, a few hundred Ohm to a few kOhm in place of 117 kOhm. The line rail's
+decoupling went from 40 to 80 pF, so a reset that returns 0.2 V from 2 pF moves vline by 5 mV. The
+follower's loop is held at 55 degrees with one channel's 2 pF, the array's 45 pF on vref and the line
+rail's 82 pF (rows follower_phase_margin, follower_phase_margin_array, follower_phase_margin_line, 59 to
+80 degrees at the three corners). Each follower now draws 2.25 uA in place of 1 uA, and the channel's
+power went from 14.7 to 16.5 uW at tt.
+
+The tap divider could not be made ten times larger (about 37,000 um2 of rhigh a site) for the same
+20 dB, and a follower copy for each site would have broken the one vref of the architecture.
