@@ -34,6 +34,18 @@ Aclock 0 clk krespike_bench_clock
 .model krespike_bench_clock d_osc(cntl_array=[-1 1] freq_array=[1.6meg 1.6meg] duty_cycle=0.5 init_phase=180)
 vrst rst_n 0 pwl(0 0 1.4u 0 1.402u {vdd})
 vgain gain_low_req 0 {gain_low*vdd}
+
+* STEP ENDS AT THE SEQUENCER'S EDGES
+* d_cosim runs Icarus at the end of each accepted step. When a step ran past a clock edge at which the
+* sequencer's outputs move, d_cosim cut the step back to the edge, ngspice stepped again from before
+* it, and Icarus, already past the edge, reported a time reversal (at ss). These sources put a step
+* end on both edges of periods 1, 2 and 8 of every slot, the only ones at which an output moves.
+vedge_period1 edge_period1 0 pulse(0 1 3.75u 1p 1p 312.5n 5u)
+vedge_period2 edge_period2 0 pulse(0 1 4.375u 1p 1p 312.5n 5u)
+vedge_period8 edge_period8 0 pulse(0 1 8.125u 1p 1p 312.5n 5u)
+Redge_period1 edge_period1 0 1meg
+Redge_period2 edge_period2 0 1meg
+Redge_period8 edge_period8 0 1meg
 Xiref iref vdd 0 krespike_bench_iref
 
 * ELECTRODES

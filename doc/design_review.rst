@@ -5,8 +5,8 @@ The plan was reviewed against the specification before the first circuit, a seco
 plan added three cases on the gate-current servo, a reading of the revised DC path of the inputs and
 the drawn core added cases 15 to 19, and the reading of the third revision (the 34 dB setting and the
 site multiplexer) added cases 20 to 24. A reading of the signed-off channel at commit 85f3bd5 found
-case 25, and the reading of the fourth revision (the shared reference and the band) added cases 26
-to 30. Each case below was worked through by hand or by the shortest simulation that shows it. The
+case 25, the reading of the fourth revision (the shared reference and the band) added cases 26
+to 30, and the first runs of the built array found cases 31 and 32. Each case below was worked through by hand or by the shortest simulation that shows it. The
 table keeps the failing case, how much it matters, what the design does about it, and the bench or
 run that covers it. "Exists" says whether that bench or run is in the project now.
 
@@ -26,7 +26,7 @@ The 34 dB setting is built. On inn, Cf2 (1.37 pF, equal to Cf1) has its far plat
 to out, and a matching Cf2 goes from inp to vref. Cc2 (7.4 pF, equal to Cc) is switched in parallel
 with Cc at 34 dB, and its plate is parked on vss at 40 dB. Every switch is a kit lv transmission gate
 on a driven node, and each block complements gain_low with the kit's sg13g2_inv_1. The site
-multiplexer, the sequencer and the array bench are not built yet.
+multiplexer, the sequencer and the array bench are built.
 
 .. list-table::
    :header-rows: 1
@@ -192,11 +192,15 @@ multiplexer, the sequencer and the array bench are not built yet.
        through a factor of about 2.2, so the next site is 6.9 mV off and the last 1.2 mV, -29 to
        -44 dB per aggressor against -60 dB.
      - serious, blocks array_crosstalk
-     - The line resets to vline from a second krespike_midrail, never to vref (not built). Cc2's
-       plate is parked on vss at 40 dB, so no disturbance of vref reaches d1 through it (built).
+     - The line resets to vline from a second krespike_midrail, never to vref, and vline carries
+       160 pF. Cc2's plate is parked on vss at 40 dB, so no disturbance of vref reaches d1 through
+       it. The array run then found a worse path into vref, the eight tap dividers' signal
+       currents (case 31). With both fixed, the previous site's level reaches a site's sample at
+       about 0.0003 of itself (-70 dB, a regression over the tt run at commit 1a722ce).
      - array_crosstalk at every corner, each aggressor's own tone read in every other site's
        samples
-     - no, not built yet (krespike_array and krespike_mux on signoff/pending)
+     - yes, and the row is measured and unmet (-58.5 dB at tt, -59.4 dB at ff, signoff/pending,
+       case 31)
    * - 21
      - A gain change re-settles through the pseudo-resistors, not within a few 1 / (2 pi f_H). The
        charge on inn is conserved, so the output's offset is rescaled by the feedback ratio and
@@ -224,19 +228,23 @@ multiplexer, the sequencer and the array bench are not built yet.
        a slot, the reset is closed in the second half of period 1, the site gate from the middle of
        period 2 to the end of period 8, and sample is high in the first half of period 8. Each
        handover has 312 ns.
-     - array_gate_gap at every corner; the sequencer's bench checks the edge of every gate
-     - no, not built yet (krespike_array, krespike_mux and krespike_sequencer on
-       signoff/pending)
+     - array_gate_gap at every corner (312.3 ns at tt, 312.4 ns at ff, at the drivers' outputs);
+       the sequencer's bench checks the edge of every gate, and its planted fault (a site gate
+       closing together with the reset gate) is caught by it
+     - yes
    * - 23
      - The array transient on the flow's gate netlist is too long for CI. PSP takes about 3 us a
        device and iteration and 3.4 iterations a point, so 280 analog devices and about 550 in the
        sequencer's cells take 8.5 ms a point, 23 to 34 minutes a corner for 1600 clock periods.
      - minor
      - CI runs the sequencer's RTL through d_cosim and Icarus, with kit standard-cell drivers as
-       transistors, expected at 10 to 20 minutes a corner with extracted cores. The gate-netlist
-       run is a make target whose result is recorded.
-     - the array bench's time per corner in the CI log
-     - no, not built yet (krespike_array and krespike_sequencer on signoff/pending)
+       transistors. With extracted cores in eight sites the array bench took 26 to 28 minutes a
+       corner, three corners side by side on a loaded machine, after the clock was made digital
+       and the analog truncation tolerance kept (about twice as long before). The gate-netlist run
+       is make array-gates, whose result is recorded, and it stopped with "timestep too small"
+       78 us into its 2 ms (doc/array_gates.md).
+     - the array bench's time per corner in the CI log; make array-gates
+     - yes, with the gate-netlist run recorded as failed
    * - 24
      - Line settling is set by the Miller stage's local loop, not by the gate's RC. At tt and
        40 dB, charge sharing pulls an output at +0.2 V by 67 mV, and the local loop recovers with
@@ -247,8 +255,10 @@ multiplexer, the sequencer and the array bench are not built yet.
      - minor
      - Settling is budgeted from the local loop, and the array bench prints each site's error at
        the hold.
-     - array_sites at every corner; the hold error per site
-     - no, not built yet (krespike_array and array_sites on signoff/pending)
+     - array_sites at every corner (39.60 dB at tt and 39.65 dB at ff, the farthest site being
+       the 1.85 kHz tone on the upper corner's slope); the hold error per site, -0.42 to -0.62 mV
+       at a 0.1 V peak tone
+     - yes
    * - 25
      - The band was set by the bench's reference electrode, not by the amplifier. A copy of the
        site model on the reference input put its 110 kOhm in series with the inn-side 140 pF Cin,
@@ -331,3 +341,33 @@ multiplexer, the sequencer and the array bench are not built yet.
      - Corrected in the plan. No bench or row uses these figures.
      - none needed
      - not needed
+   * - 31
+     - Found by the first array run at tt. Each site's tap divider returns (out - vref) / 10 MOhm
+       into vref, 10 nA at a 0.1 V tone, and the one-stage follower's output resistance is 1/gm of
+       its pair, 117 kOhm over the run. Each tone put about 1.2 mV on vref, and each site's sample
+       against vref moved by about 0.47 of it through the site electrode's imbalance against the
+       shared reference. Crosstalk read -25.9 dB. vline wandered the same way with the line's
+       resets.
+     - serious, blocks array_crosstalk
+     - The mid-rail follower got a second stage (4 uA PMOS common source, 25 pF Miller, pair tail
+       0.25 uA), so vref carries 42 uV rms over the run in place of 3.1 mV. Crosstalk went to
+       -59.5 dB (vline at 80 pF) and -58.5 dB (vline at 160 pF, tones interleaved) at tt. The
+       remaining reading is not explained by vref, vc or the line
+       (doc/failures/shared_vref_crosstalk.md). The channel's power went from 14.7 to about
+       16.5 uW.
+     - array_crosstalk at every corner; follower_phase_margin with 2 pF, 45 pF and 162 pF
+     - yes, row unmet after three recorded attempts (signoff/pending)
+   * - 32
+     - The array bench's operating point fell back to a transient. The line and the ADC's
+       capacitor float under reset, the ADC model's flip-flop had two stable states, and with
+       eight sites gmin stepping needed more than 100 iterations a step and steps of a third
+       at ss. Icarus inside d_cosim cannot run twice, and at ss a step cut back to a clock edge
+       after Icarus had taken it gave a time reversal, which voids the run.
+     - minor, blocks every array figure
+     - A digital clock, the transient as the deck's only analysis with its first point bounded as
+       the operating point, 1 GOhm of ADC input bias, itl1 = 2000 and gminfactor = 3, and a step
+       end on every clock edge at which the sequencer's outputs move. The noise deck runs first
+       with site 0's gate open and starts the closed gate from that point
+       (doc/failures/array_operating_point.md).
+     - the array and array_noise benches at every corner
+     - yes

@@ -24,6 +24,14 @@ Neural Probe (Section II.2). Its main figure is 6 uVrms input-referred noise fro
                             krespike_midrail (rhigh divider, follower) --> vref (mid-rail)
 ```
 
+Eight channels make krespike_array, behind one site multiplexer (krespike_mux) on one line to the
+probe's ADC, with shared bias, servo and mid-rail and a second mid-rail for the line's reset level. A
+small sequencer in SystemVerilog (rtl/krespike_sequencer.sv) closes one site's gate a slot, eight clock
+periods of 625 ns, so each site is sampled at 25 kS/s. The array bench runs the whole array for 2 ms
+with every analog block as transistors, the OTA core extracted in all eight sites and the sequencer's
+RTL acting through ngspice's d_cosim and Icarus. The datasheet's "Site multiplexer" section gives its
+ports, timing and figures.
+
 ## Results
 
 Every figure is from one run, `signoff run signoff/krespikeamp.toml` at commit 21f3ac9, which ended

@@ -30,7 +30,7 @@ extracted, in both gain settings.
 | krespike_ota | the core, NMOS second stage at the mirror's density, cascoded PMOS source, 7.4 pF Miller capacitor Cc, 7.4 pF Cc2 switched in parallel at 34 dB and parked on vss at 40 dB, four lv transmission gates and a kit inverter | 2 uA |
 | krespike_servo | copy of one input device with copies of the mirror diode and of a sink, 2 pF integrating node, weak-inversion amplifier driving vc; a 1280-unit PMOS diode at vref fed 16 nA, whose gate is vpr | 2 uA |
 | krespike_bias | cascoded PMOS diode for iref, vbpc and vbn branches | 4.2 uA with iref |
-| krespike_midrail | 2 x 600 kOhm rhigh, 1.5 pF tap filter, NMOS-input follower with 3 pF at vref | 2.0 uA |
+| krespike_midrail | 2 x 600 kOhm rhigh, 1.5 pF tap filter, two-stage follower (NMOS pair at 0.25 uA, PMOS output stage at 4 uA, 25 pF Miller capacitor) | 5.25 uA |
 
 ## Electrodes and band
 
@@ -160,6 +160,99 @@ its offset budget on either side (`signoff sim signoff/krespikeamp.toml gain_cha
 tau_L is longest with a negative offset, because f_L falls with it, and it grew by 9 to 15 % when Cf
 went from 1.2 to 1.37 pF. Over the ten mismatch samples of the sign-off run, whose offsets stay within
 17 mV, out settles within 0.12 of five tau_L.
+
+## Site multiplexer
+
+krespike_array puts eight sites behind one site multiplexer on one line to the probe's ADC. Each site is
+krespike_input and krespike_ota with its own gate. One krespike_bias, one krespike_servo (sixteen sinks
+on one vc) and one krespike_midrail for vref serve all eight, and a second krespike_midrail holds the
+line's reset level vline, decoupled by 160 pF. The sequencer (rtl/krespike_sequencer.sv) runs the
+gates, and kit standard cells drive every gate.
+
+```
+ electrode0 -> [site 0: input, OTA] -- out0 --[gate 0]--+
+   ...                                                  +-- line --> mux_out (probe ADC, 2 pF)
+ electrode7 -> [site 7: input, OTA] -- out7 --[gate 7]--+--[reset gate]-- vline (second mid-rail)
+ reference (shared by the eight inn-side Cin)
+ clk, rst_n, gain_low_req --> krespike_sequencer --> sel[7:0], line_reset, sample, frame, gain_low
+ iref --> bias, mid-rails and servo, shared --> vbp, vbpc, vbn, vref, vc, vpr to all eight sites
+```
+
+| port | direction | meaning |
+|---|---|---|
+| electrode0 to electrode7 | in | site electrodes, AC-coupled |
+| reference | in | the probe's shared reference electrode |
+| mux_out | out | the line, which the probe's ADC samples |
+| sample | out | high in the first half of the last period of a slot, the ADC holds on its falling edge |
+| frame | out | high during site 0's slot |
+| clk | in | 1.6 MHz logic clock |
+| rst_n | in | asynchronous reset, active low, released on clk |
+| gain_low_req | in | 1 for 34 dB on every site, taken at the next frame start |
+| vref, iref, vdd, vss | | as for the channel |
+
+A slot is eight clock periods (5 us), so each site is sampled at 25 kS/s and a frame takes 40 us. Every
+gate closes on a falling clock edge and opens on a rising one, so each handover leaves half a period
+(312 ns) with no gate on the line. The reset gate is closed in the second half of period 1, the site's
+gate from the middle of period 2 to the end of period 8, and the ADC holds 3.75 us after the gate
+closed. gain_low_req passes two flip-flops and reaches gain_low at a frame start, so all eight sites
+change together and never inside a slot. After a change the readings must be blanked for 170 ms
+entering 34 dB and 85 ms entering 40 dB, as for the channel (Gain setting).
+
+![one slot of the multiplexer](plots/slot_timing.png)
+
+| block | contents |
+|---|---|
+| krespike_mux | eight site gates (2u/0.13u nmos and pmos, 36 kOhm at ss mid-rail), the reset gate (8u/0.13u, ng=2, 9 kOhm), each driven by two kit inverters, and 100 fF of line |
+| krespike_midrail, second stage | PMOS common-source output (8u/1u) with a 4 uA sink and a 25 pF Miller capacitor, pair tail 0.25 uA, 4.25 uA and about 22 kHz of unity gain (follower loop 59 to 83 degrees with 2 pF to 202 pF) |
+| line rail | a second krespike_midrail and 160 pF of cap_cmim on vline |
+| sequencer | 32 flip-flops, 113 cells and 12,100 um2 of die through the kit's OpenROAD flow |
+
+Each channel's own second stage drives the line and the ADC's 2 pF while its gate is closed. Charge
+sharing pulls out by about a third of its excursion from vline, and the Miller stage's local loop
+settles it. Each site's error at the hold (the held level against the site's own output as its gate
+closed, moved on by its tone) is -0.42 to -0.62 mV at a 0.1 V peak tone at tt and ff, about 0.5 % of
+the excursion.
+
+The eight tap dividers return their sites' signal currents into vref, and every line reset returns
+the last site's level into vline. So the mid-rail follower has a second stage, whose output impedance
+at 0.5 to 2 kHz is a few hundred Ohm where the first cut's was 117 kOhm
+(doc/failures/shared_vref_crosstalk.md).
+
+Figures of the array bench (`signoff sim signoff/krespikeamp.toml array --corner C` and
+`array_noise`, commit 1a722ce, OTA cores extracted in all eight sites, every other block from its
+schematic, the sequencer's RTL in Icarus through d_cosim, 2 ms from the operating point, eight site
+electrodes with tones of 1 mV peak at 1.0, 1.4, 1.1, 1.6, 1.2, 1.75, 1.3 and 1.85 kHz, the shared
+reference of the channel benches):
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| site 0's 1 kHz tone rebuilt from its samples (dB) | 39 to 41 | 39.87 | SS_TONE | 39.87 |
+| gain farthest from 40 dB, each site's own tone (dB) | 39 to 41 | 39.60 | SS_WORST | 39.65 |
+| crosstalk, each tone in every other site's samples, worst pair (dB) | at most -60 | -58.5 | SS_XT | -59.4 |
+| least time from one gate opening to the next closing (ns) | at least 100 | 312.3 | SS_GAP | 312.4 |
+| worst error at the hold, 0.1 V peak (mV) | | -0.61 | SS_HOLD | -0.62 |
+| supply power per site, bias, rails, servo and drivers shared (uW) | at most 8 | 7.49 | | 9.33 |
+| input noise of site 0 through its closed gate with sampling's folding, an estimate (uVrms) | at most 6 | 5.05 | 4.65 | 5.57 |
+| the same without folding (uVrms) | | 4.78 | 4.42 | 5.27 |
+
+The crosstalk row is not met (signoff/pending). The worst pairs are tones 100 to 150 Hz apart (1.3 kHz
+read in the site at 1.4 kHz), which a record of 45 samples over 1.8 ms separates only with a fit whose
+error is up to 3.8 times that of a lone tone, and each site's samples keep 13 to 32 uV rms beyond its
+own tone, with most of it near 0.7 to 0.9 kHz where no tone lies. What puts it there is not found yet.
+vref (42 uV rms over the run), vc and the previous site's level on the line each explain little of it.
+
+Sampling at 25 kS/s folds the white part of the held level's noise into the band, 10.5 to 11.8 % more
+noise power, so the array's noise is given as an estimate from .noise of site 0 with its gate closed and
+the ADC tracking, plus every image up to 10 MHz.
+
+The electrodes add crosstalk of their own. Each site's inn current reaches the other seven through the
+shared reference's impedance, Z_ref omega Cin per aggressor. For -60 dB at 1 kHz with Cin at 140 pF,
+Z_ref must stay under 1.14 kOhm. The bench's reference (the site model scaled by 1000, 193 Ohm at
+1 kHz) gives -75 dB, so the array_crosstalk row measures the array's own crosstalk (line, charge
+injection, supply, bias, vref).
+
+The same bench on the flow's gate netlist of the sequencer (`make array-gates`, outside CI) is recorded
+in doc/array_gates.md.
 
 ## Differences from the published design
 

@@ -33,3 +33,19 @@ All of it is in the benches, none in the circuits:
 - benches/array_opcheck.sp sets itl1 = 2000 and a nodeset for the line, the ADC's capacitor, vref,
   vline, vbp, vbpc, vbn, vc and vpr next to the channel benches' nodeset of inp, inn and out at mid-rail.
   The post script bounds the point that Newton accepts at every site, as the channel benches do.
+
+## Time reversal in the Icarus shim
+
+With the operating point found, the array bench at ss ended its 2 ms but printed "Error: time reversal
+... in Icarus Shim VPI" 11 times (44 times once the wrapper delayed the sequencer's outputs by 1 ns),
+which voids the run. tt and ff printed none. The figures of the ss run, read from its raw file outside
+sign-off, were sane (gate gap 311 ns, every site's gain 39.52 to 39.85 dB), so no output was lost, but
+the run does not count.
+
+d_cosim runs Icarus only at the end of an accepted step. When that step ran past a clock edge at which
+the sequencer's outputs move, d_cosim cut the step back to just after the edge, ngspice stepped again
+from the last accepted point before it, and Icarus, already at the edge, saw an earlier time.
+
+The deck now puts a step end on both edges of periods 1, 2 and 8 of every slot (three pulse sources
+that load nothing), the only edges at which an output moves, and the wrapper passes the outputs on at
+once, leaving d_cosim's own 1 ns output delay.

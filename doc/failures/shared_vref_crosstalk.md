@@ -36,3 +36,21 @@ power went from 14.7 to 16.5 uW at tt.
 
 The tap divider could not be made ten times larger (about 37,000 um2 of rhigh a site) for the same
 20 dB, and a follower copy for each site would have broken the one vref of the architecture.
+
+## Attempts on the row
+
+| attempt | change | crosstalk_db at tt |
+|---|---|---|
+| 1 | first cut, one-stage followers, 40 pF on vline | -25.9 |
+| 2 | two-stage followers (2 uA output stage), 80 pF on vline | -59.5 |
+| 3 | 4 uA output stage, 160 pF on vline, neighbouring sites' tones at least 300 Hz apart | -58.5 (ff -59.4) |
+
+Runs: `signoff sim signoff/krespikeamp.toml array --corner C` at each attempt, extracted cores. After
+attempt 3 the worst pairs are tones 100 to 150 Hz apart in frequency, not neighbours on the line. Each
+site's samples keep 13 to 32 uV rms beyond its own tone and harmonics, mostly near 0.7 to 0.9 kHz, where
+no tone lies. Regressions of that residual over the tt run explain little of it by vref, vc (which
+carries 0.4 to 0.9 mV of the sites' tones through the sixteen sinks' gates) or the previous site's
+sample. The pairwise fit of two tones 100 Hz apart over 1.8 ms has an error up to 3.8 times that of a
+lone tone, so part of the reading may be the fit's own. Not tried yet: a run with one aggressor at a
+time, which would separate the two, and filtering vc and vpr at each site, which the plan foresees.
+The row stays in signoff/pending as measured and unmet.
