@@ -5,7 +5,7 @@ benches/array.sp by the flow's 6_final.v in the kit's standard cells and runs
 `signoff sim build/array_gates/krespikeamp_gates.toml array --corner tt_1v20_37C --out build/array_gates/run`.
 
 - corner: tt_1v20_37C
-- wall time: 15.8 min
+- wall time: 16.4 min
 - signoff sim exit status: 1
 
 The run gave no figures. Its last lines:
