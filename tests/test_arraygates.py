@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -9,8 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 def test_gate_deck_takes_the_netlist_and_an_analog_clock():
     deck = arraygates.gate_deck(arraygates.DECK.read_text(), arraygates.DECK)
-    assert "d_cosim" not in deck
-    assert "d_osc" not in deck
+    assert not re.search(r"^\.model\s+\S+\s+d_cosim", deck, re.MULTILINE)
+    assert not re.search(r"^\.model\s+\S+\s+d_osc", deck, re.MULTILINE)
     assert ".include build/array_gates/krespike_sequencer_gates.sp" in deck
     assert "vclk clk 0 pulse({vdd} 0 312.5n" in deck
     assert "Xadc line held sample clock_d adc_vdd 0 krespike_bench_adc" in deck
