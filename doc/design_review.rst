@@ -199,8 +199,8 @@ multiplexer, the sequencer and the array bench are built.
        about 0.0003 of itself (-70 dB, a regression over the tt run at commit 1a722ce).
      - array_crosstalk at every corner, each aggressor's own tone read in every other site's
        samples
-     - yes, and the row is measured and unmet (-58.5 dB at tt, -59.4 dB at ff, signoff/pending,
-       case 31)
+     - yes, and the row is measured and unmet (-58.2 dB at tt, -56.9 dB at ss, -59.4 dB at ff,
+       signoff/pending, case 31)
    * - 21
      - A gain change re-settles through the pseudo-resistors, not within a few 1 / (2 pi f_H). The
        charge on inn is conserved, so the output's offset is rescaled by the feedback ratio and
@@ -239,8 +239,9 @@ multiplexer, the sequencer and the array bench are built.
      - minor
      - CI runs the sequencer's RTL through d_cosim and Icarus, with kit standard-cell drivers as
        transistors. With extracted cores in eight sites the array bench took 26 to 28 minutes a
-       corner, three corners side by side on a loaded machine, after the clock was made digital
-       and the analog truncation tolerance kept (about twice as long before). The gate-netlist run
+       corner (three corners side by side) after the clock was made digital and the analog
+       truncation tolerance kept (about twice as long before), and 32 to 34 minutes once every
+       output edge of the sequencer ended a step (two corners side by side, commit 77a487d). The gate-netlist run
        is make array-gates, whose result is recorded, and it stopped with "timestep too small"
        78 us into its 2 ms (doc/array_gates.md).
      - the array bench's time per corner in the CI log; make array-gates
@@ -255,9 +256,9 @@ multiplexer, the sequencer and the array bench are built.
      - minor
      - Settling is budgeted from the local loop, and the array bench prints each site's error at
        the hold.
-     - array_sites at every corner (39.60 dB at tt and 39.65 dB at ff, the farthest site being
-       the 1.85 kHz tone on the upper corner's slope); the hold error per site, -0.42 to -0.62 mV
-       at a 0.1 V peak tone
+     - array_sites at every corner (39.60 dB at tt, 39.52 dB at ss and 39.65 dB at ff, the
+       farthest site being the 1.85 kHz tone on the upper corner's slope); the hold error per
+       site, -0.42 to -0.82 mV at a 0.1 V peak tone
      - yes
    * - 25
      - The band was set by the bench's reference electrode, not by the amplifier. A copy of the
@@ -351,7 +352,8 @@ multiplexer, the sequencer and the array bench are built.
      - serious, blocks array_crosstalk
      - The mid-rail follower got a second stage (4 uA PMOS common source, 25 pF Miller, pair tail
        0.25 uA), so vref carries 42 uV rms over the run in place of 3.1 mV. Crosstalk went to
-       -59.5 dB (vline at 80 pF) and -58.5 dB (vline at 160 pF, tones interleaved) at tt. The
+       -59.5 dB (vline at 80 pF) and -58.5 dB (vline at 160 pF, tones interleaved) at tt, and
+       -56.9 dB at ss. The
        remaining reading is not explained by vref, vc or the line
        (doc/failures/shared_vref_crosstalk.md). The channel's power went from 14.7 to about
        16.5 uW.

@@ -210,8 +210,8 @@ entering 34 dB and 85 ms entering 40 dB, as for the channel (Gain setting).
 Each channel's own second stage drives the line and the ADC's 2 pF while its gate is closed. Charge
 sharing pulls out by about a third of its excursion from vline, and the Miller stage's local loop
 settles it. Each site's error at the hold (the held level against the site's own output as its gate
-closed, moved on by its tone) is -0.42 to -0.62 mV at a 0.1 V peak tone at tt and ff, about 0.5 % of
-the excursion.
+closed, moved on by its tone) is -0.42 to -0.82 mV at a 0.1 V peak tone, 0.4 to 0.8 % of the
+excursion, largest at ss.
 
 The eight tap dividers return their sites' signal currents into vref, and every line reset returns
 the last site's level into vline. So the mid-rail follower has a second stage, whose output impedance
@@ -219,18 +219,19 @@ at 0.5 to 2 kHz is a few hundred Ohm where the first cut's was 117 kOhm
 (doc/failures/shared_vref_crosstalk.md).
 
 Figures of the array bench (`signoff sim signoff/krespikeamp.toml array --corner C` and
-`array_noise`, commit 1a722ce, OTA cores extracted in all eight sites, every other block from its
+`array_noise`, commit 1a722ce for ff and the noise, commit 77a487d for tt and ss, whose only change is
+the step ends on the sequencer's output edges, OTA cores extracted in all eight sites, every other block from its
 schematic, the sequencer's RTL in Icarus through d_cosim, 2 ms from the operating point, eight site
 electrodes with tones of 1 mV peak at 1.0, 1.4, 1.1, 1.6, 1.2, 1.75, 1.3 and 1.85 kHz, the shared
 reference of the channel benches):
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| site 0's 1 kHz tone rebuilt from its samples (dB) | 39 to 41 | 39.87 | SS_TONE | 39.87 |
-| gain farthest from 40 dB, each site's own tone (dB) | 39 to 41 | 39.60 | SS_WORST | 39.65 |
-| crosstalk, each tone in every other site's samples, worst pair (dB) | at most -60 | -58.5 | SS_XT | -59.4 |
-| least time from one gate opening to the next closing (ns) | at least 100 | 312.3 | SS_GAP | 312.4 |
-| worst error at the hold, 0.1 V peak (mV) | | -0.61 | SS_HOLD | -0.62 |
+| site 0's 1 kHz tone rebuilt from its samples (dB) | 39 to 41 | 39.87 | 39.85 | 39.87 |
+| gain farthest from 40 dB, each site's own tone (dB) | 39 to 41 | 39.60 | 39.52 | 39.65 |
+| crosstalk, each tone in every other site's samples, worst pair (dB) | at most -60 | -58.2 | -56.9 | -59.4 |
+| least time from one gate opening to the next closing (ns) | at least 100 | 312.3 | 312.3 | 312.4 |
+| worst error at the hold, 0.1 V peak (mV) | | -0.63 | -0.82 | -0.62 |
 | supply power per site, bias, rails, servo and drivers shared (uW) | at most 8 | 7.49 | | 9.33 |
 | input noise of site 0 through its closed gate with sampling's folding, an estimate (uVrms) | at most 6 | 5.05 | 4.65 | 5.57 |
 | the same without folding (uVrms) | | 4.78 | 4.42 | 5.27 |
