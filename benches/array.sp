@@ -15,6 +15,10 @@ krespikeamp array of eight sites through the site multiplexer, 2 ms with the seq
 * the run. No analog node here waits on a digital one except through the bridges' own edges, so the
 * analog default is kept.
 .options xtrtol=7
+* The KLU solver takes the same steps as the default sparse one on this deck (10,851 against 10,855
+* accepted points in the first 200 us at tt) in 73 % of the time. This deck has no .noise, which KLU
+* breaks, so it stays out of array_solver.sp, which the noise deck shares.
+.options klu
 
 .model krespike_sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/krespike_sequencer.vvp"]
 
