@@ -30,9 +30,11 @@ All of it is in the benches, none in the circuits:
 - The ADC model has an input bias of 1 GOhm to mid-rail on the line and on its capacitor
   (benches/parts.sp). That moves the held level by at most 16 uV over a 312 ns hold at 0.1 V.
 - The array deck's clock starts high, so the flip-flop is reset at the operating point.
-- benches/array_opcheck.sp sets itl1 = 2000 and a nodeset for the line, the ADC's capacitor, vref,
-  vline, vbp, vbpc, vbn, vc and vpr next to the channel benches' nodeset of inp, inn and out at mid-rail.
-  The post script bounds the point that Newton accepts at every site, as the channel benches do.
+- benches/array_solver.sp sets itl1 = 2000, gmin steps of a third and a nodeset for the line, the
+  ADC's capacitor and the servo's replica gate next to the channel benches' nodeset of inp, inn and
+  out at mid-rail. krespike/arraynoise.py gives the closed-gate noise deck a nodeset of every node from
+  the open-gate point. The post script bounds the point that Newton accepts at every site, as the
+  channel benches do.
 
 ## Time reversal in the Icarus shim
 
@@ -49,3 +51,22 @@ from the last accepted point before it, and Icarus, already at the edge, saw an 
 The deck now puts a step end on both edges of periods 1, 2 and 8 of every slot (three pulse sources
 that load nothing), the only edges at which an output moves, and the wrapper passes the outputs on at
 once, leaving d_cosim's own 1 ns output delay.
+
+## The KLU solver at ss
+
+The array bench took 30.8 minutes a corner in CI at commit 89fdeed, the whole of CI 31.8 minutes. The
+KLU solver took the same steps in 73 % of the time (the first 200 us at tt: 10,851 against 10,855
+accepted points, 92 against 127 s). In CI at commit a49223e, with KLU and the gmin steps of a third of
+array_solver.sp, the ss run failed: dynamic gmin stepping, true gmin stepping and source stepping
+failed, the point fell back to a transient op, and the post rejected it (inp 541 mV from vref). tt and
+ff converged and met their bounds.
+
+The ss point is on a knife's edge in the solver: the sparse solver converges there in steps of a third
+and not of a tenth, KLU in steps of a tenth and not of a third, and the same ss deck cut to 1 us of
+transient converged by plain Newton with either. With KLU and steps of a tenth (gminfactor = 10 in
+benches/array.sp only), the operating point of the full deck converged by dynamic gmin stepping at all
+three corners, inside the post's bounds: inp within 2.2, 4.9 and 6.5 mV of vref at ss, tt and ff, inn
+within 0.04 mV of inp, out within 1.7, 3.1 and 11.1 mV of vref, the levels of the channel benches.
+Those points were read from the decks' first printed solution, each run stopped after it. A nodeset of
+every node from a stored point would take the edge away; it is not built, as the array deck runs the
+sequencer once and has no earlier point of its own.
