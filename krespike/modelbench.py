@@ -617,7 +617,8 @@ def run_vref(setting, bias):
 
 # THD SWEEP
 
-def thd_deck(setting, amplitudes):
+def thd_deck(setting, amplitudes, solver=""):
+    """The THD deck; solver is an .options line of a stated aid for the operating point, or empty."""
     runs = "\n".join(
         f"alter @vsite[sin] = [ 0 {amplitude:.6g} 1k ]\ntran 2u 30m 0 2u\nwrite thd_{index}.raw v(out) v(vref)"
         for index, amplitude in enumerate(amplitudes))
@@ -628,7 +629,7 @@ vsite site 0 dc 0 sin(0 0 1k)
 vbath bath 0 dc 0
 vgain gain_drive 0 dc 0
 Xbench site bath gain_drive out sample vref vdd 0 krespike_bench_site
-
+{solver}
 .control
 option method=gear
 save v(out) v(vref)
@@ -638,8 +639,8 @@ save v(out) v(vref)
     return deck(setting, "krespikeamp model: THD against amplitude at 1 kHz", body, parts=True, opcheck=True)
 
 
-def run_thd(setting, amplitudes=THD_AMPLITUDES, name="thd"):
-    folder, log = simulate(setting, name, thd_deck(setting, amplitudes))
+def run_thd(setting, amplitudes=THD_AMPLITUDES, name="thd", solver=""):
+    folder, log = simulate(setting, name, thd_deck(setting, amplitudes, solver))
     try:
         post.check_operating_point(log, folder / f"{name}.log")
     except post.PostError as error:

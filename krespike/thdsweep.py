@@ -12,6 +12,10 @@ CORNERS = ("tt", "ss", "ff")
 REPORT = spice.ROOT / "doc" / "thd_sweep.md"
 PLOT = spice.ROOT / "doc" / "plots" / "thd_sweep.png"
 GENERATOR = "python3 -m krespike.thdsweep"
+# The all-schematic channel at ss with the two-stage mid-rail follower found no operating point in the
+# default gmin steps of a tenth (the transient fallback left inp 515 mV below vref), and converged in
+# steps of a third with inp 1.05 mV below vref. The operating-point check still bounds the point.
+SOLVER = ".options gminfactor=3"
 
 
 def measured_crossing(amplitudes, thd, level):
@@ -30,7 +34,7 @@ def measured_crossing(amplitudes, thd, level):
 
 def sweep(process):
     setting = modelbench.Setting(process, folder_name="thd_sweep")
-    tones = modelbench.run_thd(setting, AMPLITUDES, name="thd_sweep")
+    tones = modelbench.run_thd(setting, AMPLITUDES, name="thd_sweep", solver=SOLVER)
     thd = [measure.distortion_pct(tone) / 100 for tone in tones]
     short = [AMPLITUDES.index(amplitude) for amplitude in modelbench.THD_AMPLITUDES]
     cubic = model.fit_cubic([AMPLITUDES[index] for index in short], [tones[index] for index in short])
@@ -51,6 +55,8 @@ def write_report(results):
         "point is a 30 ms transient of the whole channel with a 1 kHz tone at the site source, measured over",
         "whole cycles from 20 ms. The cubic is the model's, fitted to the short sweep of the model bench",
         f"({', '.join(f'{1e3 * a:g}' for a in modelbench.THD_AMPLITUDES)} mV peak) at the same corner.",
+        f"The operating point is found with `{SOLVER}` (gmin steps of a third). The operating-point check",
+        "bounds each corner's point, and a corner that fails it is marked failed.",
         "",
     ]
     header = "| site amplitude (mV peak) | " + " | ".join(f"{process} THD (%)" for process in CORNERS) + " |"
