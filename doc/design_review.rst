@@ -199,8 +199,8 @@ multiplexer, the sequencer and the array bench are built.
        about 0.0003 of itself (-70 dB, a regression over the tt run at commit 1a722ce).
      - array_crosstalk at every corner, each aggressor's own tone read in every other site's
        samples
-     - yes, and the row is measured and unmet (-58.2 dB at tt, -56.9 dB at ss, -59.4 dB at ff,
-       signoff/pending, case 31)
+     - yes, and the row is measured and unmet (-58.1 dB at tt, -57.0 dB at ss, -59.3 dB at ff in
+       CI at commit e4fc2cf, signoff/pending, case 31)
    * - 21
      - A gain change re-settles through the pseudo-resistors, not within a few 1 / (2 pi f_H). The
        charge on inn is conserved, so the output's offset is rescaled by the feedback ratio and
@@ -241,7 +241,10 @@ multiplexer, the sequencer and the array bench are built.
        transistors. With extracted cores in eight sites the array bench took 26 to 28 minutes a
        corner (three corners side by side) after the clock was made digital and the analog
        truncation tolerance kept (about twice as long before), and 32 to 34 minutes once every
-       output edge of the sequencer ended a step (two corners side by side, commit 77a487d). The gate-netlist run
+       output edge of the sequencer ended a step (two corners side by side, commit 77a487d), 30.8
+       minutes in CI at commit 89fdeed (whole CI 31.8 minutes). With the KLU solver it takes 23.5
+       to 24.5 minutes a corner in CI at commit e4fc2cf, three corners side by side, and the whole
+       of CI 25.4 minutes on 8 cores (doc/failures/array_operating_point.md). The gate-netlist run
        is make array-gates, whose result is recorded, and it stopped with "timestep too small"
        78 us into its 2 ms (doc/array_gates.md).
      - the array bench's time per corner in the CI log; make array-gates
@@ -274,10 +277,14 @@ multiplexer, the sequencer and the array bench are built.
        so that gm1 beta / (2 pi Cc) sets f_H. Gain reads 39.97 to 40.07 dB and f_H 5751 to
        6983 Hz (5780 to 7005 Hz at 34 dB). The OTA phase margin is 82.9 to 85.0 degrees (84.7 to
        86.1 at 34 dB), against about 120 degrees before, when the reference's resistance put a
-       zero near 10 kHz into the loop (doc/failures/reference_sets_band.md).
+       zero near 10 kHz into the loop (doc/failures/reference_sets_band.md). With the mid-rail
+       follower's second stage (case 31), sign-off in CI at commit e4fc2cf reads 39.85 to
+       39.87 dB, f_H 5737 to 6931 Hz (5798 to 7042 Hz at 34 dB) and an OTA phase margin of 86.6
+       to 87.2 degrees.
      - gain, upper_corner and the other channel rows with the shared reference in every bench but
        cmrr; upper_corner_site_10k (5670 to 6788 Hz), upper_corner_site_300k (5919 to 7437 Hz)
-       and gain_site_0n5 (39.93 to 40.05 dB) at every corner at 40 dB
+       and gain_site_0n5 (39.93 to 40.05 dB) at every corner at 40 dB; at commit e4fc2cf 5729 to
+       6920 Hz, 5725 to 6910 Hz and 39.79 to 39.80 dB
      - yes
    * - 26
      - Without the reference pole, f_H follows gm1 and so iref in full. On the plan's check copy,
@@ -290,14 +297,16 @@ multiplexer, the sequencer and the array bench are built.
        4.1 % and 5.1 % inside the window, and Cc at 70.1 um centres them on the geometric middle
        of 5 to 8 kHz (doc/sizing.md). As built they read 5237 Hz (ss, iref 0.9) and 7643 Hz (ff,
        iref 1.1), and every iref crossing meets at both gain settings. With the site's sealing
-       resistance at the same end of its range, ss at iref 0.9 and 10 kOhm meets (5167 Hz), but
-       ff at iref 1.1 and 300 kOhm reads 8157 Hz at 40 dB (7894 Hz at 34 dB). That case lies
-       outside the rows. It is listed in signoff/pending and in the datasheet, because the spread of
-       the two cases leaves under 1 % at either end of the window.
+       resistance at the same end of its range, ss at iref 0.9 and 10 kOhm met (5167 Hz), but
+       ff at iref 1.1 and 300 kOhm read 8157 Hz at 40 dB (7894 Hz at 34 dB), with the one-stage
+       mid-rail follower. With its second stage (case 31) f_H no longer follows the site's sealing
+       resistance: at commit a49223e the iref crossings read 5231 and 7566 Hz with the bench's
+       site, the two cases with the site at its ends 5225 and 7536 Hz (7661 Hz at 34 dB), and
+       every crossing meets within 5225 to 7687 Hz, 4.5 % and 3.9 % inside the window.
      - ac crossings at iref 0.9 and 1.1 at the three corners with the bench's site model, and at
        ss, iref 0.9, site at 10 kOhm and ff, iref 1.1, site at 300 kOhm (make crossings,
        doc/crossings.md)
-     - yes (doc/crossings.md, generated at commit 2549c5b), with the one listed miss
+     - yes (doc/crossings.md, generated at commit a49223e), every case met
    * - 27
      - A local reference (another site's electrode on the reference input) brings the pole back.
        The plan's check copy read 38.5 to 38.8 dB and f_H 4.2 to 4.9 kHz, outside both rows, and
@@ -355,8 +364,9 @@ multiplexer, the sequencer and the array bench are built.
        -59.5 dB (vline at 80 pF) and -58.5 dB (vline at 160 pF, tones interleaved) at tt, and
        -56.9 dB at ss. The
        remaining reading is not explained by vref, vc or the line
-       (doc/failures/shared_vref_crosstalk.md). The channel's power went from 14.7 to about
-       16.5 uW.
+       (doc/failures/shared_vref_crosstalk.md). The channel's power went from 14.7 to 19.2 uW
+       at tt, and the mid-rail block's 5.76 uA is over its budget of 3 uA; in the array one
+       follower serves eight sites.
      - array_crosstalk at every corner; follower_phase_margin with 2 pF, 45 pF and 162 pF
      - yes, row unmet after three recorded attempts (signoff/pending)
    * - 32

@@ -34,54 +34,68 @@ ports, timing and figures.
 
 ## Results
 
-Every figure is from one run, `signoff run signoff/krespikeamp.toml` at commit 21f3ac9, which ended
-SIGNOFF OPEN with only the site multiplexer's, sequencer's and flow's rows open (not built yet). The OTA
-core is simulated from its extracted layout and the other blocks from their schematics. The site
-electrode model drives the site input and the probe's shared reference (the same model with every
-resistance divided and every capacitance multiplied by 1000) the reference input, both with noiseless
-resistors. The CMRR row alone has the site model on both inputs. The model column is the model bench of
-the same run. Mismatch rows give the worst of their fixed-seed samples. Corners are tt (1.2 V, 37 C),
-ss (1.08 V, 0 C) and ff (1.32 V, 70 C).
+Every figure is from one run, `signoff run signoff/krespikeamp.toml` at commit e4fc2cf in CI on a clean
+clone, which ended SIGNOFF OPEN with only array_crosstalk open (listed in signoff/pending). The OTA core
+is simulated from its extracted layout and the other blocks from their schematics, in the channel
+benches and in all eight sites of the array bench. The site electrode model drives the site input and
+the probe's shared reference (the same model with every resistance divided and every capacitance
+multiplied by 1000) the reference input, both with noiseless resistors. The CMRR row alone has the site
+model on both inputs. The model column is the model bench of the same run. Mismatch rows give the worst
+of their fixed-seed samples. Corners are tt (1.2 V, 37 C), ss (1.08 V, 0 C) and ff (1.32 V, 70 C).
 
 | row | limit | tt | ss | ff | model (tt / ss / ff) | status |
 |---|---|---|---|---|---|---|
-| gain, 40 dB (dB) | 39 to 41 | 40.02 | 39.97 | 40.07 | | met |
-| gain, 34 dB (dB) | 33 to 35 | 34.00 | 33.96 | 34.06 | | met |
-| lower corner, 40 / 34 dB (Hz) | at most 50 | 12.9 / 6.6 | 11.6 / 6.0 | 14.9 / 7.6 | | met |
-| upper corner, 40 / 34 dB (kHz) | 5 to 8 | 6.32 / 6.35 | 5.75 / 5.78 | 6.98 / 7.00 | 6.18 / 5.63 / 6.82 (gm1 beta / 2 pi Cc) | met |
-| upper corner, site sealing at 10 / 300 kOhm (kHz) | 5 to 8 | 6.19 / 6.58 | 5.67 / 5.92 | 6.79 / 7.44 | | met |
-| gain, site double layer at 0.5 nF (dB) | 39 to 41 | 39.99 | 39.93 | 40.05 | | met |
-| input noise, worst of 1.08, 1.2, 1.32 V, 40 / 34 dB (uVrms) | at most 6 | 4.80 / 4.80 | 4.44 / 4.44 | 5.34 / 5.34 | 4.72 / 4.37 / 5.20 (nominal supply) | met |
-| model against transistor noise (dB) | -1 to 1 | -0.13 | -0.13 | -0.12 | | met |
+| gain, 40 / 34 dB (dB) | 39 to 41, 33 to 35 | 39.87 / 33.88 | 39.85 / 33.86 | 39.86 / 33.89 |  | met |
+| lower corner, 40 / 34 dB (Hz) | at most 50 | 13.1 / 6.7 | 11.8 / 6.1 | 15.3 / 7.8 |  | met |
+| upper corner, 40 / 34 dB (kHz) | 5 to 8 | 6.29 / 6.38 | 5.74 / 5.80 | 6.93 / 7.04 | 6.29 / 5.71 / 6.99 (gm1 beta / 2 pi Cc) | met |
+| upper corner, site sealing at 10 / 300 kOhm (kHz) | 5 to 8 | 6.28 / 6.28 | 5.73 / 5.73 | 6.92 / 6.91 |  | met |
+| gain, site double layer at 0.5 nF (dB) | 39 to 41 | 39.80 | 39.79 | 39.80 |  | met |
+| input noise, worst of 1.08, 1.2, 1.32 V, 40 / 34 dB (uVrms) | at most 6 | 4.80 / 4.81 | 4.44 / 4.44 | 5.33 / 5.35 | 4.72 / 4.37 / 5.20 (nominal supply) | met |
+| model against transistor noise (dB) | -1 to 1 | -0.13 | -0.13 | -0.12 |  | met |
 | spike SNR, stretch | at least 5 | | | | 16.7 / 19.9 / 13.5 | met |
-| dynamic range (dB), stretch | at least 50 | | | | 54.6 / 53.9 / 55.3 | met |
-| THD, 4 mVpp at 40 dB / 8 mVpp at 34 dB (%) | at most 1 | 0.147 / 0.094 | 0.158 / 0.108 | 0.135 / 0.089 | | met |
-| OTA phase margin, 40 / 34 dB (deg) | at least 55 | 84.1 / 85.5 | 85.0 / 86.1 | 82.9 / 84.7 | | met |
-| follower phase margin (deg) | at least 55 | 72.8 | 74.5 | 71.8 | | met |
-| servo phase margin (deg) | at least 55 | 122.4 | 126.5 | 119.8 | | met |
-| CMRR, worst of 30 samples (dB) | at least 50 | 78.2 | | | | met |
-| power (uW) | at most 45 | 14.7 | | | | met |
-| channel tone gain (dB) | 39 to 41 | 39.92 | | | | met |
-| channel spike gain (V/V) | 85 to 112 | 98.6 | 97.0 | 98.2 | | met |
-| start-up drift, last second of 4 s (mV) | at most 1 | 0.07 | 0.04 | 0.24 | | met |
-| lower corner, worst of 10 samples (Hz) | at most 50 | 14.2 | 13.6 | 15.6 | | met |
-| output offset, worst of 10 samples (mV) | within 130, 70, 150 | -11.0 | -7.2 | -16.8 | | met |
-| THD, worst of 10 samples (%) | at most 1 | 0.151 | 0.168 | 0.138 | | met |
-| gain change, settle over five tau_L, worst of 10 samples | at most 1 | 0.052 | 0.005 | 0.118 | | met |
+| dynamic range (dB), stretch | at least 50 | | | | 54.8 / 54.1 / 55.6 | met |
+| THD, 4 mVpp at 40 dB / 8 mVpp at 34 dB (%) | at most 1 | 0.146 / 0.094 | 0.159 / 0.108 | 0.136 / 0.086 |  | met |
+| OTA phase margin, 40 / 34 dB (deg) | at least 55 | 86.9 / 86.8 | 87.1 / 87.2 | 86.8 / 86.6 |  | met |
+| follower phase margin, 2 / 45 / 162 pF (deg) | at least 55 | 83.0 / 77.5 / 64.6 | 82.2 / 76.5 / 63.4 | 83.4 / 77.9 / 64.9 |  | met |
+| servo phase margin (deg) | at least 55 | 125.9 | 129.7 | 123.4 |  | met |
+| CMRR, worst of 30 samples (dB) | at least 50 | 77.4 |  |  |  | met |
+| power (uW) | at most 45 | 19.2 |  |  |  | met |
+| channel tone gain (dB) | 39 to 41 | 39.86 |  |  |  | met |
+| channel spike gain (V/V) | 85 to 112 | 96.4 | 97.3 | 96.0 |  | met |
+| start-up drift, last second of 4 s (mV) | at most 1 | 0.04 | 0.02 | 0.25 |  | met |
+| lower corner, worst of 10 samples (Hz) | at most 50 | 14.3 | 13.4 | 16.3 |  | met |
+| output offset, worst of 10 samples (mV) | within 130, 70, 150 | -9.4 | -5.7 | -16.9 | | met |
+| THD, worst of 10 samples (%) | at most 1 | 0.154 | 0.167 | 0.140 |  | met |
+| gain change, settle over five tau_L, worst of 10 samples | at most 1 | 0.023 | 0.002 | 0.126 |  | met |
+| array, site 0's tone rebuilt from its samples (dB) | 39 to 41 | 39.87 |  |  |  | met |
+| array, gain farthest from 40 dB over the eight sites (dB) | 39 to 41 | 39.60 | 39.52 | 39.65 |  | met |
+| array, crosstalk, worst pair (dB) | at most -60 | -58.1 | -57.0 | -59.3 |  | unmet, pending |
+| array, least gap between gates (ns) | at least 100 | 312.3 | 312.3 | 312.4 |  | met |
+| array, power per site (uW) | at most 8 | 7.49 |  |  |  | met |
+| array, site 0's noise with sampling's folding, an estimate (uVrms) | at most 6 | 5.05 | 4.65 | 5.57 |  | met |
+| sequencer testbench failures / reset test unknown outputs | 0 | 0 / 0 | | | | met |
+| sequencer flow: route violations / slack slow / slack fast (ns) | 0, at least 0 | 0 / 0.352 / 0.117 | | | | met |
 
-The worst noise point of the nine is ff at 1.08 V, 5.336 uVrms at 40 dB and 5.341 uVrms at 34 dB,
+The worst noise point of the nine is ff at 1.08 V, 5.335 uVrms at 40 dB and 5.345 uVrms at 34 dB,
 against a target of 5.4 and the limit of 6. The drawn core passes its own sign-off (`signoff run
 signoff/krespike_ota_core.toml`: zero DRC errors, LVS match, and the planted layout fault is caught),
-and the channel's two planted circuit faults are caught, one of which moves the model's noise figure.
-Two items stay open in signoff/pending beside the unbuilt array. The all-schematic netlist finds no
-operating point of its own at two ss mismatch samples, which its three ss sample rows therefore lack
-(doc/failures/ss_schematic_sample.md). One crossing outside the rows misses: f_H reads 8.16 kHz at ff
-with iref at 1.1 and the site's sealing resistance at 300 kOhm (doc/crossings.md). The design notes
-are in doc/: the datasheet (doc/datasheet.md, with both electrode models, the band against the site
-electrode, the local reference, the gain setting's blanking times, area and noise efficiency), the
-sizing (doc/sizing.md), the layout (doc/layout.md), the crossings (doc/crossings.md), the electrode
-sweep (doc/electrodes.md), the THD sweep (doc/thd_sweep.md), the design review
-(doc/design_review.rst) and one note per design failure (doc/failures/).
+and the channel's two planted circuit faults and the sequencer's planted logic fault are caught. The
+array bench took 23.5 to 24.5 minutes a corner (three corners side by side) and the whole of CI 25.4
+minutes on 8 cores.
+
+Three items stay open in signoff/pending. The array's crosstalk row reads -57.0 to -59.3 dB against
+-60 dB after three recorded attempts (doc/failures/shared_vref_crosstalk.md). The all-schematic netlist
+finds no operating point of its own at two ss mismatch samples, which its three ss sample rows therefore
+lack (doc/failures/ss_schematic_sample.md). The array bench on the flow's gate netlist of the sequencer
+(make array-gates, outside CI) stopped with 'timestep too small' 78 us into its 2 ms
+(doc/array_gates.md). The mid-rail block draws 5.76 uA at tt, over its budget of 3 uA in the
+architecture, because its second stage carries the array's tap currents (doc/blocks/bias_midrail.md).
+The design notes are in doc/: the datasheet (doc/datasheet.md, with both electrode models, the band
+against the site electrode, the local reference, the gain setting's blanking times, the site
+multiplexer, area and noise efficiency), the sizing (doc/sizing.md), the layout (doc/layout.md), the
+crossings (doc/crossings.md, every case met), the electrode sweep (doc/electrodes.md), the THD sweep
+(doc/thd_sweep.md), the design review (doc/design_review.rst) and one note per design failure
+(doc/failures/).
 
 ## Set-up
 

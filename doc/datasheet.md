@@ -6,8 +6,8 @@ and the probe's shared reference electrode are AC-coupled through 140 pF cap_cmi
 two-stage Miller OTA with a PMOS input pair. Feedback capacitors of 1.37 pF set the gain, a 7.4 pF
 Miller capacitor sets the upper corner, and bias-tracked PMOS pseudo-resistors set the DC level of both
 inputs. The output is out - vref = (Cin / Cf) (electrode - reference), with no inversion. The input
-noise over 50 Hz to 5 kHz is 5.34 uVrms at worst (ff, 70 C, 1.08 V) with the OTA core drawn and
-extracted, in both gain settings.
+noise over 50 Hz to 5 kHz is 5.34 uVrms at worst (ff, 70 C, 1.08 V, 5.335 at 40 dB and 5.345 at
+34 dB) with the OTA core drawn and extracted.
 
 ## Ports
 
@@ -30,7 +30,7 @@ extracted, in both gain settings.
 | krespike_ota | the core, NMOS second stage at the mirror's density, cascoded PMOS source, 7.4 pF Miller capacitor Cc, 7.4 pF Cc2 switched in parallel at 34 dB and parked on vss at 40 dB, four lv transmission gates and a kit inverter | 2 uA |
 | krespike_servo | copy of one input device with copies of the mirror diode and of a sink, 2 pF integrating node, weak-inversion amplifier driving vc; a 1280-unit PMOS diode at vref fed 16 nA, whose gate is vpr | 2 uA |
 | krespike_bias | cascoded PMOS diode for iref, vbpc and vbn branches | 4.2 uA with iref |
-| krespike_midrail | 2 x 600 kOhm rhigh, 1.5 pF tap filter, two-stage follower (NMOS pair at 0.25 uA, PMOS output stage at 4 uA, 25 pF Miller capacitor) | 5.25 uA |
+| krespike_midrail | 2 x 600 kOhm rhigh, 1.5 pF tap filter, two-stage follower (NMOS pair at 0.25 uA, PMOS output stage at 4 uA, 25 pF Miller capacitor) | 5.76 uA (over its 3 uA budget, doc/blocks/bias_midrail.md) |
 
 ## Electrodes and band
 
@@ -61,58 +61,60 @@ gain-setting network, and the site electrode reaches only inp, which is not a vi
 because the reference current is PTAT and the pair is in weak inversion, so f_H follows the MIM corner
 through Cc. The model bench gives the amplifier's own corner from each corner's operating point (gm1 and
 the noise gain at the channel's bias, Cc simulated with the corner's cap model), beside the ac bench's
-f_H of the same sign-off run (commit 21f3ac9, extracted core):
+f_H of the same sign-off run (CI at commit e4fc2cf, extracted core):
 
 | corner | gm1 (uS) | 1 / beta | Cc (pF) | gm1 beta / (2 pi Cc) (kHz) | f_H, ac bench (kHz) |
 |---|---|---|---|---|---|
-| tt, 1.2 V, 37 C | 29.55 | 103.0 | 7.38 | 6.18 | 6.32 |
-| ss, 1.08 V, 0 C | 29.46 | 102.5 | 8.12 | 5.63 | 5.75 |
-| ff, 1.32 V, 70 C | 29.53 | 103.6 | 6.65 | 6.82 | 6.98 |
+| tt, 1.2 V, 37 C | 29.54 | 101.3 | 7.38 | 6.29 | 6.29 |
+| ss, 1.08 V, 0 C | 29.45 | 101.2 | 8.12 | 5.71 | 5.74 |
+| ff, 1.32 V, 70 C | 29.53 | 101.2 | 6.65 | 6.99 | 6.93 |
 
-With the site's sealing resistance at 10 kOhm, f_H equals the amplifier's own corner within 1 %.
-A larger sealing resistance raises f_H, by 6 to 10 % from 10 to 300 kOhm, so the nominal site reads
-2 % above it. With the site at 300 kOhm the response lies above the 10 kOhm one from 2 to 10 kHz
-(0.24 dB at 5 kHz at tt, all-schematic) and below it above 30 kHz, where the site's resistance against
-the capacitance at inp rolls it off. We attribute the lift to the pair's gate capacitance at inp, which
-the common source bootstraps inside the loop's band but not near f_H, so that inp shows a negative
-conductance there. That mechanism was not simulated on its own.
+f_H equals the amplifier's own corner within 1 % at every corner, and the site electrode moves it by
+under 0.5 % over its range (10 to 300 kOhm of sealing resistance, 0.5 to 2 nF of double layer). The gain
+at 1 kHz moves by 0.1 dB with the double layer and by 0.01 dB with the sealing resistance.
 
 ![gain and f_H against the site electrode](plots/site_band.png)
 
 | site electrode | gain, tt / ss / ff (dB) | f_H, tt / ss / ff (kHz) |
 |---|---|---|
-| Rseal 10 kOhm, Ce 1 nF | 40.01 / 39.96 / 40.06 | 6.19 / 5.67 / 6.79 |
-| Rseal 100 kOhm, Ce 1 nF | 40.02 / 39.97 / 40.07 | 6.32 / 5.75 / 6.98 |
-| Rseal 300 kOhm, Ce 1 nF | 40.03 / 39.98 / 40.08 | 6.58 / 5.92 / 7.44 |
-| Rseal 100 kOhm, Ce 0.5 nF | 39.99 / 39.93 / 40.05 | 6.27 / 5.72 / 6.93 |
-| Rseal 100 kOhm, Ce 2 nF | 40.03 / 39.99 / 40.07 | 6.34 / 5.77 / 7.01 |
+| Rseal 10 kOhm, Ce 1 nF | 39.87 / 39.86 / 39.86 | 6.28 / 5.73 / 6.92 |
+| Rseal 100 kOhm, Ce 1 nF | 39.87 / 39.85 / 39.86 | 6.29 / 5.74 / 6.93 |
+| Rseal 300 kOhm, Ce 1 nF | 39.86 / 39.85 / 39.86 | 6.28 / 5.73 / 6.91 |
+| Rseal 100 kOhm, Ce 0.5 nF | 39.80 / 39.79 / 39.80 | 6.29 / 5.73 / 6.93 |
+| Rseal 100 kOhm, Ce 2 nF | 39.90 / 39.89 / 39.89 | 6.29 / 5.74 / 6.93 |
 
 The sweep is `make electrodes` (doc/electrodes.md, extracted core, 40 dB, outside sign-off, at commit
-2549c5b). The rows upper_corner_site_10k, upper_corner_site_300k and gain_site_0n5 hold the two ends
+a49223e). The rows upper_corner_site_10k, upper_corner_site_300k and gain_site_0n5 hold the two ends
 at every corner in sign-off (Results below).
 
-With the reference current at 0.9 and 1.1 of nominal, f_H reads 5.24 kHz at ss and 7.64 kHz at ff with
-the nominal site, and Cc is centred on these two cases. With the site's sealing resistance at the same
-end of its range as well, ss at iref 0.9 with 10 kOhm still meets (5.17 kHz), but ff at iref 1.1 with
-300 kOhm reads 8.16 kHz at 40 dB (7.89 kHz at 34 dB), 2 % above the 8 kHz of the upper_corner row.
-That case is outside the rows and is listed in signoff/pending (doc/crossings.md). The whole spread of
-those two cases (a ratio of 1.58) fits inside 5 to 8 kHz (1.6) only with under 1 % at either end, so Cc
-was centred on the cases with the bench's site electrode instead.
+With the one-stage mid-rail follower of the channel's first cut, the same sweep (commit 2549c5b) read
+f_H 6 to 10 % higher at 300 kOhm than at 10 kOhm, and the gain at 1 kHz 0.15 dB higher than now. That
+follower's output resistance at 0.5 to 2 kHz was about 117 kOhm, so the tap divider's return current
+(out - vref over 10 MOhm) put about 1 % of out on vref (doc/failures/shared_vref_crosstalk.md). The
+follower's second stage is the only change to the channel between the two sweeps, so the lift came
+through vref, which reaches inp through the site electrode and Cin and inn through the shared reference,
+unequally. That path was not simulated on its own.
+
+With the reference current at 0.9 and 1.1 of nominal, f_H reads 5.23 kHz at ss and 7.57 kHz at ff with
+the nominal site. With the site's sealing resistance at the same end of its range as well, ss at iref
+0.9 with 10 kOhm reads 5.22 kHz and ff at iref 1.1 with 300 kOhm 7.54 kHz at 40 dB (7.66 kHz at 34 dB).
+Over every crossing of doc/crossings.md (`make crossings` at commit a49223e) f_H stays within 5.22 to
+7.69 kHz, 4.5 % above 5 kHz and 3.9 % under 8 kHz, the latter at ff, iref 1.1, 34 dB.
 
 ### Reference electrode
 
 Every row holds for the probe's shared reference. A reference electrode with a larger series
 resistance puts a pole back into the gain-setting network, and a smaller double layer forms a divider
 with Cin. The rows still hold for a reference of at most 9 kOhm in series and at least 6 nF of double
-layer, at 39.74 to 39.88 dB (33.73 to 33.87 dB at 34 dB) and f_H of 5.63 to 6.82 kHz in both settings
-(doc/electrodes.md).
+layer, at 39.64 to 39.68 dB (33.64 to 33.71 dB at 34 dB) and f_H of 5.62 to 6.86 kHz in both settings
+(doc/electrodes.md, commit a49223e).
 
 Some users take another site's electrode as a local reference. No row holds that case, and it reads:
 
 | local reference (site model on the reference input) | tt | ss | ff |
 |---|---|---|---|
-| gain at 1 kHz, 40 dB (dB) | 38.76 | 38.60 | 38.92 |
-| f_H (kHz) | 4.55 | 4.23 | 4.93 |
+| gain at 1 kHz, 40 dB (dB) | 38.66 | 38.53 | 38.78 |
+| f_H (kHz) | 4.58 | 4.25 | 4.98 |
 
 Crosstalk between sites through a shared reference is a property of the electrodes. Each channel's
 inn current flows through the reference's impedance Z_ref, which every other site sees through its own
@@ -122,13 +124,13 @@ gives -75 dB.
 
 ### Common mode
 
-The CMRR row is the channel's own rejection, with the site model on both inputs: 78.2 dB at worst over
+The CMRR row is the channel's own rejection, with the site model on both inputs: 77.4 dB at worst over
 30 mismatch samples at tt. On the probe the two electrodes differ, and the site electrode's 193 kOhm at
 1 kHz against the capacitance at the site node (the Cin bottom plate and Cin in series with the Cf
 copies at inp, about 5.7 pF once the lead's share, which the reference has too, is taken out) divides
 the site's common mode where the reference's 193 Ohm does not. Common mode then reaches the output at
 -43.2 dB of the differential gain at 1 kHz (cmrr bench with the shared reference, tt, nominal models,
-`make electrodes` at commit 2549c5b). That conversion is set by the electrodes, and a bath common mode
+`make electrodes` at commit a49223e). That conversion is set by the electrodes, and a bath common mode
 of 1 mV at 1 kHz reads as about 7 uV at the site.
 
 ## Gain setting
@@ -158,8 +160,9 @@ its offset budget on either side (`signoff sim signoff/krespikeamp.toml gain_cha
 8de45d6, which leave its values as they are, outside CI), with out at -120 and +122 mV at tt, -64 and
 +65 mV at ss, and -142 and +140 mV at ff. Out settled within 0.54 of five tau_L in each of them. Five
 tau_L is longest with a negative offset, because f_L falls with it, and it grew by 9 to 15 % when Cf
-went from 1.2 to 1.37 pF. Over the ten mismatch samples of the sign-off run, whose offsets stay within
-17 mV, out settles within 0.12 of five tau_L.
+went from 1.2 to 1.37 pF. Over the ten mismatch samples of the sign-off run at commit e4fc2cf, whose
+offsets stay within 17 mV, out settles within 0.13 of five tau_L. The runs near the offset budget above
+predate the mid-rail follower's second stage and were not repeated on it.
 
 ## Site multiplexer
 
@@ -203,7 +206,7 @@ entering 34 dB and 85 ms entering 40 dB, as for the channel (Gain setting).
 | block | contents |
 |---|---|
 | krespike_mux | eight site gates (2u/0.13u nmos and pmos, 36 kOhm at ss mid-rail), the reset gate (8u/0.13u, ng=2, 9 kOhm), each driven by two kit inverters, and 100 fF of line |
-| krespike_midrail, second stage | PMOS common-source output (8u/1u) with a 4 uA sink and a 25 pF Miller capacitor, pair tail 0.25 uA, 4.25 uA and about 22 kHz of unity gain (follower loop 59 to 83 degrees with 2 pF to 202 pF) |
+| krespike_midrail, second stage | PMOS common-source output (8u/1u) with a 4 uA sink and a 25 pF Miller capacitor, pair tail 0.25 uA, 4.25 uA and about 23 kHz of unity gain (follower loop 59 to 83 degrees with 2 pF to 202 pF) |
 | line rail | a second krespike_midrail and 160 pF of cap_cmim on vline |
 | sequencer | 32 flip-flops, 113 cells and 12,100 um2 of die through the kit's OpenROAD flow |
 
@@ -218,29 +221,31 @@ the last site's level into vline. So the mid-rail follower has a second stage, w
 at 0.5 to 2 kHz is a few hundred Ohm where the first cut's was 117 kOhm
 (doc/failures/shared_vref_crosstalk.md).
 
-Figures of the array bench (`signoff sim signoff/krespikeamp.toml array --corner C` and
-`array_noise`, commit 1a722ce for ff and the noise, commit 77a487d for tt and ss, whose only change is
-the step ends on the sequencer's output edges, OTA cores extracted in all eight sites, every other block from its
-schematic, the sequencer's RTL in Icarus through d_cosim, 2 ms from the operating point, eight site
-electrodes with tones of 1 mV peak at 1.0, 1.4, 1.1, 1.6, 1.2, 1.75, 1.3 and 1.85 kHz, the shared
-reference of the channel benches):
+Figures of the array bench and of `array_noise` from the sign-off run in CI at commit e4fc2cf (OTA
+cores extracted in all eight sites, every other block from its schematic, the sequencer's RTL in Icarus
+through d_cosim, 2 ms from the operating point, eight site electrodes with tones of 1 mV peak at 1.0,
+1.4, 1.1, 1.6, 1.2, 1.75, 1.3 and 1.85 kHz, the shared reference of the channel benches). The array
+bench took 23.5 to 24.5 minutes a corner, three corners side by side on 8 cores with the rest of
+sign-off, and the whole of CI 25.4 minutes:
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
 | site 0's 1 kHz tone rebuilt from its samples (dB) | 39 to 41 | 39.87 | 39.85 | 39.87 |
 | gain farthest from 40 dB, each site's own tone (dB) | 39 to 41 | 39.60 | 39.52 | 39.65 |
-| crosstalk, each tone in every other site's samples, worst pair (dB) | at most -60 | -58.2 | -56.9 | -59.4 |
+| crosstalk, each tone in every other site's samples, worst pair (dB) | at most -60 | -58.1 | -57.0 | -59.3 |
 | least time from one gate opening to the next closing (ns) | at least 100 | 312.3 | 312.3 | 312.4 |
-| worst error at the hold, 0.1 V peak (mV) | | -0.63 | -0.82 | -0.62 |
-| supply power per site, bias, rails, servo and drivers shared (uW) | at most 8 | 7.49 | | 9.33 |
+| error at the hold, the eight sites, 0.1 V peak (mV) | | -0.43 to -0.62 | -0.64 to -0.82 | -0.42 to -0.62 |
+| supply power per site, bias, rails, servo and drivers shared (uW) | at most 8 at tt | 7.49 | 5.84 | 9.33 |
 | input noise of site 0 through its closed gate with sampling's folding, an estimate (uVrms) | at most 6 | 5.05 | 4.65 | 5.57 |
 | the same without folding (uVrms) | | 4.78 | 4.42 | 5.27 |
 
 The crosstalk row is not met (signoff/pending). The worst pairs are tones 100 to 150 Hz apart (1.3 kHz
 read in the site at 1.4 kHz), which a record of 45 samples over 1.8 ms separates only with a fit whose
-error is up to 3.8 times that of a lone tone, and each site's samples keep 13 to 32 uV rms beyond its
-own tone, with most of it near 0.7 to 0.9 kHz where no tone lies. What puts it there is not found yet.
-vref (42 uV rms over the run), vc and the previous site's level on the line each explain little of it.
+error is up to 3.8 times that of a lone tone. In the tt run of commit 1a722ce, read outside sign-off,
+each site's samples keep 13 to 32 uV rms beyond its own tone, with most of it near 0.7 to 0.9 kHz where
+no tone lies. What puts it there is not found yet. vref (42 uV rms over the run), vc and the previous
+site's level on the line each explain little of it. The KLU solver of commit e4fc2cf moved the row by
+0.1 to 0.3 dB against the sparse solver at commit 89fdeed (-58.2, -56.9 and -59.6 dB).
 
 Sampling at 25 kS/s folds the white part of the held level's noise into the band, 10.5 to 11.8 % more
 noise power, so the array's noise is given as an estimate from .noise of site 0 with its gate closed and
@@ -275,48 +280,51 @@ in doc/array_gates.md.
 
 ## Results
 
-Every figure below is from one run, `signoff run signoff/krespikeamp.toml` at commit 21f3ac9 (SIGNOFF
-OPEN, with only the array's, sequencer's and flow's rows open, which are not built yet). The OTA core is
+Every figure below is from one run, `signoff run signoff/krespikeamp.toml` at commit e4fc2cf in CI on a
+clean clone (SIGNOFF OPEN, with only array_crosstalk open, listed in signoff/pending). The OTA core is
 simulated from its extracted layout and every other block from its schematic. The model column is the
 model bench of the same run, whose parameters come from block simulations of that netlist at that
 corner. Corners are tt (1.2 V, 37 C), ss (1.08 V, 0 C, high passives) and ff (1.32 V, 70 C, low
-passives). Later commits change no circuit or bench.
+passives). Later commits change no device, bench deck or solver option of a sign-off run (one comment
+in circuits/krespike_midrail.sp, and the THD sweep's own solver option outside sign-off).
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| gain at 1 kHz, 40 dB (dB) | 39 to 41 | 40.02 | 39.97 | 40.07 |
-| gain at 1 kHz, 34 dB (dB) | 33 to 35 | 34.00 | 33.96 | 34.06 |
-| gain at 1 kHz, site double layer at 0.5 nF (dB) | 39 to 41 | 39.99 | 39.93 | 40.05 |
-| lower corner, 40 dB (Hz) | at most 50 | 12.9 | 11.6 | 14.9 |
-| lower corner, 34 dB (Hz) | at most 50 | 6.6 | 6.0 | 7.6 |
-| lower corner, 40 dB, worst of 10 samples (Hz) | at most 50 | 14.2 | 13.6 | 15.6 |
-| upper corner, 40 dB (kHz) | 5 to 8 | 6.32 | 5.75 | 6.98 |
-| upper corner, 34 dB (kHz) | 5 to 8 | 6.35 | 5.78 | 7.00 |
-| upper corner, site sealing at 10 kOhm (kHz) | 5 to 8 | 6.19 | 5.67 | 6.79 |
-| upper corner, site sealing at 300 kOhm (kHz) | 5 to 8 | 6.58 | 5.92 | 7.44 |
-| amplifier's own corner gm1 beta / (2 pi Cc), model bench (kHz) | | 6.18 | 5.63 | 6.82 |
-| input noise, 50 Hz to 5 kHz, 40 dB, worst of 1.08, 1.2 and 1.32 V (uVrms) | at most 6 | 4.80 | 4.44 | 5.34 |
-| input noise, 34 dB, worst of 1.08, 1.2 and 1.32 V (uVrms) | at most 6 | 4.80 | 4.44 | 5.34 |
-| THD at 4 mVpp, 40 dB (%) | at most 1 | 0.147 | 0.158 | 0.135 |
-| THD at 8 mVpp, 34 dB (%) | at most 1 | 0.094 | 0.108 | 0.089 |
-| THD at 4 mVpp, 40 dB, worst of 10 samples (%) | at most 1 | 0.151 | 0.168 | 0.138 |
-| OTA loop phase margin, 40 dB (deg) | at least 55 | 84.1 | 85.0 | 82.9 |
-| OTA loop phase margin, 34 dB (deg) | at least 55 | 85.5 | 86.1 | 84.7 |
-| follower loop phase margin (deg) | at least 55 | 72.8 | 74.5 | 71.8 |
-| servo loop phase margin (deg) | at least 55 | 122.4 | 126.5 | 119.8 |
-| CMRR at 1 kHz, worst of 30 samples, site model on both inputs (dB) | at least 50 | 78.2 | | |
-| supply power, iref included (uW) | at most 45 | 14.7 | | |
-| channel tone gain (dB) | 39 to 41 | 39.92 | | |
-| channel spike gain (V/V) | 85 to 112 | 98.6 | 97.0 | 98.2 |
-| output offset, 10 samples (mV) | within 130, 70, 150 | -11.0 to 6.6 | -7.2 to 6.1 | -16.8 to -3.5 |
-| gain change, settle over five tau_L, worst of 10 samples | at most 1 | 0.052 | 0.005 | 0.118 |
-| start-up drift, last second of 4 s (mV) | at most 1 | 0.07 | 0.04 | 0.24 |
-| start-up settle to 10 mV (s) | | 1.00 | 1.69 | 0.62 |
+| gain at 1 kHz, 40 dB (dB) | 39 to 41 | 39.87 | 39.85 | 39.86 |
+| gain at 1 kHz, 34 dB (dB) | 33 to 35 | 33.88 | 33.86 | 33.89 |
+| gain at 1 kHz, site double layer at 0.5 nF (dB) | 39 to 41 | 39.80 | 39.79 | 39.80 |
+| lower corner, 40 dB (Hz) | at most 50 | 13.1 | 11.8 | 15.3 |
+| lower corner, 34 dB (Hz) | at most 50 | 6.7 | 6.1 | 7.8 |
+| lower corner, 40 dB, worst of 10 samples (Hz) | at most 50 | 14.3 | 13.4 | 16.3 |
+| upper corner, 40 dB (kHz) | 5 to 8 | 6.29 | 5.74 | 6.93 |
+| upper corner, 34 dB (kHz) | 5 to 8 | 6.38 | 5.80 | 7.04 |
+| upper corner, site sealing at 10 kOhm (kHz) | 5 to 8 | 6.28 | 5.73 | 6.92 |
+| upper corner, site sealing at 300 kOhm (kHz) | 5 to 8 | 6.28 | 5.73 | 6.91 |
+| input noise, 50 Hz to 5 kHz, 40 dB, worst of 1.08, 1.2 and 1.32 V (uVrms) | at most 6 | 4.80 | 4.44 | 5.33 |
+| input noise, 34 dB, worst of 1.08, 1.2 and 1.32 V (uVrms) | at most 6 | 4.81 | 4.44 | 5.35 |
+| THD at 4 mVpp, 40 dB (%) | at most 1 | 0.146 | 0.159 | 0.136 |
+| THD at 8 mVpp, 34 dB (%) | at most 1 | 0.094 | 0.108 | 0.086 |
+| THD at 4 mVpp, 40 dB, worst of 10 samples (%) | at most 1 | 0.154 | 0.167 | 0.140 |
+| OTA loop phase margin, 40 dB (deg) | at least 55 | 86.9 | 87.1 | 86.8 |
+| OTA loop phase margin, 34 dB (deg) | at least 55 | 86.8 | 87.2 | 86.6 |
+| follower loop phase margin, 2 pF (deg) | at least 55 | 83.0 | 82.2 | 83.4 |
+| follower loop phase margin, 45 pF, the array's vref (deg) | at least 55 | 77.5 | 76.5 | 77.9 |
+| follower loop phase margin, 162 pF, the array's line rail (deg) | at least 55 | 64.6 | 63.4 | 64.9 |
+| servo loop phase margin (deg) | at least 55 | 125.9 | 129.7 | 123.4 |
+| CMRR at 1 kHz, worst of 30 samples, site model on both inputs (dB) | at least 50 | 77.4 |  |  |
+| supply power, iref included (uW) | at most 45 | 19.2 |  |  |
+| channel tone gain (dB) | 39 to 41 | 39.86 |  |  |
+| channel spike gain (V/V) | 85 to 112 | 96.4 | 97.3 | 96.0 |
+| output offset, 10 samples (mV) | within 130, 70, 150 | -9.4 to 4.1 | -5.7 to 3.8 | -16.9 to -4.4 |
+| gain change, settle over five tau_L, worst of 10 samples | at most 1 | 0.023 | 0.002 | 0.126 |
+| start-up drift, last second of 4 s (mV) | at most 1 | 0.04 | 0.02 | 0.25 |
+| start-up settle to 10 mV (s) | | 1.02 | 1.64 | 0.64 |
 | model against transistor noise, 40 dB, nominal supply (dB) | -1 to 1 | -0.13 | -0.13 | -0.12 |
 
-The OTA loop's phase margin is 83 to 86 degrees. With a site model on the reference input it read about
+The OTA loop's phase margin is 86.6 to 87.2 degrees (83 to 86 degrees with the one-stage mid-rail follower
+at commit 21f3ac9). With a site model on the reference input it read about
 120 degrees, because that electrode's resistance put a zero near 10 kHz into the loop. Start-up now
-takes 0.6 to 1.7 s to come within 10 mV, against about 0.5 s before the recentring, as out undershoots
+takes 0.64 to 1.64 s to come within 10 mV, against about 0.5 s before the recentring, as out undershoots
 by 10 to 20 mV after it leaves the rail (start-up curve below). The drift over the last second stays
 under 0.3 mV.
 
@@ -324,32 +332,32 @@ Input noise at each supply (uVrms, 40 dB, with 34 dB in parentheses):
 
 | corner | 1.08 V | 1.2 V | 1.32 V |
 |---|---|---|---|
-| tt, 37 C | 4.80 (4.80) | 4.79 (4.80) | 4.78 (4.79) |
+| tt, 37 C | 4.80 (4.81) | 4.79 (4.80) | 4.78 (4.79) |
 | ss, 0 C | 4.44 (4.44) | 4.43 (4.44) | 4.43 (4.43) |
-| ff, 70 C | 5.34 (5.34) | 5.31 (5.31) | 5.28 (5.28) |
+| ff, 70 C | 5.33 (5.35) | 5.31 (5.31) | 5.28 (5.28) |
 
-The worst of the nine points is ff at 1.08 V, 5.336 uVrms at 40 dB and 5.341 uVrms at 34 dB.
+The worst of the nine points is ff at 1.08 V, 5.335 uVrms at 40 dB and 5.345 uVrms at 34 dB.
 
 ### Model
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
 | input noise, 50 Hz to 5 kHz (uVrms), transistors in parentheses | at most 6 | 4.72 (4.79) | 4.37 (4.44) | 5.20 (5.28) |
-| output noise through the fitted response (uVrms), transistors in parentheses | | 458 (461) | 418 (422) | 512 (514) |
+| output noise through the fitted response (uVrms), transistors in parentheses | | 450 (453) | 413 (416) | 500 (502) |
 | spike SNR (stretch) | at least 5 | 16.7 | 19.9 | 13.5 |
-| input at 1 % THD from the cubic (mV peak) | | 3.60 | 3.07 | 4.28 |
-| dynamic range (dB, stretch) | at least 50 | 54.6 | 53.9 | 55.3 |
-| gm1 (uS) | | 29.5 | 29.5 | 29.5 |
+| input at 1 % THD from the cubic (mV peak) | | 3.66 | 3.13 | 4.43 |
+| dynamic range (dB, stretch) | at least 50 | 54.8 | 54.1 | 55.6 |
+| gm1 (uS) | | 29.5 | 29.4 | 29.5 |
 | gm3 / gm1 | | 0.35 | 0.35 | 0.34 |
-| Cp at inn (pF) | | 2.59 | 2.85 | 2.32 |
+| Cp at inn (pF) | | 2.56 | 2.83 | 2.29 |
 | Cc at the corner (pF) | | 7.38 | 8.12 | 6.65 |
-| first pole of the closed loop (kHz) | | 6.24 | 5.63 | 6.95 |
-| gate-current noise per input (fA/rtHz) | | 3.57 | 1.92 | 7.13 |
-| sink current per input (pA) | | 21.3 | 10.7 | 11.3 |
+| first pole of the closed loop (kHz) | | 6.28 | 5.69 | 6.97 |
+| gate-current noise per input (fA/rtHz) | | 3.57 | 1.92 | 7.14 |
+| sink current per input (pA) | | 21.1 | 10.6 | 10.9 |
 
 The model's split at ff, with the transistors' split of the same run in parentheses (uVrms): pair
-thermal 2.83 (2.87), pair flicker 3.03 (3.08), pair gate current 1.93 (1.92), mirror 1.66 (1.68), sinks
-0.68 (0.68), pseudo-resistor units 1.71 (1.71), second stage, bias and vref 0.15 (0.29). The
+thermal 2.83 (2.87), pair flicker 3.03 (3.08), pair gate current 1.93 (1.93), mirror 1.66 (1.68), sinks
+0.67 (0.67), pseudo-resistor units 1.71 (1.71), second stage, bias and vref 0.17 (0.31). The
 transistors' induced gate noise (PSP's igig) is counted with the pair's thermal part, as the model's
 drain-current floor counts it. The model bench runs at 40 dB only. With the shared reference the model
 no longer divides the site's signal by a reference electrode's Ce / (Ce + Cin), because the reference's
@@ -358,8 +366,8 @@ no longer divides the site's signal by a reference electrode's Ce / (Ce + Cin), 
 ### All-schematic netlist
 
 With every block schematic (`signoff sim signoff/krespikeamp.toml noise --corner ff_1v32_70C --at
-vdd=1.08,1.2,1.32 --schematic`, commit d2e9d8e), the noise at ff is 5.39 to 5.47 uVrms, 0.13 uVrms over
-the extracted core. The extractor marks its devices post-layout (pre_layout=0), and the kit then draws a
+vdd=1.08,1.2,1.32 --schematic`, commit e4fc2cf), the noise at ff is 5.39 to 5.47 uVrms (5.40 to 5.47
+uVrms at 34 dB), 0.13 uVrms over the extracted core at 1.08 V. The extractor marks its devices post-layout (pre_layout=0), and the kit then draws a
 shorter gate overlap, which carries less overlap tunnelling current and so less gate-current noise
 (doc/sizing.md). The specification holds the extracted figure.
 
@@ -373,26 +381,31 @@ and listed in signoff/pending (doc/failures/ss_schematic_sample.md).
 | part | area (um2) | source |
 |---|---|---|
 | OTA core, drawn | 9,855 | bounding box of its GDS |
-| capacitors (Cin, Cf1, Cf2, Cc, Cc2, servo, mid-rail) | 203,883 | cap_cmim sizes in circuits/ |
-| everything else | 61,586 | estimate: four times each MOS gate area, twice each rhigh body, plus a quarter for routing |
-| channel | 275,325 | sum, about 0.28 mm2 |
+| capacitors (Cin, Cf1, Cf2, Cc, Cc2, servo, mid-rail) | 218,499 | cap_cmim sizes in circuits/ |
+| everything else | 63,026 | estimate: four times each MOS gate area, twice each rhigh body, plus a quarter for routing |
+| channel | 291,381 | sum, about 0.29 mm2 |
 
-The figures are printed by `make area` (krespike/area.py). The two Cin take 186,050 um2, 68 % of the
-channel. The larger Cf and Cc of the recentring added 5,676 um2.
+The figures are printed by `make area` (krespike/area.py, commit e4fc2cf). The two Cin take 186,050
+um2, 64 % of the channel. The mid-rail follower's 25 pF Miller capacitor takes 16,641 um2; in the array
+one follower serves eight sites.
 
 The noise efficiency factor NEF = v_ni sqrt(2 I_tot / (pi U_T 4 k T BW)), with v_ni = 4.79 uVrms over
-BW = 4.95 kHz (50 Hz to 5 kHz) at tt, 1.2 V and 37 C from the run above, is 8.89 for the whole channel's
-12.25 uA (14.7 uW at 1.2 V, bias, mid-rail, servo and reference current included) and 5.08 for the
-OTA's own 4 uA (tail and second stage).
+BW = 4.95 kHz (50 Hz to 5 kHz) at tt, 1.2 V and 37 C from the run above, is 10.16 for the whole
+channel's 16.0 uA (19.2 uW at 1.2 V, bias, mid-rail, servo and reference current included) and 5.08 for
+the OTA's own 4 uA (tail and second stage). With the one-stage mid-rail follower the channel drew
+12.25 uA (NEF 8.89, commit 21f3ac9).
 
 ## Curves
 
-Every curve is made by a committed script outside sign-off, on the circuits and benches of commit
-21f3ac9 at 40 dB (the THD sweep, noise density and area sweep at 1a06acd, whose circuits are the same),
-and says so on the plot. `python3 -m krespike.curves` (gain and phase, f_H, mismatch,
-start-up) simulates the drawn core extracted, as sign-off does, and its 84 runs all passed their
-operating-point check. The noise density (`python3 -m krespike.noisedensity`) and the THD sweep (`make
-thd-sweep`) are all-schematic.
+Every curve is made by a committed script outside sign-off at 40 dB, and says so on the plot. `python3
+-m krespike.curves` (gain and phase, f_H, mismatch, start-up) and the noise density (`python3 -m
+krespike.noisedensity`) ran on the circuits and benches of commit a49223e (`make plots`), the THD sweep
+(`make thd-sweep`) on the same circuits with its operating-point aid of gmin steps of a third, and the
+area sweep is the sizing model of commit 1a06acd. `python3 -m krespike.curves` simulates the drawn core
+extracted, as sign-off does, and its 84 runs all passed their operating-point check. The noise density
+and the THD sweep are all-schematic. At ss the all-schematic channel found no operating point in the
+default gmin steps of a tenth (inp 515 mV below vref after the transient fallback) and found it in
+steps of a third (inp 1.05 mV below vref).
 
 ![gain and phase](plots/gain_phase.png)
 

@@ -288,8 +288,10 @@ layer at 0.5 nF the gain is 39.93 to 40.05 dB. The OTA phase margin fell from ab
 to 85.0 degrees (84.7 to 86.1 at 34 dB), because the reference's resistance no longer puts a zero near
 10 kHz into the loop. On attempt 12 the crossings at iref 0.9 and 1.1 read 5237 Hz at ss and 7643 Hz at
 ff (`make crossings` at commit 2549c5b, doc/crossings.md), 4.7 % and 4.5 % inside the window. With the
-site's sealing resistance at 300 kOhm as well, ff at iref 1.1 reads 8157 Hz, which is listed
-(doc/datasheet.md).
+site's sealing resistance at 300 kOhm as well, ff at iref 1.1 read 8157 Hz. With the mid-rail
+follower's second stage, added for the array, f_H no longer moves with the site's sealing resistance,
+and the same case reads 7536 Hz (7661 Hz at 34 dB); every crossing meets, within 5225 to 7687 Hz
+(`make crossings` at commit a49223e, doc/datasheet.md).
 
 Noise over the nine points (uVrms, same run, 34 dB in parentheses):
 

@@ -24,13 +24,13 @@ The cascoded vbp unit keeps 99 % of its current up to a drain voltage of about v
 
 ## Mid-rail
 
-Two rhigh resistors of 600 kOhm divide vdd, and a 1.5 pF cap_cmim filters the tap. A single-stage follower drives `vref` from the tap. It contains an NMOS pair (w=10u l=32u), a PMOS mirror load (w=3u l=14u) and a vbn unit as the 1 uA tail. We used an NMOS pair because a PMOS pair at 0.54 V (vdd/2 at 1.08 V) leaves no room for its tail.
+Two rhigh resistors of 600 kOhm divide vdd, and a 1.5 pF cap_cmim filters the tap. A two-stage follower drives `vref` from the tap. Its first stage is an NMOS pair (w=10u l=32u) with a PMOS mirror load (w=3u l=14u) and a quarter vbn unit (w=5u l=32u) as its 0.25 uA tail. We used an NMOS pair because a PMOS pair at 0.54 V (vdd/2 at 1.08 V) leaves no room for its tail. The second stage is a PMOS common source (w=8u l=1u ng=2) with four vbn units (4 uA) as its sink, and a 25 pF cap_cmim Miller capacitor from the first stage's output to vref. The output stage inverts, so the loop closes on the mirror diode's side of the pair.
 
-The systematic offset of this follower comes from the drain voltages of the pair. The diode-side drain sits at vdd minus the mirror Vsg while the output drain sits at `vref`, so the mirror is sized for a Vsg near vdd/2 (0.57 V at tt). The drains then differ by at most 0.13 V, and the long pair keeps the resulting offset within 2.4 mV. In the sizing runs a wider mirror (w=6u l=16u with a w=10u l=24u pair) gave 3.4 mV at ff, and a narrower one (w=3u l=30u) gave -28 mV at ss and 70 C.
+The first cut was a single stage with a 1 uA tail and a 3 pF load capacitor. In the array, eight sites return their tap dividers' currents into vref (about 10 nA each at a 0.1 V tone), and that follower's output resistance, 1/gm of its pair, put 117 kOhm under them, so every site's tone reached every other site through vref (doc/failures/shared_vref_crosstalk.md). The second stage divides 1/gm6 by the loop gain. The same block holds the array's line reset level vline with 160 pF of decoupling, so its loop is held with 2 pF (one channel), 45 pF (the array's vref) and 162 pF (the line rail).
 
-A 3 pF cap_cmim at the follower output sets the dominant pole. We assume 2 pF outside the block (the feedback capacitors of the input network and wiring) and a 5 fF wire estimate. `vref` carries no DC load.
+The systematic offset of this follower comes from the drain voltages of the pair. The mirror is sized for a Vsg near vdd/2 (0.57 V at tt), so that both pair drains sit near `vref`, and the long pair keeps the resulting offset within 0.5 mV. In the sizing runs of the first cut a wider mirror (w=6u l=16u with a w=10u l=24u pair) gave 3.4 mV at ff, and a narrower one (w=3u l=30u) gave -28 mV at ss and 70 C.
 
-The follower is its own subcircuit, `krespike_midrail_follower in fb out vbn vdd vss`, so that the loop bench can open its loop. The inverting input `fb` is tied to `out` inside `krespike_midrail`. The 3 pF load capacitor is part of the follower subcircuit, which keeps it in the loop bench.
+The follower is its own subcircuit, `krespike_midrail_follower in fb out vbn vdd vss`, so that the loop bench can open its loop. The inverting input `fb` is tied to `out` inside `krespike_midrail`. `vref` carries no DC load, and a 5 fF wire estimate.
 
 | port | role |
 |---|---|
@@ -40,7 +40,7 @@ The follower is its own subcircuit, `krespike_midrail_follower in fb out vbn vdd
 
 ## Operating point
 
-All figures below are schematic simulations with the kit models and the wire estimates, run through the project runner with the header of each corner.
+All figures below are schematic simulations with the kit models and the wire estimates, run through the project runner with the header of each corner. The bias rows are from the first cut's runs, whose bias block is unchanged. The mid-rail rows are from `python3 -m krespike.bench blocks/midrail_check --corner C` on the two-stage follower at commit e4fc2cf.
 
 | figure | tt_1v20_37C | ss_1v08_0C | ff_1v32_70C | deck |
 |---|---|---|---|---|
@@ -54,8 +54,8 @@ All figures below are schematic simulations with the kit models and the wire est
 | vbn unit / iref, 0.3 V drain | 1.014 | 0.998 | 1.027 | benches/blocks/bias_check.sp |
 | PMOS compliance (V) | 1.057 | 0.947 | 1.169 | benches/blocks/bias_check.sp |
 | bias supply, iref included (uA) | 4.17 | 3.62 | 4.68 | benches/blocks/bias_check.sp |
-| vref (V) | 0.6004 | 0.5388 | 0.6621 | benches/blocks/midrail_check.sp |
-| mid-rail supply, divider and follower (uA) | 2.00 | 1.51 | 2.73 | benches/blocks/midrail_check.sp |
+| vref (V) | 0.6004 | 0.5405 | 0.6602 | benches/blocks/midrail_check.sp |
+| mid-rail supply, divider and follower (uA) | 5.76 | 4.82 | 6.89 | benches/blocks/midrail_check.sp |
 
 Both unit ratios hold to within 1e-4 over the supply sweep from 1.08 to 1.32 V at each corner.
 
@@ -63,22 +63,26 @@ Both unit ratios hold to within 1e-4 over the supply sweep from 1.08 to 1.32 V a
 
 | figure | target | tt_1v20_37C | ss_1v08_0C | ff_1v32_70C | deck |
 |---|---|---|---|---|---|
-| follower phase margin (deg) | at least 55 | 72.8 | 74.5 | 71.8 | benches/follower_loop.sp |
-| unity-gain frequency (kHz) | | 180 | 167 | 196 | benches/follower_loop.sp |
-| DC loop gain (dB) | | 34.8 | 35.5 | 34.1 | benches/follower_loop.sp |
-| vref - vdd/2 (mV) | within 5 | +0.42 | -1.17 | +2.14 | benches/blocks/midrail_check.sp |
-| follower offset, vref - tap (mV) | | +0.43 | -1.17 | +2.18 | benches/blocks/midrail_check.sp |
-| vref noise, 50 Hz to 5 kHz (uVrms) | under 100 | 10.5 | 10.1 | 10.7 | benches/blocks/midrail_check.sp |
+| follower phase margin, 2 pF (deg) | at least 55 | 83.0 | 82.2 | 83.4 | benches/follower_loop.sp |
+| follower phase margin, 45 pF (deg) | at least 55 | 77.5 | 76.5 | 77.9 | benches/follower_loop.sp |
+| follower phase margin, 162 pF (deg) | at least 55 | 64.6 | 63.4 | 64.9 | benches/follower_loop.sp |
+| unity-gain frequency, 2 pF (kHz) | | 23.0 | 23.3 | 23.6 | benches/follower_loop.sp |
+| DC loop gain (dB) | | 68.7 | 68.0 | 69.4 | benches/follower_loop.sp |
+| vref - vdd/2 (mV) | within 5 | +0.35 | +0.49 | +0.24 | benches/blocks/midrail_check.sp |
+| follower offset, vref - tap (mV) | | +0.35 | +0.49 | +0.26 | benches/blocks/midrail_check.sp |
+| vref noise, 50 Hz to 5 kHz (uVrms) | under 100 | 12.4 | 11.6 | 13.0 | benches/blocks/midrail_check.sp |
 | bias supply (uA) | at most 5 at tt | 4.17 | | | benches/blocks/bias_check.sp |
-| mid-rail supply (uA) | at most 3 at tt | 2.00 | | | benches/blocks/midrail_check.sp |
+| mid-rail supply (uA) | at most 3 at tt | 5.76 | | | benches/blocks/midrail_check.sp |
 
-The sign-off tool gave the same phase margin for benches/follower_loop.sp at tt_1v20_37C (72.84 deg, schematic).
+The phase margins are the sign-off rows follower_phase_margin, follower_phase_margin_array and follower_phase_margin_line of `signoff run signoff/krespikeamp.toml` at commit 89fdeed. The other follower and mid-rail figures are from `python3 -m krespike.bench follower_loop --corner C` and `python3 -m krespike.bench blocks/midrail_check --corner C` at commit e4fc2cf.
 
-The loop bench opens the loop between the follower output and the gate of the inverting input. It combines a voltage and a current injection (Middlebrook) because the large pair gate is not a light load on the output at the crossing. The voltage injection alone reads about 9 degrees high (81.8 deg at tt). The bench keeps the divider and tap filter at the non-inverting input, since the pair couples the tail node into that high-impedance node. An ideal source there reads 79.4 deg at tt. Every meas result starts at a value that the deck rejects, and the deck exits with an error and prints no `phase_margin_deg` when a crossing is missing.
+The mid-rail block misses its budget of 3 uA at tt (architecture, Budgets): the second stage's 4 uA carries the array's tap currents and line resets. In the array one follower serves eight sites (0.72 uA a site), and the channel alone draws 16.0 uA (19.2 uW at tt), inside the total target of 25 uA.
+
+The loop bench opens the loop between the follower output and the gate of the inverting input. It combines a voltage and a current injection (Middlebrook) because the large pair gate is not a light load on the output at the crossing. On the first cut the voltage injection alone read about 9 degrees high (81.8 deg at tt). The bench keeps the divider and tap filter at the non-inverting input, since the pair couples the tail node into that high-impedance node. An ideal source there read 79.4 deg at tt on the first cut. Every meas result starts at a value that the deck rejects, and the deck exits with an error and prints no `phase_margin_deg` when a crossing is missing.
 
 ## Crossings and reference tolerance
 
-These rows are schematic runs of the same decks. The iref rows scale the reference current through `iref_scale`. For the loop bench they use a copy of the deck with the same parameter.
+These rows are schematic runs of the same decks on the first cut, the one-stage follower, and its vref and phase-margin columns no longer describe the block; doc/crossings.md gives the two-stage follower at the four crossings (vref within 0.5 mV of vdd/2, phase margin 82.1 to 83.6 degrees with 2 pF). The iref rows scale the reference current through `iref_scale`. For the loop bench they use a copy of the deck with the same parameter.
 
 | case | vbp unit Vsd (V) | vref - vdd/2 (mV) | vref noise (uVrms) | phase margin (deg) |
 |---|---|---|---|---|
@@ -91,10 +95,10 @@ These rows are schematic runs of the same decks. The iref rows scale the referen
 | ss_1v08_0C, iref x1.1 | 0.186 | -1.35 | 10.1 | 74.3 |
 | ff_1v32_70C, iref x1.1 | 0.184 | +1.90 | 10.7 | 71.4 |
 
-The unit Vsd leaves the 0.15 to 0.2 V window at the two crossings, where the resistor and the diode drift the same way. At ff, 0 C and 1.08 V it is 0.130 V, still more than five thermal voltages. With 0.5 pF outside the block in place of 2 pF, the phase margin is 68.0 deg or more at the five corners above (schematic, copy of benches/follower_loop.sp).
+The unit Vsd leaves the 0.15 to 0.2 V window at the two crossings, where the resistor and the diode drift the same way. At ff, 0 C and 1.08 V it is 0.130 V, still more than five thermal voltages. With 0.5 pF outside the block in place of 2 pF, the first cut's phase margin was 68.0 deg or more at the five corners above (schematic, copy of benches/follower_loop.sp).
 
 ## Simulation notes
 
-- ngspice reaches the operating point of both check decks and of the loop bench directly or through its default dynamic gmin stepping, at every corner and reference scale above, with and without `reltol=1e-4`. It never falls back to a transient.
+- On the first cut, ngspice reached the operating point of both check decks and of the loop bench directly or through its default dynamic gmin stepping, at every corner and reference scale above, with and without `reltol=1e-4`, and never fell back to a transient. The two-stage follower's runs above and in doc/crossings.md passed their operating point at every corner.
 - A cascoded PMOS diode fed from an ideal current sink does not converge with spice3 gmin or source stepping (the `gminsteps` and `srcsteps` options), even with nothing else in the deck. The reference current is a B-source, which source stepping does not scale.
 - The kit resistor model prints vmax warnings in some of these runs. They come from the operating point search, because a static run of the same resistors at up to 30 V prints none.

@@ -31,8 +31,13 @@ stays under gm6 over the line rail's load. The closed-loop output impedance at 0
 decoupling went from 40 to 80 pF, so a reset that returns 0.2 V from 2 pF moves vline by 5 mV. The
 follower's loop is held at 55 degrees with one channel's 2 pF, the array's 45 pF on vref and the line
 rail's 82 pF (rows follower_phase_margin, follower_phase_margin_array, follower_phase_margin_line, 59 to
-80 degrees at the three corners). Each follower now draws 2.25 uA in place of 1 uA, and the channel's
+80 degrees at the three corners). Each follower then drew 2.25 uA in place of 1 uA, and the channel's
 power went from 14.7 to 16.5 uW at tt.
+
+Attempt 3 below raised the output stage's sink to 4 uA and the line rail's decoupling to 160 pF, with
+the line rail's row at 162 pF. The follower draws 4.25 uA, the mid-rail block 5.76 uA with its divider,
+over the architecture's budget of 3 uA, and the channel alone 19.2 uW at tt (sign-off at commit
+89fdeed, rows at 63 to 83 degrees). In the array one follower serves eight sites.
 
 The tap divider could not be made ten times larger (about 37,000 um2 of rhigh a site) for the same
 20 dB, and a follower copy for each site would have broken the one vref of the architecture.
@@ -44,6 +49,9 @@ The tap divider could not be made ten times larger (about 37,000 um2 of rhigh a 
 | 1 | first cut, one-stage followers, 40 pF on vline | -25.9 |
 | 2 | two-stage followers (2 uA output stage), 80 pF on vline | -59.5 |
 | 3 | 4 uA output stage, 160 pF on vline, neighbouring sites' tones at least 300 Hz apart | -58.5 (ff -59.4) |
+
+The circuits of attempt 3 read -58.2, -56.9 and -59.6 dB at tt, ss and ff in CI at commit 89fdeed,
+and -58.1, -57.0 and -59.3 dB with the KLU solver in CI at commit e4fc2cf.
 
 Runs: `signoff sim signoff/krespikeamp.toml array --corner C` at each attempt, extracted cores. After
 attempt 3 the worst pairs are tones 100 to 150 Hz apart in frequency, not neighbours on the line. Each
