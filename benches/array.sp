@@ -18,10 +18,10 @@ krespikeamp array of eight sites through the site multiplexer, 2 ms with the seq
 * The KLU solver takes the same steps as the default sparse one on this deck (10,851 against 10,855
 * accepted points in the first 200 us at tt) in 73 % of the time. This deck has no .noise, which KLU
 * breaks, so it stays out of array_solver.sp, which the noise deck shares. With KLU, dynamic gmin
-* stepping at ss fails in the steps of a third of array_solver.sp (the point then fell back to a
-* transient op) and converges in the default steps of a tenth, the reverse of the sparse solver. In
-* steps of a tenth the point lies inside the post's bounds at all three corners (inp within 7 mV of
-* vref, inn within 0.04 mV of inp, out within 11 mV of vref).
+* stepping at ss fails in steps of a third, which the sparse solver needed there (the point then fell
+* back to a transient op), and converges in the default steps of a tenth, kept here. In steps of a
+* tenth the point lies inside the post's bounds at all three corners (inp within 7 mV of vref, inn
+* within 0.04 mV of inp, out within 11 mV of vref).
 .options klu gminfactor=10
 
 .model krespike_sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/krespike_sequencer.vvp"]

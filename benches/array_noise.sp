@@ -9,6 +9,9 @@ krespikeamp array noise at site 0 with its gate closed
 .include circuits/krespike_array.sp
 .include benches/parts.sp
 .include benches/array_solver.sp
+* The noise deck keeps the sparse solver, since KLU breaks .noise. With it the array deck's point at ss
+* failed in the default gmin steps of a tenth and converged in steps of a third, which this deck keeps.
+.options gminfactor=3
 
 * Site 0's gate is held closed, the ADC tracks and the line carries site 0, as from the middle of
 * period 2 to the hold. The levels enter the multiplexer's own drivers. The clock is the array deck's,

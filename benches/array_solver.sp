@@ -3,8 +3,8 @@
 * line and held. The post script bounds the point that Newton accepts at every site.
 * As in the channel benches, Newton starts the nodes behind tera-ohm elements at mid-rail. Under reset
 * every gate is open, so the line and the ADC's capacitor start there too. With eight sites, dynamic
-* gmin stepping needs more than the default 100 iterations at a step (six sites converged with them),
-* and steps of a third in place of a tenth (at ss it failed with a tenth and converged with a third).
+* gmin stepping needs more than the default 100 iterations at a step (six sites converged with them).
+* The size of the gmin steps depends on the solver, so each deck sets its own.
 .nodeset v(xarray.inp0)={vdd/2} v(xarray.inn0)={vdd/2} v(xarray.out0)={vdd/2}
 + v(xarray.inp1)={vdd/2} v(xarray.inn1)={vdd/2} v(xarray.out1)={vdd/2}
 + v(xarray.inp2)={vdd/2} v(xarray.inn2)={vdd/2} v(xarray.out2)={vdd/2}
@@ -14,4 +14,4 @@
 + v(xarray.inp6)={vdd/2} v(xarray.inn6)={vdd/2} v(xarray.out6)={vdd/2}
 + v(xarray.inp7)={vdd/2} v(xarray.inn7)={vdd/2} v(xarray.out7)={vdd/2}
 + v(xarray.xservo.gate)={vdd/2} v(line)={vdd/2} v(held)={vdd/2}
-.options method=gear itl1=2000 gminfactor=3
+.options method=gear itl1=2000

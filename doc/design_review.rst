@@ -377,7 +377,8 @@ multiplexer, the sequencer and the array bench are built.
        after Icarus had taken it gave a time reversal, which voids the run.
      - minor, blocks every array figure
      - A digital clock, the transient as the deck's only analysis with its first point bounded as
-       the operating point, 1 GOhm of ADC input bias, itl1 = 2000 and gminfactor = 3, and a step
+       the operating point, 1 GOhm of ADC input bias, itl1 = 2000, gmin steps of a tenth with the
+       KLU solver in the array deck and of a third in the sparse noise deck, and a step
        end on every clock edge at which the sequencer's outputs move. The noise deck runs first
        with site 0's gate open and starts the closed gate from that point
        (doc/failures/array_operating_point.md).

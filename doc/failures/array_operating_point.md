@@ -30,9 +30,10 @@ All of it is in the benches, none in the circuits:
 - The ADC model has an input bias of 1 GOhm to mid-rail on the line and on its capacitor
   (benches/parts.sp). That moves the held level by at most 16 uV over a 312 ns hold at 0.1 V.
 - The array deck's clock starts high, so the flip-flop is reset at the operating point.
-- benches/array_solver.sp sets itl1 = 2000, gmin steps of a third and a nodeset for the line, the
-  ADC's capacitor and the servo's replica gate next to the channel benches' nodeset of inp, inn and
-  out at mid-rail. krespike/arraynoise.py gives the closed-gate noise deck a nodeset of every node from
+- benches/array_solver.sp sets itl1 = 2000 and a nodeset for the line, the ADC's capacitor and the
+  servo's replica gate next to the channel benches' nodeset of inp, inn and out at mid-rail. Each deck
+  sets its own gmin steps (below): a tenth in the array deck with KLU, a third in the noise deck with
+  the sparse solver. krespike/arraynoise.py gives the closed-gate noise deck a nodeset of every node from
   the open-gate point. The post script bounds the point that Newton accepts at every site, as the
   channel benches do.
 
@@ -56,8 +57,8 @@ once, leaving d_cosim's own 1 ns output delay.
 
 The array bench took 30.8 minutes a corner in CI at commit 89fdeed, the whole of CI 31.8 minutes. The
 KLU solver took the same steps in 73 % of the time (the first 200 us at tt: 10,851 against 10,855
-accepted points, 92 against 127 s). In CI at commit a49223e, with KLU and the gmin steps of a third of
-array_solver.sp, the ss run failed: dynamic gmin stepping, true gmin stepping and source stepping
+accepted points, 92 against 127 s). In CI at commit a49223e, with KLU and the gmin steps of a third
+that array_solver.sp then set for both decks, the ss run failed: dynamic gmin stepping, true gmin stepping and source stepping
 failed, the point fell back to a transient op, and the post rejected it (inp 541 mV from vref). tt and
 ff converged and met their bounds.
 
