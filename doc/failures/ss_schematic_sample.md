@@ -44,6 +44,17 @@ sample row at every corner (commit c33376a). The failing all-schematic samples s
 operating point that the stillness transient computes next, starting from the false point, is the
 circuit's own (out within 1 mV of vref), so the circuit has its point there and the first solve misses it.
 
+## The nominal all-schematic channel at ss, two-stage follower
+
+With the mid-rail follower's second stage (added for the array), the THD sweep's all-schematic deck at
+ss, nominal models (`make thd-sweep`, outside CI), failed in the same way: dynamic gmin stepping, true
+gmin stepping and source stepping failed, and the transient fallback left inp 515 mV below vref and vc
+at 0.93 V, which the operating-point check rejected. tt and ff converged. With gmin steps of a third
+(.options gminfactor=3, copies of the deck, one op each) it converged to inp 1.05 mV below vref and out
+0.53 mV from it; itl1 = 2000 alone did not. krespike/thdsweep.py now passes that option to its deck at
+every corner, and the sweep's three corners pass the check (doc/thd_sweep.md). The cause is the one
+above, not found. Steps of a third were not tried on the mismatch samples of the table.
+
 ## Status
 
 Open, and listed in signoff/pending under a project key. The sign-off rows are met on the extracted
