@@ -1,5 +1,6 @@
 krespikeamp array of eight sites through the site multiplexer, 2 ms with the sequencer acting
 .include circuits/krespike_input.sp
+.include circuits/krespike_settle_drive.sp
 .include circuits/krespike_ota_core.sp
 .include circuits/krespike_ota.sp
 .include circuits/krespike_servo.sp
@@ -42,6 +43,15 @@ Aclock 0 clk krespike_bench_clock
 .model krespike_bench_clock d_osc(cntl_array=[-1 1] freq_array=[1.6meg 1.6meg] duty_cycle=0.5 init_phase=180)
 vrst rst_n 0 pwl(0 0 1.4u 0 1.402u {vdd})
 vgain gain_low_req 0 {gain_low*vdd}
+* No artefact and no impedance test. Reset holds every site's settle gates for eight frames after
+* its release, and the record starts after that.
+vsettle_req settle_req 0 0
+vztest ztest 0 {vdd/2}
+vzpark zpark 0 {vdd/2}
+vztest_en ztest_en 0 0
+vztest_site2 ztest_site2 0 0
+vztest_site1 ztest_site1 0 0
+vztest_site0 ztest_site0 0 0
 
 * STEP ENDS AT THE SEQUENCER'S EDGES
 * d_cosim runs Icarus at the end of each accepted step. When a step ran past a clock edge at which the
@@ -78,7 +88,8 @@ Xelectrode7 site7 electrode7 0 krespike_bench_electrode rseal={site_rseal} ce={s
 
 * ARRAY AND ADC
 Xarray electrode0 electrode1 electrode2 electrode3 electrode4 electrode5 electrode6 electrode7 reference
-+ line sample frame clk rst_n gain_low_req vref iref vdd 0 krespike_array
++ line sample frame clk rst_n gain_low_req settle_req ztest zpark ztest_en ztest_site2 ztest_site1 ztest_site0
++ vref iref vdd 0 krespike_array
 Xadc line held sample clk adc_vdd 0 krespike_bench_adc
 
 .control

@@ -14,4 +14,12 @@
 + v(xarray.inp6)={vdd/2} v(xarray.inn6)={vdd/2} v(xarray.out6)={vdd/2}
 + v(xarray.inp7)={vdd/2} v(xarray.inn7)={vdd/2} v(xarray.out7)={vdd/2}
 + v(xarray.xservo.gate)={vdd/2} v(line)={vdd/2} v(held)={vdd/2}
++ v(xarray.xinput0.settle_tap)={vdd/2} v(xarray.xinput0.zdrive)={vdd/2}
++ v(xarray.xinput1.settle_tap)={vdd/2} v(xarray.xinput1.zdrive)={vdd/2}
++ v(xarray.xinput2.settle_tap)={vdd/2} v(xarray.xinput2.zdrive)={vdd/2}
++ v(xarray.xinput3.settle_tap)={vdd/2} v(xarray.xinput3.zdrive)={vdd/2}
++ v(xarray.xinput4.settle_tap)={vdd/2} v(xarray.xinput4.zdrive)={vdd/2}
++ v(xarray.xinput5.settle_tap)={vdd/2} v(xarray.xinput5.zdrive)={vdd/2}
++ v(xarray.xinput6.settle_tap)={vdd/2} v(xarray.xinput6.zdrive)={vdd/2}
++ v(xarray.xinput7.settle_tap)={vdd/2} v(xarray.xinput7.zdrive)={vdd/2}
 .options method=gear itl1=2000

@@ -38,13 +38,30 @@ Rgain gain_drive gain_low 10k       ; sequencer output and its line
 Cgain gain_low vss 10f              ; line to the channel
 .ends krespike_bench_surround
 
+* The channel with its modes held by bench parameters: settle and the impedance check off unless a
+* row sets them, ztest and zpark quiet at mid-rail.
 .subckt krespike_bench_site site bath gain_drive out sample vref vdd vss iscale=1
 Xsurround site bath electrode reference out sample iref gain_drive gain_low vdd vss krespike_bench_surround iscale={iscale}
-Xchannel electrode reference out vref iref gain_low vdd vss krespike_channel
+Vsettle settle vss {settle*vdd}
+Vsettle_inn settle_inn vss {settle_inn*vdd}
+Vzsel zsel vss {zsel*vdd}
+Vztest ztest vss {vdd/2}
+Vzpark zpark vss {vdd/2}
+Xchannel electrode reference out vref iref gain_low settle settle_inn ztest zpark zsel vdd vss krespike_channel
 .ends krespike_bench_site
+
+* The channel with its mode inputs driven by the bench
+.subckt krespike_bench_modes site bath gain_drive settle settle_inn ztest zpark zsel out sample vref vdd vss
++ iscale=1
+Xsurround site bath electrode reference out sample iref gain_drive gain_low vdd vss krespike_bench_surround iscale={iscale}
+Xchannel electrode reference out vref iref gain_low settle settle_inn ztest zpark zsel vdd vss krespike_channel
+.ends krespike_bench_modes
 
 * Gain setting, 40 dB unless a row sets gain_low = 1
 .param gain_low=0
+
+* Settle gates and the impedance check's selector, open unless a row closes them
+.param settle=0 settle_inn=0 zsel=0
 
 * Sealing resistance and double layer of each electrode before its scale
 .param site_rseal=100k site_ce=1n

@@ -4,13 +4,18 @@
 * the model krespike_sequencer_rtl, whose path is its own. clk is a digital node here: no transistor
 * sees it, and an analog clock put two breakpoints into every half period, each followed by about
 * twelve steps of the whole array.
-.subckt krespike_sequencer clk rst_n gain_low_req sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 line_reset
-+ sample frame gain_low vdd vss
-Ainputs [rst_n gain_low_req] [rst_n_d gain_low_req_d] krespike_logic_in
-Asequencer [clk rst_n_d gain_low_req_d] [sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d
-+ line_reset_d sample_d frame_d gain_low_d] krespike_sequencer_rtl
-Aoutputs [sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d line_reset_d sample_d frame_d gain_low_d]
-+ [sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 line_reset sample frame gain_low] krespike_logic_out
+.subckt krespike_sequencer clk rst_n gain_low_req settle_req ztest_en ztest_site2 ztest_site1 ztest_site0
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 line_reset sample frame gain_low settle settle_inn
++ zsel0 zsel1 zsel2 zsel3 zsel4 zsel5 zsel6 zsel7 vdd vss
+Ainputs [rst_n gain_low_req settle_req ztest_en ztest_site2 ztest_site1 ztest_site0]
++ [rst_n_d gain_low_req_d settle_req_d ztest_en_d ztest_site2_d ztest_site1_d ztest_site0_d] krespike_logic_in
+Asequencer [clk rst_n_d gain_low_req_d settle_req_d ztest_en_d ztest_site2_d ztest_site1_d ztest_site0_d]
++ [sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d line_reset_d sample_d frame_d gain_low_d settle_d
++ settle_inn_d zsel7_d zsel6_d zsel5_d zsel4_d zsel3_d zsel2_d zsel1_d zsel0_d] krespike_sequencer_rtl
+Aoutputs [sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d line_reset_d sample_d frame_d gain_low_d
++ settle_d settle_inn_d zsel7_d zsel6_d zsel5_d zsel4_d zsel3_d zsel2_d zsel1_d zsel0_d]
++ [sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 line_reset sample frame gain_low settle settle_inn
++ zsel7 zsel6 zsel5 zsel4 zsel3 zsel2 zsel1 zsel0] krespike_logic_out
 .ends krespike_sequencer
 
 .model krespike_logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2})

@@ -1,5 +1,6 @@
 krespikeamp gate-current servo loop gain
 .include circuits/krespike_input.sp
+.include circuits/krespike_settle_drive.sp
 .include circuits/krespike_ota_core.sp
 .include circuits/krespike_ota.sp
 .include circuits/krespike_servo.sp
@@ -20,9 +21,20 @@ Vinject replica_vc vc dc 0 ac 1
 .subckt servo_channel electrode reference out vref iref gain_low vdd vss
 Xbias iref vbp vbpc vbn vdd vss krespike_bias
 Xmidrail vref vbn vdd vss krespike_midrail
-Xinput electrode reference inp inn out vref vc vpr gain_low vdd vss krespike_input
+Xinput electrode reference inp inn out vref vc vpr gain_low inp_gate inp_gate_n inn_gate inn_gate_n
++ ztest zpark zsel_gate zsel_gate_n vdd vss krespike_input
 Xota inp inn out vbp vbpc gain_low vdd vss krespike_ota
 Xservo vref vc vpr vbp vbn vdd vss servo_opened
+
+* MODES, from bench parameters
+Vsettle settle vss {settle*vdd}
+Vsettle_inn settle_inn vss {settle_inn*vdd}
+Vzsel zsel vss {zsel*vdd}
+Vztest ztest vss {vdd/2}
+Vzpark zpark vss {vdd/2}
+Xsettle settle settle_inn inp_gate inp_gate_n inn_gate inn_gate_n vdd vss krespike_settle_drive
+Xzsel_n zsel_gate_n zsel vdd vss sg13g2_inv_1
+Xzsel zsel_gate zsel_gate_n vdd vss sg13g2_inv_1
 .ends servo_channel
 
 .subckt servo_site site bath gain_drive out sample vref vdd vss

@@ -1,5 +1,6 @@
 * krespike_input
-.subckt krespike_input electrode reference inp inn out vref vc vpr gain_low vdd vss
+.subckt krespike_input electrode reference inp inn out vref vc vpr gain_low settle settle_n settle_inn
++ settle_inn_n ztest zpark zsel zsel_n vdd vss
 
 * COUPLING AND FEEDBACK CAPACITORS
 XCinp inp electrode cap_cmim w=305u l=305u                 ; 140 pF, every current at the input refers to the site as 1/Cin
@@ -39,6 +40,27 @@ XMrecn vref vref inp vref sg13_lv_pmos w=0.15u l=40u ng=1  ; pulls inp down, wel
 XRtop out tap vss rhigh w=0.5u l=3044u                     ; 9 MOhm
 XRbottom tap vref vss rhigh w=0.5u l=338u                  ; 1 MOhm, tap at a tenth of out - vref
 
+* SETTLE GATES
+* Closed in parallel with the units after an artefact: inp to vref, inn to the tap. The inn gate closes
+* with settle or settle_inn, which the level above combines. Both gates put the same diffusion on their
+* input node, so their leakage matches between inp and inn.
+XMsettle_p_n inp settle vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; 144 kOhm with the pmos at ss mid-rail, inp within 5 tau in 160 us
+XMsettle_p_p inp settle_n vref vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMsettle_n_n inn settle_inn settle_tap vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; matched to the inp gate
+XMsettle_n_p inn settle_inn_n settle_tap vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XRsettle settle_tap tap vss rhigh w=0.5u l=1183u                         ; 3.5 MOhm, OTA loop at 60 degrees at ff while inn is held (52 with 2 MOhm)
+
+* IMPEDANCE CHECK
+* Cz injects omega Cz V of the test tone into the electrode while the site is chosen, and otherwise
+* parks on zpark, which sits at ztest's DC level so that selection does not step the electrode. The
+* dummy on the reference keeps the two inputs alike for common mode.
+XCz electrode zdrive cap_cmim w=18.2u l=18.2u                           ; 0.5 pF, 0.31 nA into the site at 1 kHz and 0.1 V
+XCz_dummy reference zpark cap_cmim w=18.2u l=18.2u                      ; matched to XCz
+XMz_test_n zdrive zsel ztest vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; far below Cz's 320 MOhm at 1 kHz
+XMz_test_p zdrive zsel_n ztest vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMz_park_n zdrive zsel_n zpark vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMz_park_p zdrive zsel zpark vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+
 * GATE-CURRENT SINKS
 * PMOS in their own wells on the input nodes, because an NMOS sink leaks more than the gate current at
 * tt and ff even with its gate at vss.
@@ -53,4 +75,6 @@ Cw_en reference vss 2.8p                                   ; Cin bottom plate to
 Cw_plate plate vss 35f                                     ; Cf2 bottom plate and the switches
 Cw_out out vss 30f                                         ; Cf1 bottom plate
 Cw_tap tap vss 5f
+Cw_settle_tap settle_tap vss 40f                          ; the settle resistor's body
+Cw_zdrive zdrive vss 20f                                   ; Cz bottom plate and the selector
 .ends krespike_input

@@ -22,7 +22,7 @@ from krespike.rawfile import RawFileError, read_raw
 
 ROOT = spice.ROOT
 CELLS = ("krespike_input", "krespike_ota_core", "krespike_servo", "krespike_bias", "krespike_midrail")
-COMPOSITES = ("circuits/krespike_ota.sp", "circuits/krespike_channel.sp")
+COMPOSITES = ("circuits/krespike_ota.sp", "circuits/krespike_settle_drive.sp", "circuits/krespike_channel.sp")
 WORKERS = 2
 
 TONE_HZ = post.TONE_HZ
@@ -260,7 +260,9 @@ vgain gain_drive 0 dc 0
 Xsurround site bath electrode reference out sample iref gain_drive gain_low vdd 0 krespike_bench_surround
 Xbias iref vbp vbpc vbn vdd 0 krespike_bias
 Xmidrail vref vbn vdd 0 krespike_midrail
-Xinput electrode reference inp inn_node out vref vc vpr gain_low vdd 0 krespike_input
+Xinput electrode reference inp inn_node out vref vc vpr gain_low 0 vdd 0 vdd zquiet zquiet 0 vdd vdd 0
++ krespike_input
+vzquiet zquiet 0 {vdd/2}
 vseries inn_node inn dc 0 ac 0
 Xota inp inn out vbp vbpc gain_low vdd 0 krespike_ota
 Xservo vref vc vpr vbp vbn vdd 0 krespike_servo

@@ -5,11 +5,17 @@ module krespike_sequencer (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       gain_low_req,
+    input  logic       settle_req,
+    input  logic       ztest_en,
+    input  logic [2:0] ztest_site,
     output logic [7:0] sel,
     output logic       line_reset,
     output logic       sample,
     output logic       frame,
-    output logic       gain_low
+    output logic       gain_low,
+    output logic       settle,
+    output logic       settle_inn,
+    output logic [7:0] zsel
 );
 
   // RESET SYNCHRONISER
@@ -79,17 +85,80 @@ module krespike_sequencer (
   assign line_reset = reset_rise & reset_fall;
   assign sample     = sample_rise & ~sample_fall;
 
+  logic frame_start;
+
+  assign frame_start = (period_next == 3'd0) && (site_next == 3'd0);
+
   // GAIN SETTING
+  // A change of setting holds the inn gates for FRAMES_HELD frames from the frame start at which it
+  // takes effect, so that out is not left to the tap units.
+  localparam logic [3:0] FRAMES_HELD = 4'd8;
+
   logic [1:0] gain_sync;
+  logic [3:0] gain_frames;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      gain_sync <= 2'b00;
-      gain_low  <= 1'b0;
+      gain_sync   <= 2'b00;
+      gain_low    <= 1'b0;
+      gain_frames <= 4'd0;
     end else begin
       gain_sync <= {gain_sync[0], gain_low_req};
-      if (period_next == 3'd0 && site_next == 3'd0)
+      if (frame_start) begin
         gain_low <= gain_sync[1];
+        if (gain_sync[1] != gain_low)    gain_frames <= FRAMES_HELD;
+        else if (gain_frames != 4'd0)    gain_frames <= gain_frames - 4'd1;
+      end
+    end
+
+  assign settle_inn = (gain_frames != 4'd0);
+
+  // SETTLE
+  // Reset holds both gates at once and until FRAMES_HELD whole frames after the first frame start. A
+  // request seen at any clock edge of a frame holds both gates for the whole of the next frame, so a
+  // pulse shorter than a frame is stretched rather than lost.
+  logic [1:0] settle_sync;
+  logic       settle_seen, settle_frame;
+  logic [3:0] reset_frames;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      settle_sync  <= 2'b00;
+      settle_seen  <= 1'b0;
+      settle_frame <= 1'b0;
+      reset_frames <= FRAMES_HELD + 4'd1;
+    end else begin
+      settle_sync <= {settle_sync[0], settle_req};
+      if (frame_start) begin
+        settle_frame <= settle_seen | settle_sync[1];
+        settle_seen  <= 1'b0;
+        if (reset_frames != 4'd0) reset_frames <= reset_frames - 4'd1;
+      end else begin
+        settle_seen <= settle_seen | settle_sync[1];
+      end
+    end
+
+  assign settle = (reset_frames != 4'd0) | settle_frame;
+
+  // IMPEDANCE TEST SELECTION
+  // zsel follows {ztest_en, ztest_site} only at a frame start, and only once the synchronised code has
+  // read the same at two successive frame starts, so that bits changing apart never pick a wrong site.
+  logic [3:0] ztest_meta, ztest_sync, ztest_last;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      ztest_meta <= 4'd0;
+      ztest_sync <= 4'd0;
+      ztest_last <= 4'd0;
+      zsel       <= 8'd0;
+    end else begin
+      ztest_meta <= {ztest_en, ztest_site};
+      ztest_sync <= ztest_meta;
+      if (frame_start) begin
+        ztest_last <= ztest_sync;
+        if (ztest_sync == ztest_last)
+          zsel <= ztest_sync[3] ? (8'd1 << ztest_sync[2:0]) : 8'd0;
+      end
     end
 
 endmodule
