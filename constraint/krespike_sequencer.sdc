@@ -17,8 +17,8 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 set_output_delay [expr {$clk_period * $clk_io_pct}] -clock clk [all_outputs]
 
-# Both inputs are asynchronous to clk and enter through two-flop synchronisers (rst_n at the reset
-# pins of the first pair), so their paths keep a bound on the wire and have no hold check.
-set asynchronous_inputs [get_ports {rst_n gain_low_req}]
+# Every input but clk is asynchronous to clk and enters through a two-flop synchroniser (rst_n at the
+# reset pins of the first pair), so their paths keep a bound on the wire and have no hold check.
+set asynchronous_inputs [get_ports {rst_n gain_low_req settle_req ztest_en ztest_site[*]}]
 set_max_delay -ignore_clock_latency [expr {$clk_period * $clk_io_pct}] -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs

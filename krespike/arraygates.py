@@ -5,25 +5,39 @@ import sys
 import time
 from pathlib import Path
 
-from krespike import flow
+from krespike import flow, gatenetlist
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "array_gates"
 DECK = ROOT / "benches" / "array.sp"
+COSIM = ROOT / "benches" / "sequencer_cosim.sp"
 CONFIG = ROOT / "signoff" / "krespikeamp.toml"
 NOTE = ROOT / "doc" / "array_gates.md"
 MINUTES = 1440
 
-# The flow's gate netlist in place of the RTL. Its cells need an analog clock, whose phase is that of the
-# digital one, and the ADC model still takes the digital clock through a bridge.
+# The flow's gate netlist in place of the RTL, pin for pin in the order of the d_cosim subcircuit. Its
+# cells need an analog clock, whose phase is that of the digital one, and the ADC model still takes the
+# digital clock through a bridge.
+PORTS = [*gatenetlist.PORTS, "vdd", "vss"]
+
+
+def spice_lines(words, width=100):
+    """Words as a SPICE line with continuation lines of at most about width characters."""
+    lines = [words[0]]
+    for word in words[1:]:
+        if len(lines[-1]) + 1 + len(word) > width:
+            lines.append("+")
+        lines[-1] += " " + word
+    return "\n".join(lines) + "\n"
+
+
+GATE_SEQUENCER = (".include build/array_gates/krespike_sequencer_gates.sp\n"
+                  + spice_lines([".subckt", "krespike_sequencer", *PORTS])
+                  + spice_lines(["Xgates", *PORTS, gatenetlist.SUBCKT])
+                  + ".ends krespike_sequencer\n")
+
 REPLACEMENTS = (
-    (".include benches/sequencer_cosim.sp\n",
-     ".include build/array_gates/krespike_sequencer_gates.sp\n"
-     ".subckt krespike_sequencer clk rst_n gain_low_req sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 line_reset\n"
-     "+ sample frame gain_low vdd vss\n"
-     "Xgates clk rst_n gain_low_req sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 line_reset sample frame gain_low\n"
-     "+ vdd vss krespike_sequencer_gates\n"
-     ".ends krespike_sequencer\n"),
+    (".include benches/sequencer_cosim.sp\n", GATE_SEQUENCER),
     ('.model krespike_sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/krespike_sequencer.vvp"]\n',
      ""),
     ("Aclock 0 clk krespike_bench_clock\n",
@@ -39,8 +53,38 @@ class GatesError(RuntimeError):
     pass
 
 
+def subckt_ports(text, name, source):
+    """Ports of the one .subckt name in a SPICE text."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = [line.split()[2:] for line in joined.splitlines() if line.split()[:2] == [".subckt", name]]
+    if len(found) != 1:
+        raise GatesError(f"{source}: expected one .subckt {name}, found {len(found)}")
+    return [word for word in found[0] if "=" not in word]
+
+
+def check_ports(text, source):
+    """The d_cosim subcircuit must have the gate netlist's ports in the same order."""
+    ports = subckt_ports(text, "krespike_sequencer", source)
+    if ports != PORTS:
+        raise GatesError(f"{source}: krespike_sequencer has ports {' '.join(ports)}, "
+                         f"the gate netlist {' '.join(PORTS)}")
+
+
+def inline_benches(text, source):
+    """The deck with every bench file that it includes written out in place, but the d_cosim subcircuit,
+    so that lines in a shared part of the array decks can be replaced too."""
+    def expand(match):
+        path = ROOT / match.group(1)
+        if not path.is_file():
+            raise GatesError(f"{source}: included {match.group(1)} is missing")
+        return path.read_text().rstrip("\n") + "\n"
+
+    return re.sub(r"^\.include (benches/(?!sequencer_cosim\.sp\n)\S+)\n", expand, text, flags=re.MULTILINE)
+
+
 def gate_deck(text, source):
     """The array deck with the sequencer's gate netlist in place of its RTL."""
+    text = inline_benches(text, source)
     for old, new in REPLACEMENTS:
         if text.count(old) != 1:
             raise GatesError(f"{source}: expected one line '{old.splitlines()[0]}', found {text.count(old)}")
@@ -75,6 +119,7 @@ def main(argv=None):
     try:
         if not netlist.is_file():
             raise GatesError(f"{netlist}: missing, run make flow first")
+        check_ports(COSIM.read_text(), COSIM)
         FOLDER.mkdir(parents=True, exist_ok=True)
         cells = FOLDER / "krespike_sequencer_gates.sp"
         converted = subprocess.run([sys.executable, "-m", "krespike.gatenetlist", str(netlist), "-o", str(cells)],

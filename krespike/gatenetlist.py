@@ -6,8 +6,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 SUBCKT = "krespike_sequencer_gates"
-PORTS = ["clk", "rst_n", "gain_low_req", *[f"sel{bit}" for bit in range(8)], "line_reset", "sample", "frame",
-         "gain_low"]
+# Port order of the sequencer's d_cosim subcircuit, which the array instantiates
+PORTS = ["clk", "rst_n", "gain_low_req", "settle_req", "ztest_en", "ztest_site2", "ztest_site1", "ztest_site0",
+         *[f"sel{bit}" for bit in range(8)], "line_reset", "sample", "frame", "gain_low", "settle", "settle_inn",
+         *[f"zsel{bit}" for bit in range(8)]]
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 CONSTANTS = {"1'b0": "vss", "1'b1": "vdd"}
 KIT_LIBRARY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"

@@ -17,11 +17,13 @@ SIGNALS = ("clk", "line_reset", "sel7", "sel0", "sel1", "sample", "frame")
 TESTBENCH = """`timescale 1ns / 1ps
 module timing;
   logic clk = 1'b0, rst_n = 1'b1;
-  logic [7:0] sel;
-  logic line_reset, sample, frame, gain_low;
+  logic [7:0] sel, zsel;
+  logic line_reset, sample, frame, gain_low, settle, settle_inn;
 
-  krespike_sequencer sequencer (.clk(clk), .rst_n(rst_n), .gain_low_req(1'b0), .sel(sel),
-                                .line_reset(line_reset), .sample(sample), .frame(frame), .gain_low(gain_low));
+  krespike_sequencer sequencer (.clk(clk), .rst_n(rst_n), .gain_low_req(1'b0), .settle_req(1'b0),
+                                .ztest_en(1'b0), .ztest_site(3'd0), .sel(sel), .line_reset(line_reset),
+                                .sample(sample), .frame(frame), .gain_low(gain_low), .settle(settle),
+                                .settle_inn(settle_inn), .zsel(zsel));
 
   always #312.5 clk = ~clk;
 

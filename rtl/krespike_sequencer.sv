@@ -95,50 +95,54 @@ module krespike_sequencer (
   localparam logic [3:0] FRAMES_HELD = 4'd8;
 
   logic [1:0] gain_sync;
-  logic [3:0] gain_frames;
+  logic [3:0] inn_frames;   // frames of settle_inn left after this one
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      gain_sync   <= 2'b00;
-      gain_low    <= 1'b0;
-      gain_frames <= 4'd0;
+      gain_sync  <= 2'b00;
+      gain_low   <= 1'b0;
+      inn_frames <= 4'd0;
+      settle_inn <= 1'b0;
     end else begin
       gain_sync <= {gain_sync[0], gain_low_req};
       if (frame_start) begin
         gain_low <= gain_sync[1];
-        if (gain_sync[1] != gain_low)    gain_frames <= FRAMES_HELD;
-        else if (gain_frames != 4'd0)    gain_frames <= gain_frames - 4'd1;
+        if (gain_sync[1] != gain_low) begin
+          inn_frames <= FRAMES_HELD - 4'd1;
+          settle_inn <= 1'b1;
+        end else if (inn_frames != 4'd0) begin
+          inn_frames <= inn_frames - 4'd1;
+        end else begin
+          settle_inn <= 1'b0;
+        end
       end
     end
 
-  assign settle_inn = (gain_frames != 4'd0);
-
   // SETTLE
-  // Reset holds both gates at once and until FRAMES_HELD whole frames after the first frame start. A
+  // Reset holds both gates at once and for FRAMES_HELD whole frames from the first frame start. A
   // request seen at any clock edge of a frame holds both gates for the whole of the next frame, so a
-  // pulse shorter than a frame is stretched rather than lost.
+  // pulse shorter than a frame is stretched rather than lost. settle and settle_inn are registers of
+  // their own, not decodes of the counters, so that they never glitch when a counter rolls over.
   logic [1:0] settle_sync;
-  logic       settle_seen, settle_frame;
-  logic [3:0] reset_frames;
+  logic       settle_seen;
+  logic [3:0] hold_frames;  // frames of the reset hold left
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      settle_sync  <= 2'b00;
-      settle_seen  <= 1'b0;
-      settle_frame <= 1'b0;
-      reset_frames <= FRAMES_HELD + 4'd1;
+      settle_sync <= 2'b00;
+      settle_seen <= 1'b0;
+      hold_frames <= FRAMES_HELD;
+      settle      <= 1'b1;
     end else begin
       settle_sync <= {settle_sync[0], settle_req};
       if (frame_start) begin
-        settle_frame <= settle_seen | settle_sync[1];
-        settle_seen  <= 1'b0;
-        if (reset_frames != 4'd0) reset_frames <= reset_frames - 4'd1;
+        settle      <= (hold_frames != 4'd0) | settle_seen | settle_sync[1];
+        settle_seen <= 1'b0;
+        if (hold_frames != 4'd0) hold_frames <= hold_frames - 4'd1;
       end else begin
         settle_seen <= settle_seen | settle_sync[1];
       end
     end
-
-  assign settle = (reset_frames != 4'd0) | settle_frame;
 
   // IMPEDANCE TEST SELECTION
   // zsel follows {ztest_en, ztest_site} only at a frame start, and only once the synchronised code has

@@ -9,6 +9,8 @@ CASES = Path(__file__).parent / "cases" / "gatenetlist"
 TINY = CASES / "tiny.v"
 CELLS = CASES / "cells.spice"
 TINY_PORTS = ["clk", "rst_n", "d", "q0", "q1"]
+SEQUENCER = CASES / "sequencer_ports.v"
+COSIM = Path(__file__).resolve().parent.parent / "benches" / "sequencer_cosim.sp"
 
 
 def instances(text):
@@ -80,6 +82,37 @@ def test_kit_library_holds_the_flow_cells():
     assert cells["sg13g2_dfrbpq_1"].ports == ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"]
     assert cells["sg13g2_dfrbpq_1"].inputs == {"CLK", "D", "RESET_B"}
     assert cells["sg13g2_mux2_1"].inputs == {"A0", "A1", "S"}
+
+
+# SEQUENCER PORTS
+
+def test_ports_follow_the_cosim_subcircuit():
+    text = COSIM.read_text().replace("\n+", " ")
+    found = [line.split()[2:] for line in text.splitlines() if line.startswith(".subckt krespike_sequencer ")]
+    assert len(found) == 1
+    assert gatenetlist.PORTS + ["vdd", "vss"] == found[0]
+
+
+def test_sequencer_ports_keep_the_cosim_order_and_their_bits():
+    text = convert(SEQUENCER, CELLS)
+    assert text.splitlines()[1] == f".subckt krespike_sequencer_gates {' '.join(gatenetlist.PORTS)} vdd vss"
+    found = instances(text)
+    assert found["Xzsel_7_buffer"] == ["zsel7", "ztest_site2", "vdd", "vss", "sg13g2_buf_1"]
+    assert found["Xzsel_6_buffer"] == ["zsel6", "ztest_site1", "vdd", "vss", "sg13g2_buf_1"]
+    assert found["Xzsel_0_buffer"] == ["zsel0", "ztest_site0", "vdd", "vss", "sg13g2_buf_1"]
+    assert found["Xsettle_buffer"] == ["settle", "settle_req", "vdd", "vss", "sg13g2_buf_1"]
+    assert found["Xsettle_inn_buffer"] == ["settle_inn", "ztest_en", "vdd", "vss", "sg13g2_buf_1"]
+
+
+def test_sequencer_without_its_new_ports_is_refused(tmp_path):
+    text = SEQUENCER.read_text()
+    old = " sg13g2_buf_1 settle_buffer (.A(settle_req),\n    .X(settle));\n"
+    assert old in text
+    text = text.replace("    settle_req,\n", "").replace(" input settle_req;\n", "").replace(old, "")
+    path = tmp_path / "old_ports.v"
+    path.write_text(text)
+    with pytest.raises(NetlistError, match="old_ports.v: ports .* differ"):
+        convert(path, CELLS)
 
 
 # BAD INPUTS

@@ -11,8 +11,11 @@ module krespike_sequencer_reset_tb;
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       gain_low_req = 1'b0;
-  logic [7:0] sel;
-  logic       line_reset, sample, frame, gain_low;
+  logic       settle_req = 1'b0;
+  logic       ztest_en = 1'b0;
+  logic [2:0] ztest_site = 3'd0;
+  logic [7:0] sel, zsel;
+  logic       line_reset, sample, frame, gain_low, settle, settle_inn;
 
   krespike_sequencer dut (.*);
 
@@ -40,6 +43,10 @@ module krespike_sequencer_reset_tb;
     found += unknown(sample, "sample", report, where);
     found += unknown(frame, "frame", report, where);
     found += unknown(gain_low, "gain_low", report, where);
+    found += unknown(settle, "settle", report, where);
+    found += unknown(settle_inn, "settle_inn", report, where);
+    for (int index = 0; index < 8; index++)
+      found += unknown(zsel[index], $sformatf("zsel[%0d]", index), report, where);
     return found;
   endfunction
 
@@ -64,7 +71,10 @@ module krespike_sequencer_reset_tb;
 
     #(2.3 * PERIOD) rst_n = 1'b1;
     #(10.2 * PERIOD) gain_low_req = 1'b1;
-    #(1.5 * FRAME_PERIODS * PERIOD) rst_n = 1'b0;
+    {ztest_en, ztest_site} = {1'b1, 3'd4};
+    #(20.3 * PERIOD) settle_req = 1'b1;
+    #(1.0 * PERIOD) settle_req = 1'b0;
+    #(2.5 * FRAME_PERIODS * PERIOD) rst_n = 1'b0;
     #(1.1 * PERIOD) rst_n = 1'b1;
     #(1.2 * FRAME_PERIODS * PERIOD);
     $display("unknown_outputs = %0d", unknown_outputs);
