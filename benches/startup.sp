@@ -23,7 +23,7 @@ Xbench site bath gain_drive out sample vref vdd 0 krespike_bench_site
 * reltol is tightened as well. At the default, the step collapsed at the site electrode's seal node while
 * out slewed up, about 0.5 ms in, once the channel had the shared reference and a 7.4 pF Cc.
 option method=gear abstol=1e-12 reltol=1e-4
-save v(out) v(vref) v(xbench.xchannel.inp) v(xbench.xchannel.inn) v(xbench.xchannel.vc)
+save v(out) v(vref) v(xbench.xchannel.inp) v(xbench.xchannel.inn) v(xbench.xchannel.vc) v(vdd)
 tran 10u 4 0 1m
 let input_error = v(xbench.xchannel.inp) - v(vref)
 let output_error = v(out) - v(vref)
@@ -40,5 +40,14 @@ echo "startup_output_mv = $&output_end_mv"
 echo "startup_input_drift_mv = $&input_drift"
 echo "startup_output_drift_mv = $&output_drift"
 write startup.raw v(out) v(vref) v(xbench.xchannel.inp) v(xbench.xchannel.inn) v(xbench.xchannel.vc)
+
+* WITH THE RESET'S SETTLE
+* settle follows the supply up and falls 320 us after the ramp, as the sequencer holds it when reset is
+* released at the end of the ramp.
+let supply = v(vdd)[length(v(vdd)) - 1]
+alter @v.xbench.vsettle[pwl] = [ 0 0 100u $&supply 420u $&supply 420.002u 0 ]
+save v(out) v(vref) v(xbench.settle)
+tran 10u 4 0 1m
+write startup_reset.raw v(out) v(vref) v(xbench.settle)
 .endc
 .end

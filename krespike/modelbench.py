@@ -22,6 +22,7 @@ from krespike.rawfile import RawFileError, read_raw
 
 ROOT = spice.ROOT
 CELLS = ("krespike_input", "krespike_ota_core", "krespike_servo", "krespike_bias", "krespike_midrail")
+SWITCH_GATES = ("settle", "settle_n", "settle_inn", "settle_inn_n")     # gate nets of krespike_input's settle gates
 COMPOSITES = ("circuits/krespike_ota.sp", "circuits/krespike_settle_drive.sp", "circuits/krespike_channel.sp")
 WORKERS = 2
 
@@ -412,7 +413,8 @@ def device_groups(setting):
         "stage_7": pick(second, ota_path, "second-stage source", kind="pmos", drain="src7"),
     }
 
-    # Every device with a terminal on an input node, each on its own: sinks, units and recovery units
+    # Every device with a terminal on an input node, each on its own: sinks, units, recovery units and the
+    # settle gates, whose off-state leakage is a noise current at the node
     attached = {}
     for device in inputs:
         words, kind, *terminals = device
@@ -421,7 +423,14 @@ def device_groups(setting):
             continue
         node = nodes.pop()
         gate = terminals[1]
-        part = "sink" if gate == "vc" else "pseudo"
+        if gate == "vc":
+            part = "sink"
+        elif gate in SWITCH_GATES:
+            part = "switch"
+        elif gate in ("vpr", "vref", node):
+            part = "pseudo"
+        else:
+            raise ModelBenchError(f"{source}: {words[0]} on {node} has its gate on {gate}, which no part of the model covers")
         attached[f"{part}_{node}_{words[0].lower()[1:]}"] = (part, node, [device])
     if not any(part == "sink" for part, _, _ in attached.values()):
         raise ModelBenchError(f"{source}: no sink (gate on vc) on inp or inn in krespike_input")
@@ -430,8 +439,11 @@ def device_groups(setting):
     return groups, attached
 
 
+# The settle gates are held open, as while recording. The inn gate's far side sits at the tap, because
+# its resistor carries only the gate's leakage (a few uV).
 CORE_NETS = {"inp": "inp", "inn": "inn", "d1": "d1", "d2": "d2", "cs": "cs", "vss": None, "out": "out",
              "vdd": "vdd", "vbp": "vbp", "src7": "src7", "vref": "vref", "vpr": "vpr", "tap": "tap", "vc": "vc",
+             "settle": None, "settle_inn": None, "settle_n": "vdd", "settle_inn_n": "vdd", "settle_tap": "tap",
              "0": None}
 
 
@@ -518,7 +530,7 @@ def run_devices(setting, bias, response):
               (("pair_p", "d1"), ("pair_n", "d2"), ("load_1", "d1"), ("load_2", "d2"))}
     seconds = [node_terms(folder, f"{name}_{net}") for name, net in (("stage_6", "out"), ("stage_7", "src7"))]
 
-    nodes = {"gate": {}, "sink": {}, "pseudo": {}}
+    nodes = {"gate": {}, "sink": {}, "pseudo": {}, "switch": {}}
     for name, net in (("pair_p", "inp"), ("pair_n", "inn")):
         nodes["gate"][name] = (node_terms(folder, f"{name}_{net}"), response["cf"][net])
     for name, (part, node, _) in attached.items():
@@ -700,6 +712,7 @@ TRANSISTOR_GROUPS = (
     ("load", r"xota\.xcore\..*nmos", None),
     ("sink", r"xinput\.xs[pn]\.", None),
     ("pseudo", r"xinput\.xm(pr|rec)", None),
+    ("switch", r"xinput\.xmsettle_", None),
 )
 
 
@@ -753,7 +766,7 @@ def report(setting, measured, blocks, response, transistors, tones):
     grouped = {
         "pair_thermal": parts["pair_thermal"], "pair_flicker": parts["pair_flicker"],
         "gate": parts["gate"], "load": np.hypot(parts["load_thermal"], parts["load_flicker"]),
-        "sink": parts["sink"], "pseudo": parts["pseudo"],
+        "sink": parts["sink"], "pseudo": parts["pseudo"], "switch": parts["switch"],
         "other": np.hypot(parts["second_stage"], parts["vref"]),
     }
     split = transistor_split(setting.folder / "channel")
@@ -767,7 +780,7 @@ def report(setting, measured, blocks, response, transistors, tones):
     (k_pair, alpha_pair), (k_load, alpha_load) = blocks["flicker"]["pair_p"], blocks["flicker"]["load_1"]
     f1, f2, fz = measured.response
     sink_current = {name: current for name, current in blocks["currents"].items() if name.startswith("sink_")}
-    units = {name: current for name, current in blocks["currents"].items() if name.startswith("pseudo_")}
+    units = {name: current for name, current in blocks["currents"].items() if name.startswith(("pseudo_", "switch_"))}
 
     lines = [f"# model at {setting.label}, {setting.vdd:g} V, {setting.temp:g} C, {setting.source}"]
     figures = {

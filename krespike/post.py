@@ -373,17 +373,21 @@ def channel(folder, log):
 # START-UP
 
 def startup(folder, log):
-    """Time after which out - vref stays within SETTLE_BAND_V of its level at the end of the run."""
-    path = folder / "startup.raw"
-    time, output = output_record(path)
-    try:
-        time, output = measure.samples(time, output, "time")
-    except MeasureError as error:
-        raise PostError(f"{path}: {error}") from error
-    outside = np.flatnonzero(np.abs(output - output[-1]) > SETTLE_BAND_V)
-    if not len(outside):
-        raise PostError(f"{path}: out is within {SETTLE_BAND_V * 1e3:g} mV of its final level from the first point")
-    return {"startup_settle_s": float(time[outside[-1] + 1])}
+    """Time after which out - vref stays within SETTLE_BAND_V of its level at the end of the run, with settle
+    held low and with settle held by the reset until 320 us after the ramp."""
+    figures = {}
+    for name, path in (("startup_settle_s", folder / "startup.raw"),
+                       ("startup_settle_with_reset_s", folder / "startup_reset.raw")):
+        time, output = output_record(path)
+        try:
+            time, output = measure.samples(time, output, "time")
+        except MeasureError as error:
+            raise PostError(f"{path}: {error}") from error
+        outside = np.flatnonzero(np.abs(output - output[-1]) > SETTLE_BAND_V)
+        if not len(outside):
+            raise PostError(f"{path}: out is within {SETTLE_BAND_V * 1e3:g} mV of its final level from the first point")
+        figures[name] = float(time[outside[-1] + 1])
+    return figures
 
 
 # GAIN CHANGE

@@ -105,3 +105,54 @@ def test_miller_capacitor_size_is_read_from_the_ota(tmp_path):
         modelbench.compensation_size(ota)
     with pytest.raises(modelbench.ModelBenchError, match="none.sp: missing"):
         modelbench.compensation_size(tmp_path / "none.sp")
+
+
+INPUT = """* krespike_input
+.subckt krespike_input electrode reference inp inn out vref vc vpr gain_low settle settle_n settle_inn
++ settle_inn_n ztest zpark zsel zsel_n vdd vss
+XMprp1 inp vpr vref vref sg13_lv_pmos w=0.15u l=40u ng=1
+XMprn1 inn vpr tap tap sg13_lv_pmos w=0.15u l=40u ng=1
+XMrecp inp inp vref vref sg13_lv_pmos w=0.15u l=40u ng=1
+XMrecn vref vref inp vref sg13_lv_pmos w=0.15u l=40u ng=1
+XMsettle_p_n inp settle vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMsettle_p_p inp settle_n vref vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMsettle_n_n inn settle_inn settle_tap vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMsettle_n_p inn settle_inn_n settle_tap vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMz_test_n zdrive zsel ztest vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XSp vss vc inp inp sg13_lv_pmos w=2u l=20u ng=2
+XSn vss vc inn inn sg13_lv_pmos w=2u l=20u ng=2
+.ends krespike_input
+"""
+
+
+class Netlist:
+    def __init__(self, path):
+        self.netlist = path
+
+
+def test_settle_gates_are_a_part_of_their_own(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CORE + INPUT)
+    groups, attached = modelbench.device_groups(Netlist(path))
+    parts = {name: (part, node) for name, (part, node, _) in attached.items()}
+    assert parts["switch_inp_msettle_p_n"] == ("switch", "inp")
+    assert parts["switch_inn_msettle_n_p"] == ("switch", "inn")
+    assert parts["pseudo_inp_mrecn"] == ("pseudo", "inp")
+    assert parts["sink_inn_sn"] == ("sink", "inn")
+    assert not any("mz_" in name for name in parts)
+
+    # Held open, as while recording, with the inn gate's far side at the tap
+    bias = {name: 0.66 for name in modelbench.CHANNEL_NODES}
+    bias.update(vdd=1.32, tap=0.67)
+    text = modelbench.fixture("switch_inn_msettle_n_p", attached["switch_inn_msettle_n_p"][2], bias,
+                              modelbench.CORE_NETS, ("inn",))
+    assert "vswitch_inn_msettle_n_p_settle_inn_n switch_inn_msettle_n_p_settle_inn_n 0 dc 1.32" in text
+    assert "vswitch_inn_msettle_n_p_settle_tap switch_inn_msettle_n_p_settle_tap 0 dc 0.67" in text
+
+
+def test_an_unknown_device_on_an_input_fails_naming_it(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CORE + INPUT.replace(".ends krespike_input",
+                                         "XMreset inn rst vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1\n.ends krespike_input"))
+    with pytest.raises(modelbench.ModelBenchError, match="XMreset on inn has its gate on rst"):
+        modelbench.device_groups(Netlist(path))

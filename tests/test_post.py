@@ -394,21 +394,31 @@ def test_loop_without_its_current_record_fails(tmp_path, monkeypatch, capsys):
 
 # START-UP
 
-def make_startup(folder, settle):
+def make_startup(folder, settle, with_reset=0.05):
     time = np.linspace(0, 4, 4001)
     vref = np.full_like(time, 0.6)
-    out = vref - 0.3 * np.exp(-time / (settle / np.log(30)))    # 300 mV falling to 10 mV at settle
-    write_raw(folder / "startup.raw", "Transient Analysis",
-              [("time", "time", time), ("v(out)", "voltage", out), ("v(vref)", "voltage", vref)])
+    for name, seconds in (("startup.raw", settle), ("startup_reset.raw", with_reset)):
+        out = vref - 0.3 * np.exp(-time / (seconds / np.log(30)))    # 300 mV falling to 10 mV at seconds
+        write_raw(folder / name, "Transient Analysis",
+                  [("time", "time", time), ("v(out)", "voltage", out), ("v(vref)", "voltage", vref)])
     (folder / "run.log").write_text(CLEAN_LOG)
 
 
-@pytest.mark.parametrize("settle", [0.35, 1.2])
-def test_startup_settle_time(tmp_path, monkeypatch, capsys, settle):
-    make_startup(tmp_path, settle)
+@pytest.mark.parametrize("settle, with_reset", [(0.35, 0.05), (1.2, 0.6)])
+def test_startup_settle_time(tmp_path, monkeypatch, capsys, settle, with_reset):
+    make_startup(tmp_path, settle, with_reset)
     code, found, out, err = run_post("startup", tmp_path, monkeypatch, capsys)
     assert code == 0, err
     assert found["startup_settle_s"] == pytest.approx(settle, abs=2e-3)
+    assert found["startup_settle_with_reset_s"] == pytest.approx(with_reset, abs=2e-3)
+
+
+def test_startup_without_the_reset_run_fails(tmp_path, monkeypatch, capsys):
+    make_startup(tmp_path, 0.35)
+    (tmp_path / "startup_reset.raw").unlink()
+    code, found, out, err = run_post("startup", tmp_path, monkeypatch, capsys)
+    assert code != 0 and out == ""
+    assert "startup_reset.raw" in err
 
 
 def test_startup_without_the_output_fails(tmp_path, monkeypatch, capsys):
