@@ -10,7 +10,7 @@ COSIM := build/cosim/krespike_sequencer.vvp
 PACKAGES := build/requirements.stamp
 DRAW := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/krespike_ota_core.py
 
-.PHONY: all cosim timing array-gates channel noise model sequencer flow thd-sweep bench crossings electrodes plots devices sizing area test signoff layout pex rules clean
+.PHONY: all cosim timing array-gates channel noise model sequencer flow thd-sweep bench crossings electrodes plots recovery devices sizing area test signoff layout pex rules clean
 
 all: test
 
@@ -69,6 +69,11 @@ electrodes: $(GDS) $(PACKAGES)
 plots: $(PACKAGES)
 	$(PYTHON) -m krespike.noisedensity
 	$(PYTHON) -m krespike.curves
+
+# Recovery from a site step against out's offset, with and without settle, tt, extracted core, outside CI,
+# into doc/plots/settle_recovery.png and the table on stdout
+recovery: $(GDS) $(PACKAGES)
+	$(PYTHON) -m krespike.recovery
 
 devices: $(PACKAGES)
 	$(PYTHON) -m krespike.devices --table

@@ -28,6 +28,13 @@ vsettle_inn settle_inn 0 dc 0
 vzsel zsel 0 dc 0
 vztest ztest 0 {vdd/2}
 vzpark zpark 0 {vdd/2}
+
+* OFFSET
+* Zero here. The recovery curve sets it to move out's offset, with equal currents out of inp and into
+* inn, as the gain-change bench does.
+.param offset_current=0
+Iinp xbench.xchannel.inp 0 dc {offset_current}
+Iinn 0 xbench.xchannel.inn dc {offset_current}
 Xbench site bath gain_drive settle settle_inn ztest zpark zsel out sample vref vdd 0 krespike_bench_modes
 
 .control

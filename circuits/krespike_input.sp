@@ -43,11 +43,13 @@ XRbottom tap vref vss rhigh w=0.5u l=338u                  ; 1 MOhm, tap at a te
 * SETTLE GATES
 * Closed in parallel with the units after an artefact: inp to vref, inn to the tap. The inn gate closes
 * with settle or settle_inn, which the level above combines. Both gates put the same diffusion on their
-* input node, so their leakage matches between inp and inn.
+* input node, so their leakage matches between inp and inn. Each pmos well sits on the gate's far side,
+* as the units' wells do, so that its p+ on the input is held at nearly zero bias. With the wells on vdd,
+* the array's operating point with the gates open was not found at ff.
 XMsettle_p_n inp settle vref vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; 144 kOhm with the pmos at ss mid-rail, inp within 5 tau in 160 us
-XMsettle_p_p inp settle_n vref vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMsettle_p_p inp settle_n vref vref sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMsettle_n_n inn settle_inn settle_tap vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; matched to the inp gate
-XMsettle_n_p inn settle_inn_n settle_tap vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMsettle_n_p inn settle_inn_n settle_tap settle_tap sg13_lv_pmos w=0.5u l=0.13u ng=1
 XRsettle settle_tap tap vss rhigh w=0.5u l=1183u                         ; 3.5 MOhm, OTA loop at 60 degrees at ff while inn is held (52 with 2 MOhm)
 
 * IMPEDANCE CHECK

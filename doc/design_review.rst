@@ -6,12 +6,14 @@ plan added three cases on the gate-current servo, a reading of the revised DC pa
 the drawn core added cases 15 to 19, and the reading of the third revision (the 34 dB setting and the
 site multiplexer) added cases 20 to 24. A reading of the signed-off channel at commit 85f3bd5 found
 case 25, the reading of the fourth revision (the shared reference and the band) added cases 26
-to 30, and the first runs of the built array found cases 31 and 32. Each case below was worked through by hand or by the shortest simulation that shows it. The
+to 30, and the first runs of the built array found cases 31 and 32. The reading of the fifth revision
+(modes, crosstalk with quiet victims, the drawn site) added cases 33 to 39, and the first runs of the
+modes found cases 40 to 42. Each case below was worked through by hand or by the shortest simulation that shows it. The
 table keeps the failing case, how much it matters, what the design does about it, and the bench or
 run that covers it. "Exists" says whether that bench or run is in the project now.
 
 Cases 1 to 11 carry the numbers of the plan's review. Cases 15 to 19 are its findings 12 to 16,
-cases 20 to 24 its findings 17 to 21, and cases 25 to 30 its findings 22 to 27. A figure of the design
+cases 20 to 24 its findings 17 to 21, cases 25 to 30 its findings 22 to 27, and cases 33 to 39 its findings 28 to 34. A figure of the design
 as built is from the named bench in ``signoff run signoff/krespikeamp.toml`` at commit 1a06acd, one
 nominal run per corner (or the named samples) with the extracted core and every other block from its
 schematic. A figure that names an older commit is from the design with Cf at 1.2 pF and Cc at 3.5 pF,
@@ -383,4 +385,100 @@ multiplexer, the sequencer and the array bench are built.
        with site 0's gate open and starts the closed gate from that point
        (doc/failures/array_operating_point.md).
      - the array and array_noise benches at every corner
+     - yes
+   * - 33
+     - Settle does not bring out to its DC level. It leaves out at vref + N Vos, and out then drifts
+       by the residual-current part of the offset, the inn part with tau_L and the inp part with
+       the inp pole (35 to 114 ms), so rows to the DC level could not fail at nominal nor pass near
+       the offset budget. Resetting inp at a gain change replaces a 10 ms drift by an 88 ms one
+       (the plan's estimate at tt, 60 mV of inp-side offset).
+     - serious
+     - The settle rows measure the return to recording, out back inside its offset budget and
+       staying there. A gain change closes the inn gate alone (settle_inn). Each bench prints the
+       time to within 10 mV of out's level 1 s later with and without settle, and the datasheet gives
+       recovery against offset (make recovery at tt). There settle lengthens that time at 40 dB,
+       and at 94 % of the budget out leaves it from 34 to 94 ms after the artefact.
+     - settle_recovery at both settings and gain_change_settle (currents into inn and inp near the
+       budget), every corner; make recovery at tt
+     - yes
+   * - 34
+     - A drawn site breaks the kit's recommended MIM total (MIM.gR, 174,800 um2 a chip), which
+       signoff's DRC holds. Today's site has about 199,000 um2 of MIM, and each Cin is one device
+       over MIM.g's 5625 um2.
+     - serious
+     - Planned with the drawn site: Cin of about 115 pF a side in units of at most 5625 um2, the
+       pair re-sized for it, the noise row's cap at 5.7 uVrms at nine points.
+     - DRC of krespike_input and of the site tile; noise at nine points
+     - no, not drawn yet
+   * - 35
+     - The impedance check has no margin against the MIM corners. omega Cz V is absolute, and the
+       corners scale Cz by 1.1 and 0.9, so a fixed correction reads about +10 % at ss and -10 % at
+       ff before any other error.
+     - serious
+     - The row allows 15 % uncorrected, the post script corrects for the node by the datasheet's
+       formula with fixed values (8.33 pF, -30 degrees), and the bench prints the error after a
+       one-point calibration against a 200 kOhm load in the same run.
+     - impedance_error with the bench's site model and its double layer at 0.5 nF and 2 nF, every
+       corner
+     - yes
+   * - 36
+     - The OTA loop in settle has 37 to 45 degrees of phase margin at 40 dB. With the inn gate
+       closed the feedback factor rises about tenfold below a zero near 11 kHz, and the crossover
+       lands on its flank.
+     - serious
+     - rhigh in series with the inn gate. The plan's 2 MOhm gave 52 degrees at ff on the loop bench,
+       so it is 3.5 MOhm (doc/failures/settle_phase_margin.md).
+     - settle_phase_margin and settle_phase_margin_low_gain, every corner; the planted fault
+       settle_resistor_length_mistyped fails settle_phase_margin
+     - yes
+   * - 37
+     - CI time was under-budgeted. About twelve more MOS a site take the array from 24 to about
+       33 minutes a corner, and the quiet-victim runs add three more.
+     - serious
+     - The complements of settle and zsel are made once for the array (krespike_settle_drive and
+       one inverter pair a site for zsel). The array bench runs 1.8 ms and the quiet-victim bench
+       1.5 ms, and CI prints each bench's time and the sum on two cores.
+     - the bench times in the CI log
+     - yes
+   * - 38
+     - Parking zdrive on vss steps the electrode by vref at selection (29 mV at out, decaying over
+       about 0.1 s), and Cz on the site side alone unbalances the inputs for CMRR.
+     - minor
+     - zdrive parks on zpark, a quiet input at ztest's DC level. A dummy Cz goes from the reference
+       input to zpark.
+     - the cmrr row over mismatch; the impedance bench prints out's step at selection
+     - yes
+   * - 39
+     - A quiet-victim record of one aggressor cycle cannot separate tone from drift (the two terms
+       correlate at -0.78).
+     - minor
+     - The aggressor is 2 kHz and the record 1.05 ms from 0.45 ms, two whole cycles. The bench
+       prints the same fit at 7 kHz, where no tone lies, as its floor, and the fit is tested on
+       synthetic records with a known leak and drift.
+     - array_crosstalk's printed floor; tests/test_array.py
+     - yes
+   * - 40
+     - Found by the first array run with the settle gates. d_cosim does not run Icarus at the
+       operating point, so settle read 0 there while the RTL holds it under reset. With every gate
+       open and a floating settle node and zdrive a site, dynamic gmin stepping failed at tt.
+     - minor, blocks every array figure
+     - settle is the RTL's settle or not rst_n in XSPICE, as the RTL gives under reset, with a
+       nodeset for settle_tap and zdrive (doc/failures/array_settle_operating_point.md).
+     - the array, array_crosstalk and array_noise benches at every corner
+     - yes
+   * - 41
+     - Found by array_noise at ff. With the settle pmos wells on vdd, the released operating point
+       was not found from the held one.
+     - minor
+     - Each well sits on its gate's far side (vref, settle_tap), as the units' wells do
+       (doc/failures/settle_gate_wells.md).
+     - array_noise at every corner; noise at nine points
+     - yes
+   * - 42
+     - Found by the array bench at tt once reset held settle. Tones that run while settle holds inp
+       at vref are stored on Cin at the release, up to 100 mV at out, and the level check failed.
+     - minor
+     - The tones start at settle's release with zero phase, and the records start at 0.45 ms. The
+       datasheet gives the stored signal as a property of settle (doc/failures/settle_release_tone.md).
+     - the array and array_crosstalk benches at every corner
      - yes

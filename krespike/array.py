@@ -10,7 +10,7 @@ SITES = 8
 TONE_HZ = (1000.0, 1400.0, 1100.0, 1600.0, 1200.0, 1750.0, 1300.0, 1850.0)    # tone0_hz to tone7_hz of benches/array.sp
 TONE_AMPLITUDE_V = 1e-3
 NOMINAL_GAIN_DB = 40.0
-START_S = 0.2e-3               # samples before this still hold the upper corner's start transient
+START_S = 0.45e-3              # the tones start as reset's settle ends (323 us), and the upper corner's start transient decays
 HOLD_READ_S = 150e-9           # the ADC's capacitor is read this long after sample falls
 CLOSE_GUARD_S = 5e-9           # a site's own output is read this long before its gate closes
 HARMONICS = (2, 3)
@@ -18,6 +18,11 @@ HARMONIC_GUARD_HZ = 60.0       # a harmonic this close to the aggressor is left 
 LINE_MV = 20.0                 # vline from vref at the operating point
 DRIFT_MV = 10.0                # a site's fitted level and its drift over the record, from its operating point
 GATES = [f"xarray.xmux.xgate{site}" for site in range(SITES)] + ["xarray.xmux.xreset"]
+
+AGGRESSOR = 3                  # site whose source alone carries a tone in benches/array_crosstalk.sp
+AGGRESSOR_HZ = 2000.0          # tone3_hz of that deck
+FLOOR_HZ = 7000.0              # no tone or harmonic lies within one over the record of it, so a fit here reads the method's own floor
+LEAST_CYCLES = 2.0             # over one cycle a tone and a linear drift correlate at about -0.78
 
 SAMPLE_RATE_HZ = 25e3
 BAND_HZ = (50.0, 5e3)
@@ -151,6 +156,32 @@ def tone_model(time, frequency, amplitude):
     return np.real(amplitude * np.exp(2j * np.pi * frequency * np.asarray(time)))
 
 
+# RECORD
+
+def settle_released(time, gate, vdd, path):
+    """Raise PostError unless the settle gates are open from START_S to the end of the record."""
+    late = (time >= START_S) & (gate > vdd / 2)
+    if np.any(late):
+        raise PostError(f"{path}: settle is still asserted at {time[late][0] * 1e3:.4g} ms, after the record"
+                        f" starts at {START_S * 1e3:g} ms")
+
+
+def held_samples(plot, path, vdd):
+    """Hold times from START_S on, the site of each, and the held level from vref."""
+    time = np.real(vector(plot, "time", path))
+    ref = np.real(vector(plot, "v(vref)", path))
+    held = np.real(vector(plot, "v(held)", path))
+    sample = np.real(vector(plot, "v(sample)", path))
+    frame = np.real(vector(plot, "v(frame)", path))
+    measure.samples(time, held, "time")
+    settle_released(time, np.real(vector(plot, "v(xarray.inp_gate)", path)), vdd, path)
+    hold = crossings(time, sample, vdd / 2, "falling") + HOLD_READ_S
+    hold = hold[(hold >= START_S) & (hold <= time[-1])]
+    sites = sample_sites(hold, np.interp(hold, time, frame), vdd, path)
+    level = np.interp(hold, time, held) - np.interp(hold, time, ref)
+    return time, ref, hold, sites, level
+
+
 # TRANSIENT
 
 def transient(folder, log):
@@ -159,25 +190,16 @@ def transient(folder, log):
     point = operating_point(plot, path)
     check_operating_point(point, path)
     vdd = point["op_vdd_v"]
-    time = np.real(vector(plot, "time", path))
-    ref = np.real(vector(plot, "v(vref)", path))
-    held = np.real(vector(plot, "v(held)", path))
-    sample = np.real(vector(plot, "v(sample)", path))
-    frame = np.real(vector(plot, "v(frame)", path))
+    time, ref, hold, sites, level = held_samples(plot, path, vdd)
     supply = np.real(vector(plot, "i(vdd)", path))
     outputs = [np.real(vector(plot, f"v(xarray.out{site})", path)) for site in range(SITES)]
     drives = {gate: (np.real(vector(plot, f"v({gate}.on)", path)), np.real(vector(plot, f"v({gate}.off)", path)))
               for gate in GATES}
-    measure.samples(time, held, "time")
 
     # GATES
     gap, closings = gate_gap(time, drives, vdd, path)
 
     # HOLDS
-    hold = crossings(time, sample, vdd / 2, "falling") + HOLD_READ_S
-    hold = hold[(hold >= START_S) & (hold <= time[-1])]
-    sites = sample_sites(hold, np.interp(hold, time, frame), vdd, path)
-    level = np.interp(hold, time, held) - np.interp(hold, time, ref)
     span = time[-1] - START_S
 
     figures = {}
@@ -207,7 +229,9 @@ def transient(folder, log):
         figures[f"hold_error{site}_mv"] = worst_error[-1]
         figures[f"samples{site}"] = float(len(t))
 
-    # CROSSTALK
+    # PAIRWISE CROSSTALK
+    # Tones 100 Hz apart over this record are not resolved, so each pair's fit also takes in the other
+    # aggressors' tones. The figure is printed, and crosstalk is judged on benches/array_crosstalk.sp.
     worst = -np.inf
     for victim in range(SITES):
         mine = sites == victim
@@ -225,13 +249,58 @@ def transient(folder, log):
     figures.update({
         "tone_gain_db": gains[0],
         "worst_site_gain_db": gains[farthest],
-        "crosstalk_db": worst,
+        "pairwise_crosstalk_db": worst,
         "gate_gap_ns": 1e9 * gap,
         "hold_error_mv": worst_error[int(np.argmax(np.abs(worst_error)))],
         "site_power_uw": 1e6 * vdd * current / SITES,
     })
     figures.update({name: value for name, value in point.items() if name.startswith("op_out")})
     return figures
+
+
+# QUIET VICTIMS
+
+def quiet_victims(hold, sites, level, span):
+    """Crosstalk from the aggressor's tone into each quiet victim's samples, and the fit's own floor.
+
+    Each victim is fitted with a level, a drift and one tone alone, at the aggressor's frequency and
+    at FLOOR_HZ, against the aggressor's own tone in its samples.
+    """
+    mine = sites == AGGRESSOR
+    cycles = AGGRESSOR_HZ * (hold[mine][-1] - hold[mine][0]) if np.count_nonzero(mine) > 1 else 0.0
+    if cycles < LEAST_CYCLES:
+        raise PostError(f"the record holds {cycles:.3g} cycles of the aggressor's tone, under {LEAST_CYCLES:g}")
+    _, _, tones = fit(hold[mine], level[mine], [AGGRESSOR_HZ], span)
+    amplitude = abs(tones[0])
+    if not amplitude > 0:
+        raise PostError("the aggressor's own tone fits to zero")
+
+    figures = {"aggressor_gain_db": 20 * np.log10(amplitude / TONE_AMPLITUDE_V)}
+    leaks, floors = [], []
+    for victim in range(SITES):
+        if victim == AGGRESSOR:
+            continue
+        mine = sites == victim
+        _, _, tones = fit(hold[mine], level[mine], [AGGRESSOR_HZ], span)
+        leaks.append(20 * np.log10(abs(tones[0]) / amplitude))
+        _, _, tones = fit(hold[mine], level[mine], [FLOOR_HZ], span)
+        floors.append(20 * np.log10(abs(tones[0]) / amplitude))
+        figures[f"crosstalk{victim}_db"] = leaks[-1]
+    figures["crosstalk_db"] = max(leaks)
+    figures["fit_floor_db"] = max(floors)
+    return figures
+
+
+def crosstalk(folder, log):
+    path = folder / "array_crosstalk.raw"
+    plot = plot_holding(path, "time")
+    point = operating_point(plot, path)
+    check_operating_point(point, path)
+    time, _, hold, sites, level = held_samples(plot, path, point["op_vdd_v"])
+    try:
+        return quiet_victims(hold, sites, level, time[-1] - START_S)
+    except PostError as error:
+        raise PostError(f"{path}: {error}") from error
 
 
 # NOISE
@@ -277,7 +346,7 @@ def noise(folder, log):
     }
 
 
-BENCHES = {"array": transient, "array_noise": noise}
+BENCHES = {"array": transient, "array_crosstalk": crosstalk, "array_noise": noise}
 
 
 def figures(bench, folder):

@@ -12,7 +12,9 @@ from krespike.rawfile import RawFileError, read_raw
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "array_noise.sp"
 CLOSED = "Vsel0 sel0 vss {vdd}\n"
-OPEN = "Vsel0 sel0 vss 0\n"
+SETTLE_OPEN = "Vsettle settle vss 0\n"
+SETTLE_HELD = "Vsettle settle vss {vdd}\n"
+SETTLE_NODES = re.compile(r"xarray\.(settle|inp_gate|inn_gate|xsettle\.)")   # settle's drive, which the second run moves
 
 
 class ArrayNoiseError(RuntimeError):
@@ -38,8 +40,9 @@ def cells_of(netlist):
 def body(text, cells, source):
     """The deck's lines after its title, with the blocks that the netlist defines left out."""
     lines = text.splitlines()
-    if not lines or CLOSED not in text:
-        raise ArrayNoiseError(f"{source}: no title or no line '{CLOSED.strip()}'")
+    for needed in (CLOSED, SETTLE_OPEN):
+        if not lines or needed not in text:
+            raise ArrayNoiseError(f"{source}: no title or no line '{needed.strip()}'")
     kept = []
     for line in lines[1:]:
         included = re.match(r"\.include\s+(\S+)\s*$", line)
@@ -56,8 +59,8 @@ def body(text, cells, source):
     return "\n".join(kept) + "\n"
 
 
-def nodesets(path):
-    """A .nodeset line for every node voltage of an operating-point raw file."""
+def nodesets(path, leave_out=SETTLE_NODES):
+    """A .nodeset line for every node voltage of an operating-point raw file, but those of leave_out."""
     try:
         plot = read_raw(path)[0]
     except (RawFileError, IndexError) as error:
@@ -66,6 +69,8 @@ def nodesets(path):
     for key, name in zip(plot.variables, plot.names):
         node = post.bare(name)
         if plot.types.get(key) != "voltage" or "#" in node or not name.lower().startswith("v("):
+            continue
+        if leave_out.match(node):
             continue
         value = float(np.real(plot.vectors[key][0]))
         lines.append(f".nodeset v({node})={value:.9g}")
@@ -82,14 +87,15 @@ def run():
     if len(control.findall(text)) != 1:
         raise ArrayNoiseError(f"{DECK}: expected one .control block that starts with op")
 
-    # Gate open: the state under reset, where Newton converges
-    opened = control.sub(".control\nop\nwrite open_op.raw all\n.endc\n", text.replace(CLOSED, OPEN))
-    spice.run(start + opened + ".end\n", folder, "open", init=False)
+    # Settle held, every site's inputs tied by its gates, where Newton converges at every corner. With
+    # settle released from the start, gmin and source stepping failed at ss.
+    held = control.sub(".control\nop\nwrite held_op.raw all\n.endc\n", text.replace(SETTLE_OPEN, SETTLE_HELD))
+    spice.run(start + held + ".end\n", folder, "held", init=False)
 
-    # Gate closed, started from the open gate's point
-    (folder / "nodeset.sp").write_text(nodesets(folder / "open_op.raw"))
-    closed = text.replace(".control\n", f'.include "{folder / "nodeset.sp"}"\n.control\n', 1)
-    return spice.run(start + closed + ".end\n", folder, "closed", init=False)
+    # Settle released, started from the held point but for settle's own drive
+    (folder / "nodeset.sp").write_text(nodesets(folder / "held_op.raw"))
+    released = text.replace(".control\n", f'.include "{folder / "nodeset.sp"}"\n.control\n', 1)
+    return spice.run(start + released + ".end\n", folder, "released", init=False)
 
 
 def main():

@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from krespike import post, spice
+from krespike import impedance, post, settle, spice
 from krespike.measure import MeasureError
 from krespike.rawfile import RawFileError
 
@@ -160,7 +160,11 @@ def run(bench, process, temp=None, vdd=None, folder=None, iref_scale=None, passi
     found = spice.figures(log)
 
     # Block checks print every figure from the deck and have no post script
-    if not bench.startswith(BLOCK_CHECKS):
+    if bench in settle.BENCHES:
+        found.update(settle.figures(bench, folder))
+    elif bench == "impedance":
+        found.update(impedance.figures(folder))
+    elif not bench.startswith(BLOCK_CHECKS):
         found.update(post.figures(bench, folder))
     return corner, found
 

@@ -17,8 +17,24 @@ def test_tones_match_the_deck():
     deck = (ROOT / "benches" / "array.sp").read_text()
     found = {int(site): float(value) for site, value in re.findall(r"tone(\d)_hz=(\S+)", deck)}
     assert found == {site: frequency for site, frequency in enumerate(array.TONE_HZ)}
-    assert re.search(r"^\.param tone_amplitude=1m$", deck, re.MULTILINE)
+    amplitudes = {int(site): value for site, value in re.findall(r"site(\d)_amplitude=(\S+)", deck)}
+    assert amplitudes == {site: "1m" for site in range(array.SITES)}
     assert array.TONE_AMPLITUDE_V == 1e-3
+
+
+def test_crosstalk_deck_drives_the_aggressor_alone():
+    deck = (ROOT / "benches" / "array_crosstalk.sp").read_text()
+    amplitudes = {int(site): value for site, value in re.findall(r"site(\d)_amplitude=(\S+)", deck)}
+    assert amplitudes == {site: "1m" if site == array.AGGRESSOR else "0" for site in range(array.SITES)}
+    tones = {int(site): float(value) for site, value in re.findall(r"tone(\d)_hz=(\S+)", deck)}
+    assert tones[array.AGGRESSOR] == array.AGGRESSOR_HZ
+    stop = float(re.search(r"^tran 10n (\S+)m ", deck, re.MULTILINE).group(1)) * 1e-3
+    assert array.AGGRESSOR_HZ * (stop - array.START_S) >= array.LEAST_CYCLES
+
+
+def test_floor_frequency_misses_the_aggressor_and_its_harmonics():
+    span = 1.05e-3
+    assert all(abs(array.FLOOR_HZ - h * array.AGGRESSOR_HZ) > 1 / span for h in (1, 2, 3))
 
 
 def test_tones_lie_between_half_and_two_kilohertz_and_miss_each_other_harmonics():
@@ -32,7 +48,7 @@ def test_tones_lie_between_half_and_two_kilohertz_and_miss_each_other_harmonics(
 
 # FITS
 
-def site_samples(site, start=0.2e-3, stop=2e-3):
+def site_samples(site, start=0.45e-3, stop=1.8e-3):
     time = np.arange(start, stop, 1 / array.SAMPLE_RATE_HZ) + site * 5e-6 + 4.2e-6
     return time
 
@@ -61,6 +77,70 @@ def test_too_few_samples_are_refused():
     time = site_samples(0)[:5]
     with pytest.raises(PostError, match="5 samples cannot fit"):
         array.fit(time, np.zeros_like(time), array.own_terms(0, 1100.0), SPAN)
+
+
+# QUIET VICTIMS
+
+def quiet_record(leaks_db, drift=2e-3, aggressor_amplitude=0.1, start=0.45e-3, stop=1.5e-3, floor_tone=0.0):
+    """Held samples of eight sites: the aggressor's own tone, and each victim's leak with a level and a drift."""
+    hold, sites, level = [], [], []
+    for site in range(array.SITES):
+        time = np.arange(start, stop, 1 / array.SAMPLE_RATE_HZ) + site * 5e-6 + 4.2e-6
+        if site == array.AGGRESSOR:
+            values = aggressor_amplitude * np.sin(2 * np.pi * array.AGGRESSOR_HZ * time + 0.4)
+        else:
+            leak = aggressor_amplitude * 10 ** (leaks_db[site] / 20)
+            values = (0.003 + drift * (time - start) / (stop - start)
+                      + leak * np.cos(2 * np.pi * array.AGGRESSOR_HZ * time - 1.1)
+                      + floor_tone * np.sin(2 * np.pi * array.FLOOR_HZ * time))
+        hold.append(time)
+        sites.append(np.full(len(time), site))
+        level.append(values)
+    order = np.argsort(np.concatenate(hold))
+    return (np.concatenate(hold)[order], np.concatenate(sites)[order], np.concatenate(level)[order],
+            stop - start)
+
+
+def test_quiet_victims_read_a_known_leak_under_a_drift():
+    leaks = {site: -80.0 - site for site in range(array.SITES)}
+    leaks[6] = -66.0
+    hold, sites, level, span = quiet_record(leaks)
+    figures = array.quiet_victims(hold, sites, level, span)
+    assert figures["crosstalk_db"] == pytest.approx(-66.0, abs=0.05)
+    assert figures["crosstalk0_db"] == pytest.approx(-80.0, abs=0.05)
+    assert "crosstalk3_db" not in figures
+    assert figures["aggressor_gain_db"] == pytest.approx(40.0, abs=0.01)
+    assert figures["fit_floor_db"] < -85
+
+
+def test_quiet_victims_tell_a_leak_from_twice_its_size():
+    leaks = {site: -75.0 for site in range(array.SITES)}
+    hold, sites, level, span = quiet_record(leaks, drift=10e-3)
+    figures = array.quiet_victims(hold, sites, level, span)
+    assert abs(figures["crosstalk_db"] - (-75.0)) < 0.5
+    assert abs(figures["crosstalk_db"] - (-75.0 + 20 * np.log10(2))) > 5
+
+
+def test_fit_floor_reads_a_tone_at_the_floor_frequency():
+    leaks = {site: -120.0 for site in range(array.SITES)}
+    hold, sites, level, span = quiet_record(leaks, floor_tone=1e-5)
+    figures = array.quiet_victims(hold, sites, level, span)
+    assert figures["fit_floor_db"] == pytest.approx(-80.0, abs=0.1)
+
+
+def test_record_under_two_cycles_is_refused():
+    leaks = {site: -80.0 for site in range(array.SITES)}
+    hold, sites, level, span = quiet_record(leaks, stop=1.3e-3)
+    with pytest.raises(PostError, match="cycles of the aggressor's tone, under 2"):
+        array.quiet_victims(hold, sites, level, span)
+
+
+def test_settle_still_asserted_in_the_record_is_refused():
+    time = np.linspace(0, 1e-3, 1001)
+    gate = np.where(time < 0.5e-3, 1.2, 0.0)
+    with pytest.raises(PostError, match="settle is still asserted at 0.45 ms"):
+        array.settle_released(time, gate, 1.2, "array.raw")
+    array.settle_released(time, np.where(time < 0.3e-3, 1.2, 0.0), 1.2, "array.raw")
 
 
 # EDGES AND SITES

@@ -24,13 +24,13 @@ def test_body_without_the_closed_gate_is_refused():
 
 
 def test_missing_include_is_named():
-    text = "title\n.include benches/nothing_here.sp\n" + arraynoise.CLOSED
+    text = "title\n.include benches/nothing_here.sp\n" + arraynoise.CLOSED + arraynoise.SETTLE_OPEN
     with pytest.raises(arraynoise.ArrayNoiseError, match="nothing_here.sp is missing"):
         arraynoise.body(text, set(), arraynoise.DECK)
 
 
 def test_nodesets_cover_node_voltages_only(tmp_path):
-    path = tmp_path / "open_op.raw"
+    path = tmp_path / "held_op.raw"
     write_raw(path, "Operating Point", [
         ("v(xarray.inp0)", "voltage", [0.595]),
         ("v(xarray.x1#dbody)", "voltage", [0.1]),
@@ -39,10 +39,22 @@ def test_nodesets_cover_node_voltages_only(tmp_path):
     assert arraynoise.nodesets(path) == ".nodeset v(xarray.inp0)=0.595\n"
 
 
+def test_nodesets_leave_out_settle_drive(tmp_path):
+    path = tmp_path / "held_op.raw"
+    write_raw(path, "Operating Point", [
+        ("v(xarray.settle)", "voltage", [1.08]),
+        ("v(xarray.inn_gate_n)", "voltage", [0.0]),
+        ("v(xarray.xsettle.xinn_n.x1)", "voltage", [0.5]),
+        ("v(xarray.settle_req)", "voltage", [0.0]),
+        ("v(xarray.xinput0.settle_tap)", "voltage", [0.54]),
+    ])
+    assert arraynoise.nodesets(path) == ".nodeset v(xarray.xinput0.settle_tap)=0.54\n"
+
+
 def test_operating_point_without_voltages_is_refused(tmp_path):
-    path = tmp_path / "open_op.raw"
+    path = tmp_path / "held_op.raw"
     write_raw(path, "Operating Point", [("i(vdd)", "current", [-1e-5])])
-    with pytest.raises(arraynoise.ArrayNoiseError, match="open_op.raw: no node voltages"):
+    with pytest.raises(arraynoise.ArrayNoiseError, match="held_op.raw: no node voltages"):
         arraynoise.nodesets(path)
 
 
@@ -50,3 +62,8 @@ def test_missing_environment_is_named(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(arraynoise.ArrayNoiseError, match=r"\$SIGNOFF_HEADER is not set"):
         arraynoise.environment()
+
+
+def test_body_without_settle_is_refused():
+    with pytest.raises(arraynoise.ArrayNoiseError, match="no title or no line 'Vsettle settle vss 0'"):
+        arraynoise.body("title\n" + arraynoise.CLOSED, set(), arraynoise.DECK)

@@ -19,6 +19,8 @@ Neural Probe (Section II.2). Its main figure is 6 uVrms input-referred noise fro
                                           (drawn krespike_ota_core,
                                            second stage, Cc, switched Cc2)
  gain_low (1 for 34 dB) --> krespike_input, krespike_ota
+ settle, settle_inn --> krespike_settle_drive --> settle gates (inp to vref, inn to the tap) in krespike_input
+ ztest, zpark, zsel --> Cz selector in krespike_input --> 0.5 pF Cz into the electrode node (impedance check)
                            vc, vpr <-- krespike_servo (replica of one input held at vref, pseudo-resistor bias)
  iref (1 uA PTAT, sunk) --> krespike_bias --> vbp, vbpc, vbn
                             krespike_midrail (rhigh divider, follower) --> vref (mid-rail)
@@ -31,6 +33,12 @@ periods of 625 ns, so each site is sampled at 25 kS/s. The array bench runs the 
 with every analog block as transistors, the OTA core extracted in all eight sites and the sequencer's
 RTL acting through ngspice's d_cosim and Icarus. The datasheet's "Site multiplexer" section gives its
 ports, timing and figures.
+
+Every site has two modes that recording instruments have. Settle closes two transmission gates in
+parallel with the pseudo-resistors after an artefact, and the sequencer holds it under reset, for eight
+frames after a gain change (inn alone) and while settle_req is high. The impedance check drives a
+1 kHz tone through a 0.5 pF Cz into the chosen site's electrode and reads it through the channel. The
+datasheet's "Modes" section gives their ports, timing and figures.
 
 ## Results
 
@@ -127,6 +135,7 @@ More targets:
 | make devices | the single-device table at the three corners |
 | make sizing | the model sweep and its plot (needs the device grid at ff) |
 | make plots | the datasheet's curves (krespike.noisedensity, schematic, and krespike.curves, extracted core), into doc/plots/ |
+| make recovery | recovery from a site step against out's offset, with and without settle, tt, extracted core, outside CI, into doc/plots/settle_recovery.png |
 | make layout | the OTA core's GDS in build/layout/ (never committed) |
 | make pex | `signoff extract` of the drawn core |
 | make rules | LU.b and the wide-line spacing rules measured on the drawn core |

@@ -19,16 +19,19 @@ noise over 50 Hz to 5 kHz is 5.34 uVrms at worst (ff, 70 C, 1.08 V, 5.335 at 40 
 | vref | out | mid-rail, vdd / 2 |
 | iref | in | reference current, 1 uA at 37 C, PTAT, within 10 %, sunk from the pin |
 | gain_low | in | logic level, 0 for 40 dB and 1 for 34 dB |
+| settle, settle_inn | in | logic levels, artefact recovery (Modes) |
+| ztest, zpark, zsel | in | impedance check (Modes) |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 ## Blocks
 
 | block | contents | current at tt |
 |---|---|---|
-| krespike_input | 2 x 140 pF Cin, 2 x 1.37 pF Cf1, 2 x 1.37 pF Cf2 (the inn one switched from vref to out at 34 dB), two pseudo-resistor units per input gated from vpr, inn units on a tap at a tenth of out - vref (9 + 1 MOhm rhigh), two recovery units on inp, two PMOS gate-current sinks (2u/20u), four lv transmission gates and a kit inverter | nA |
+| krespike_input | 2 x 140 pF Cin, 2 x 1.37 pF Cf1, 2 x 1.37 pF Cf2 (the inn one switched from vref to out at 34 dB), two pseudo-resistor units per input gated from vpr, inn units on a tap at a tenth of out - vref (9 + 1 MOhm rhigh), two recovery units on inp, two PMOS gate-current sinks (2u/20u), four lv transmission gates and a kit inverter for the gain, two settle gates (inn's through 3.5 MOhm rhigh), Cz of 0.5 pF with its two-way selector and a dummy Cz on the reference input | nA |
 | krespike_ota_core (drawn) | PMOS pair 200u/3u (600 um2 each, 16 fingers) in weak inversion in its own well on the common source, NMOS mirror 8u/40u, 60u/2u tail | 2 uA |
 | krespike_ota | the core, NMOS second stage at the mirror's density, cascoded PMOS source, 7.4 pF Miller capacitor Cc, 7.4 pF Cc2 switched in parallel at 34 dB and parked on vss at 40 dB, four lv transmission gates and a kit inverter | 2 uA |
 | krespike_servo | copy of one input device with copies of the mirror diode and of a sink, 2 pF integrating node, weak-inversion amplifier driving vc; a 1280-unit PMOS diode at vref fed 16 nA, whose gate is vpr | 2 uA |
+| krespike_settle_drive | the settle gates' drives and complements, two kit inverters and a nor2 for inn; one a channel, one for the array's eight sites | |
 | krespike_bias | cascoded PMOS diode for iref, vbpc and vbn branches | 4.2 uA with iref |
 | krespike_midrail | 2 x 600 kOhm rhigh, 1.5 pF tap filter, two-stage follower (NMOS pair at 0.25 uA, PMOS output stage at 4 uA, 25 pF Miller capacitor) | 5.76 uA (over its 3 uA budget, doc/blocks/bias_midrail.md) |
 
@@ -139,9 +142,9 @@ At 34 dB the far plate of Cf2 moves from vref to out, so the feedback capacitanc
 the gain halves. inn sees the same capacitance in both settings, so its pseudo-resistor pole and the
 noise gain do not move, and inp carries a matching Cf2 to vref so that both inputs stay alike for
 CMRR. The feedback factor doubles with the gain step, so Cc2 doubles the Miller capacitance and f_H
-stays where it was. Every switch is a kit lv transmission gate on a driven node (out, vref, vss and the
-plates of Cf2 and Cc2), never on inp or inn, and each block makes its own complement of gain_low with
-the kit's sg13g2_inv_1.
+stays where it was. Every gain switch is a kit lv transmission gate on a driven node (out, vref, vss and
+the plates of Cf2 and Cc2), never on inp or inn, and each block makes its own complement of gain_low
+with the kit's sg13g2_inv_1. The settle gates (Modes) are the only switches on inp and inn.
 
 A gain change conserves the charge on inn. out - vref jumps by about half its DC offset going to
 34 dB and by about the whole offset going back to 40 dB, and only the tap units pull it back, with
@@ -177,7 +180,10 @@ gates, and kit standard cells drive every gate.
    ...                                                  +-- line --> mux_out (probe ADC, 2 pF)
  electrode7 -> [site 7: input, OTA] -- out7 --[gate 7]--+--[reset gate]-- vline (second mid-rail)
  reference (shared by the eight inn-side Cin)
- clk, rst_n, gain_low_req --> krespike_sequencer --> sel[7:0], line_reset, sample, frame, gain_low
+ clk, rst_n, gain_low_req, --> krespike_sequencer --> sel[7:0], line_reset, sample, frame, gain_low,
+ settle_req, ztest_en,                                  settle, settle_inn --> krespike_settle_drive --> all sites
+ ztest_site[2:0]                                        zsel[7:0] --> each site's Cz selector
+ ztest, zpark --> every site's Cz selector
  iref --> bias, mid-rails and servo, shared --> vbp, vbpc, vbn, vref, vc, vpr to all eight sites
 ```
 
@@ -191,6 +197,7 @@ gates, and kit standard cells drive every gate.
 | clk | in | 1.6 MHz logic clock |
 | rst_n | in | asynchronous reset, active low, released on clk |
 | gain_low_req | in | 1 for 34 dB on every site, taken at the next frame start |
+| settle_req, ztest, zpark, ztest_en, ztest_site[2:0] | in | settle and the impedance check (Modes) |
 | vref, iref, vdd, vss | | as for the channel |
 
 A slot is eight clock periods (5 us), so each site is sampled at 25 kS/s and a frame takes 40 us. Every
@@ -259,6 +266,130 @@ injection, supply, bias, vref).
 
 The same bench on the flow's gate netlist of the sequencer (`make array-gates`, outside CI) is recorded
 in doc/array_gates.md.
+
+## Modes
+
+Two modes that recording instruments have are built into every site: settle, which returns the
+channel to recording after a stimulation or movement artefact, and the electrode impedance check, which
+reads each site's electrode in place. Neither needs a switch on the electrode node.
+
+| port (channel) | direction | meaning |
+|---|---|---|
+| settle | in | logic level, 1 closes both settle gates (inp to vref, inn to the tap) |
+| settle_inn | in | logic level, 1 closes the inn gate alone |
+| ztest | in | test tone, 1 kHz and 0.1 V peak about vdd / 2, from the probe's DAC through at most 10 kOhm |
+| zpark | in | quiet level equal to ztest's DC level, never vref or vss |
+| zsel | in | logic level, 1 ties this site's Cz to ztest, 0 to zpark |
+
+| port (array) | direction | meaning |
+|---|---|---|
+| settle_req | in | 1 closes both gates of every site, for whole frames, through two flip-flops |
+| ztest, zpark | in | as for the channel, shared by the eight sites |
+| ztest_en | in | 1 selects the site that ztest_site names, 0 selects none |
+| ztest_site[2:0] | in | site to test, taken when read alike at two successive frame starts |
+
+### Settle
+
+Each site has two kit lv transmission gates (0.5u/0.13u nmos and pmos), one from inp to vref and one
+from inn through 3.5 MOhm of rhigh to the tap, each in parallel with the pseudo-resistor units of its
+node. Both gates put the same diffusion on their input, and each pmos well sits on its gate's far side,
+so the off gates leak alike into inp and inn. The series rhigh keeps the OTA loop stable while the inn
+gate raises the feedback factor below about 11 kHz (doc/failures/settle_phase_margin.md). In the
+array, krespike_settle_drive makes the gates' drives once for the eight sites.
+
+The sequencer holds settle in three cases:
+
+| case | gates closed | held |
+|---|---|---|
+| rst_n low | both | from rst_n low until eight frames (320 us) after its release |
+| gain_low changes at a frame start | inn alone (settle_inn) | eight frames from that frame start |
+| settle_req high | both | every whole frame that follows an edge at which settle_req was seen high |
+
+A gain change never resets inp. The inp part of the offset drifts back through the inp pole (35 to
+114 ms), and resetting it at a gain change would replace a drift of about 10 ms by one of about 88 ms.
+
+Settle returns the channel to recording, not to its DC level. It leaves out at vref plus N times the
+OTA's offset (N = 10 at 40 dB), and out then drifts to its level by the residual-current part of the
+offset, with tau_L and the inp pole. The settle rows therefore measure the time until out is inside
+its offset budget around vref and stays there. A signal present at the release is kept as an offset
+too: Cin holds the electrode's value at that moment, which decays through the inp pole
+(doc/failures/settle_release_tone.md).
+
+Recovery against the output's own offset, with settle and without it, from the settle_recovery bench
+with equal currents out of inp and into inn (`make recovery`, tt, 1.2 V, 37 C, extracted core, outside
+CI):
+
+![recovery against offset](plots/settle_recovery.png)
+
+| setting | current (pA) | out's level 1 s on (mV) | inside budget, settle (ms) | inside budget, none (ms) | to 10 mV, settle (ms) | to 10 mV, none (ms) |
+|---|---|---|---|---|---|---|
+| 40 dB | -6 | +89.3 | 0.179 | 13.0 | 28.1 | 23.4 |
+| 40 dB | -4 | +62.2 | 0.180 | 9.6 | 28.8 | 24.2 |
+| 40 dB | -2 | +31.0 | 0.181 | 7.1 | 34.9 | 27.0 |
+| 40 dB | +0 | -1.2 | 0.181 | 4.9 | 48.5 | 28.5 |
+| 40 dB | +2 | -37.6 | 0.183 | 2.8 | 54.6 | 33.0 |
+| 40 dB | +4 | -78.3 | 0.184 | 0.5 | 67.4 | 35.3 |
+| 40 dB | +6 | -122.7 | 94.086 | 0.1 | 83.1 | 40.4 |
+| 34 dB | -6 | +88.9 | 0.193 | 14.4 | 43.1 | 36.3 |
+| 34 dB | -4 | +61.4 | 0.199 | 6.8 | 38.0 | 38.1 |
+| 34 dB | -2 | +31.0 | 0.206 | 0.6 | 0.3 | 42.3 |
+| 34 dB | +0 | -1.2 | 0.210 | 0.1 | 14.3 | 43.7 |
+| 34 dB | +2 | -37.1 | 0.214 | 0.1 | 29.2 | 49.4 |
+| 34 dB | +4 | -78.7 | 0.219 | 0.1 | 43.2 | 55.0 |
+| 34 dB | +6 | -123.1 | 0.223 | 0.1 | 55.5 | 63.0 |
+
+A 1 ms artefact that returns to zero leaves out beyond its budget for up to 14 ms without settle,
+because the units move charge onto inp and inn while out is on a rail. With settle, out is back inside its
+budget 0.18 to 0.22 ms after the artefact's end at every level from -79 to +89 mV at both settings, and
+at -123 mV at 34 dB. Near the
+budget's edge at 40 dB (out's level at -123 mV, 94 % of the budget), the drift after the release passes
+the level by 13 mV, and out is outside the budget from 34 to 94 ms after the artefact's end. Out comes
+within 10 mV of its level 1 s on only as the residual drift allows, 0.3 to 83 ms with settle and 23 to
+63 ms without, and at 40 dB settle makes that time longer, not shorter, because the drift starts from
+vref plus N Vos rather than from out's level before the artefact.
+
+The off gates add their leakage and its shot noise to the inputs. The noise row at nine points holds
+with them (Results), as do the offset, f_L and CMRR rows over mismatch.
+
+With settle held through an artefact common to every site, each site's inp gate returns about 14 pC
+per 100 mV into vref, 112 pC for eight sites, which the mid-rail follower's 4 uA output stage carries in
+about 28 us per 100 mV. By that estimate the array returns from a common artefact of up to about 1.1 V
+within its 320 us of settle. No array run with a common artefact was made.
+
+### Impedance check
+
+Each site has a cap_cmim Cz of 0.5 pF (18.2 um square) from the electrode node to zdrive, a two-way
+selector of kit lv gates (0.5u/0.13u) that ties zdrive to ztest when zsel is high and to zpark
+otherwise, and a matching dummy Cz from the reference input to zpark. A 1 kHz tone of 0.1 V on ztest
+drives I = omega Cz V, about 0.31 nA, into the chosen electrode, and the channel reads V = I Z_node,
+about 6 mV at out for the 193 kOhm bench site. The sequencer changes zsel only at a frame start, and
+only to a code that it read alike at two successive frame starts, so a change of several bits never
+selects a wrong site.
+
+Z_node is the electrode in parallel with the node's own capacitance C. The reading uses fixed values
+only:
+
+| quantity | value |
+|---|---|
+| Cz | 0.5 pF |
+| gain | 100 (40 dB) |
+| ztest amplitude | 0.1 V peak |
+| C, the node's capacitance | 8.33 pF: lead shunt 2 pF, Cin's bottom plate 2.8 pF, Cz 0.5 pF, Cin in series with 3.1 pF at inp |
+| phase assumed for the electrode | -30 degrees |
+
+|Z_node| = A_out / (100 omega Cz V_z), and the electrode's magnitude is
+
+    1 / |Z| = sqrt(1 / |Z_node|^2 - (omega C cos phi)^2) + omega C sin phi,   phi = -30 degrees
+
+The amplitude alone does not tell a resistive electrode from a capacitive one, so -30 degrees is taken
+halfway in sin(phi) between the two. The correction then errs by at most half of omega C |Z| either way
+(2.6 % at 1 MOhm). The extracted channel holds 8.06, 8.35 and 8.67 pF at the node at ff, tt and ss.
+
+Cz is absolute, so the MIM corners (0.9 and 1.1 of nominal) move the reading by 10 % before any other
+error. By the formula, with each corner's Cz and node capacitance, the reading stays within 15 % from
+20 kOhm to 1.5 MOhm for electrode phases from 0 to -85 degrees. That is an estimate, not a run. A
+one-point calibration with a known 200 kOhm resistive load at the same corner, read in the same run,
+takes the error to under 1 %.
 
 ## Differences from the published design
 
