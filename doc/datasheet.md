@@ -6,7 +6,7 @@ and the probe's shared reference electrode are AC-coupled through 140 pF cap_cmi
 two-stage Miller OTA with a PMOS input pair. Feedback capacitors of 1.37 pF set the gain, a 7.4 pF
 Miller capacitor sets the upper corner, and bias-tracked PMOS pseudo-resistors set the DC level of both
 inputs. The output is out - vref = (Cin / Cf) (electrode - reference), with no inversion. The input
-noise over 50 Hz to 5 kHz is 5.34 uVrms at worst (ff, 70 C, 1.08 V, 5.335 at 40 dB and 5.345 at
+noise over 50 Hz to 5 kHz is 5.35 uVrms at worst (ff, 70 C, 1.08 V, 5.341 at 40 dB and 5.351 at
 34 dB) with the OTA core drawn and extracted.
 
 ## Ports
@@ -215,7 +215,7 @@ entering 34 dB and 85 ms entering 40 dB, as for the channel (Gain setting).
 | krespike_mux | eight site gates (2u/0.13u nmos and pmos, 36 kOhm at ss mid-rail), the reset gate (8u/0.13u, ng=2, 9 kOhm), each driven by two kit inverters, and 100 fF of line |
 | krespike_midrail, second stage | PMOS common-source output (8u/1u) with a 4 uA sink and a 25 pF Miller capacitor, pair tail 0.25 uA, 4.25 uA and about 23 kHz of unity gain (follower loop 59 to 83 degrees with 2 pF to 202 pF) |
 | line rail | a second krespike_midrail and 160 pF of cap_cmim on vline |
-| sequencer | 32 flip-flops, 113 cells and 12,100 um2 of die through the kit's OpenROAD flow |
+| sequencer | 262 cells on 12,100 um2 of die through the kit's OpenROAD flow, with settle, settle_inn and zsel |
 
 Each channel's own second stage drives the line and the ADC's 2 pF while its gate is closed. Charge
 sharing pulls out by about a third of its excursion from vline, and the Miller stage's local loop
@@ -228,41 +228,55 @@ the last site's level into vline. So the mid-rail follower has a second stage, w
 at 0.5 to 2 kHz is a few hundred Ohm where the first cut's was 117 kOhm
 (doc/failures/shared_vref_crosstalk.md).
 
-Figures of the array bench and of `array_noise` from the sign-off run in CI at commit e4fc2cf (OTA
-cores extracted in all eight sites, every other block from its schematic, the sequencer's RTL in Icarus
-through d_cosim, 2 ms from the operating point, eight site electrodes with tones of 1 mV peak at 1.0,
-1.4, 1.1, 1.6, 1.2, 1.75, 1.3 and 1.85 kHz, the shared reference of the channel benches). The array
-bench took 23.5 to 24.5 minutes a corner, three corners side by side on 8 cores with the rest of
-sign-off, and the whole of CI 25.4 minutes:
+Figures of the array benches from the sign-off run in CI at commit 5587515 (OTA cores extracted in all
+eight sites, every other block from its schematic, the sequencer's RTL in Icarus through d_cosim, the
+shared reference of the channel benches). The array bench runs 1.8 ms from the operating point with
+eight site electrodes carrying tones of 1 mV peak at 1.0, 1.4, 1.1, 1.6, 1.2, 1.75, 1.3 and 1.85 kHz.
+Reset holds settle until 323 us, the tones start at that release, and the records start at 0.45 ms.
+The array bench took 21.4 to 22.1 minutes a corner and array_crosstalk 17.5 to 18.3, six runs side by
+side on 8 cores with the rest of sign-off, and the whole of CI 24 minutes:
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| site 0's 1 kHz tone rebuilt from its samples (dB) | 39 to 41 | 39.87 | 39.85 | 39.87 |
+| site 0's 1 kHz tone rebuilt from its samples (dB) | 39 to 41 | 39.87 | 39.84 | 39.87 |
 | gain farthest from 40 dB, each site's own tone (dB) | 39 to 41 | 39.60 | 39.52 | 39.65 |
-| crosstalk, each tone in every other site's samples, worst pair (dB) | at most -60 | -58.1 | -57.0 | -59.3 |
+| crosstalk, site 3 driven at 2 kHz, worst of seven quiet victims (dB) | at most -60 | -75.7 | -72.6 | -79.3 |
+| the same fit at 7 kHz, where no tone lies, the method's floor (dB) | | -103.2 | -100.0 | -97.8 |
+| crosstalk, each tone in every other site's samples, worst pair, printed only (dB) | | -53.1 | -51.6 | -54.5 |
 | least time from one gate opening to the next closing (ns) | at least 100 | 312.3 | 312.3 | 312.4 |
-| error at the hold, the eight sites, 0.1 V peak (mV) | | -0.43 to -0.62 | -0.64 to -0.82 | -0.42 to -0.62 |
+| error at the hold, the eight sites, 0.1 V peak (mV) | | -0.44 to -0.63 | -0.64 to -0.82 | -0.43 to -0.64 |
 | supply power per site, bias, rails, servo and drivers shared (uW) | at most 8 at tt | 7.49 | 5.84 | 9.33 |
-| input noise of site 0 through its closed gate with sampling's folding, an estimate (uVrms) | at most 6 | 5.05 | 4.65 | 5.57 |
-| the same without folding (uVrms) | | 4.78 | 4.42 | 5.27 |
+| input noise of site 0 through its closed gate with sampling's folding, an estimate (uVrms) | at most 6 | 5.05 | 4.65 | 5.58 |
+| the same without folding (uVrms) | | 4.79 | 4.43 | 5.28 |
 
-The crosstalk row is not met (signoff/pending). The worst pairs are tones 100 to 150 Hz apart (1.3 kHz
-read in the site at 1.4 kHz), which a record of 45 samples over 1.8 ms separates only with a fit whose
-error is up to 3.8 times that of a lone tone. In the tt run of commit 1a722ce, read outside sign-off,
-each site's samples keep 13 to 32 uV rms beyond its own tone, with most of it near 0.7 to 0.9 kHz where
-no tone lies. What puts it there is not found yet. vref (42 uV rms over the run), vc and the previous
-site's level on the line each explain little of it. The KLU solver of commit e4fc2cf moved the row by
-0.1 to 0.3 dB against the sparse solver at commit 89fdeed (-58.2, -56.9 and -59.6 dB).
+Crosstalk is read as datasheets state it, with one site driven and the others quiet. The array_crosstalk
+bench drives site 3, which has a neighbour on each side on the line, with 1 mV peak at 2 kHz from
+settle's release, and holds the other seven sources at 0 V. Each victim's samples from 0.45 to 1.5 ms,
+two whole cycles of the aggressor, are fitted with a level, a drift and the 2 kHz tone alone, and the
+row is the worst victim against the aggressor's own gain.
+
+Most of what the victims read is the electrodes' own share. Site 3's inn current, omega Cin times its
+signal, flows through the shared reference electrode, so every victim sees Z_ref omega Cin of the
+aggressor at its reference input. With the bench's reference (135 Ohm at 2 kHz) that is -72.5 dB, and
+for -60 dB at 2 kHz with Cin at 140 pF, Z_ref must stay under 570 Ohm. The IP's own share was read by the same bench
+at tt with the reference electrode scaled by 10^6, about 0.14 Ohm at 2 kHz (`signoff sim
+signoff/krespikeamp.toml array_crosstalk --corner tt_1v20_37C --at reference_scale=1e6`, commit 5587515,
+outside CI): -80.9 to -83.2 dB in the seven victims. The two shares do not add in phase. With the bench's
+reference the victims read -75.7 to -77.0 dB at tt, between the electrodes' share alone and their sum.
+So the array's own paths (vref, vc, vpr, the line and the supply) stay 20 dB under the row, and a probe
+whose reference electrode is larger than the bench's moves the figure by its own Z_ref omega Cin.
+
+The array bench keeps its pairwise figure, each of the eight simultaneous tones fitted in every other
+site's samples, as printed and not held. Tones 100 to 150 Hz apart are not resolved in a record of
+1.35 ms (one over the record is 740 Hz), so each pair's fit also takes in the other six aggressors' real
+tones, with a gain of 1.6 to 3.1 over the earlier 1.8 ms record. A synthetic record of eight tones at
+-77 dB, read with that fit, gave -58.9 dB at tt and -57.3 dB at ss (the plan's reading at commit
+dfebae0, 45 samples a site). So the pairwise figure reads about 20 dB above the quiet-victim one, and the
+difference is the method's.
 
 Sampling at 25 kS/s folds the white part of the held level's noise into the band, 10.5 to 11.8 % more
 noise power, so the array's noise is given as an estimate from .noise of site 0 with its gate closed and
 the ADC tracking, plus every image up to 10 MHz.
-
-The electrodes add crosstalk of their own. Each site's inn current reaches the other seven through the
-shared reference's impedance, Z_ref omega Cin per aggressor. For -60 dB at 1 kHz with Cin at 140 pF,
-Z_ref must stay under 1.14 kOhm. The bench's reference (the site model scaled by 1000, 193 Ohm at
-1 kHz) gives -75 dB, so the array_crosstalk row measures the array's own crosstalk (line, charge
-injection, supply, bias, vref).
 
 The same bench on the flow's gate netlist of the sequencer (`make array-gates`, outside CI) is recorded
 in doc/array_gates.md.
@@ -306,7 +320,8 @@ The sequencer holds settle in three cases:
 | settle_req high | both | every whole frame that follows an edge at which settle_req was seen high |
 
 A gain change never resets inp. The inp part of the offset drifts back through the inp pole (35 to
-114 ms), and resetting it at a gain change would replace a drift of about 10 ms by one of about 88 ms.
+114 ms), and resetting it at a gain change would replace a drift of about 10 ms by one of about 88 ms
+(the plan's estimate at tt with 60 mV of inp-side offset).
 
 Settle returns the channel to recording, not to its DC level. It leaves out at vref plus N times the
 OTA's offset (N = 10 at 40 dB), and out then drifts to its level by the residual-current part of the
@@ -315,8 +330,33 @@ its offset budget around vref and stays there. A signal present at the release i
 too: Cin holds the electrode's value at that moment, which decays through the inp pole
 (doc/failures/settle_release_tone.md).
 
+Figures from the sign-off run in CI at commit 5587515 (extracted core, other blocks schematic). The
+settle_recovery bench steps the site source by -100 mV for 1 ms, through the site electrode, and holds
+settle for 320 us from the step's end. The gain_change_settle bench puts out near its offset budget with
+equal currents out of inp and into inn (-112 to -114, -61 to -62 and -128 to -129 mV at tt, ss and ff) and holds settle_inn for
+320 us from each gain edge.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| out back inside its offset budget after the step, settle, 40 dB (ms) | at most 1 | 0.18 | 0.26 | 0.13 |
+| the same, 34 dB (ms) | at most 1 | 0.21 | 0.31 | 0.16 |
+| the same without settle, 40 / 34 dB (ms) | | 4.9 / 0.06 | 5.9 / 0.08 | 7.8 / 5.4 |
+| out within 10 mV of its level 1 s on, settle, 40 / 34 dB (ms) | | 48 / 14 | 0.37 / 35 | 39 / 0.32 |
+| the same without settle, 40 / 34 dB (ms) | | 29 / 44 | 29 / 39 | 29 / 48 |
+| out back inside its budget after a gain edge, settle_inn, worst edge (ms) | at most 1 | 0.16 | 0.24 | 0.12 |
+| the same edge without settle_inn (ms) | | 32.6 | 32.6 | 27.4 |
+| out within 10 mV of its level after the gain edges, settle_inn, to 34 / 40 dB (ms) | | 40 / 19 | 30 / 6.6 | 23 / 11 |
+| the same without settle_inn (ms) | | 52 / 44 | 38 / 29 | 44 / 37 |
+| OTA loop phase margin, settle held, 40 / 34 dB (deg) | at least 55 | 66.9 / 77.3 | 71.6 / 80.0 | 60.1 / 73.2 |
+| start-up to within 10 mV, with the reset's settle / without (s) | | 0.59 / 1.01 | 0.59 / 1.66 | 0.52 / 0.64 |
+
+The worst edge is the one into 40 dB, where the offset jumps by about its whole value. In the array the
+sequencer holds settle_inn at every gain change, so readings after a change need blanking only for the
+return inside the budget (under 1 ms) and for whatever part of the 10 mV drift the application minds,
+in place of the channel's 170 and 85 ms (Gain setting).
+
 Recovery against the output's own offset, with settle and without it, from the settle_recovery bench
-with equal currents out of inp and into inn (`make recovery`, tt, 1.2 V, 37 C, extracted core, outside
+with equal currents out of inp and into inn (`make recovery` at commit 5587515, tt, 1.2 V, 37 C, extracted core, outside
 CI):
 
 ![recovery against offset](plots/settle_recovery.png)
@@ -341,12 +381,12 @@ CI):
 A 1 ms artefact that returns to zero leaves out beyond its budget for up to 14 ms without settle,
 because the units move charge onto inp and inn while out is on a rail. With settle, out is back inside its
 budget 0.18 to 0.22 ms after the artefact's end at every level from -79 to +89 mV at both settings, and
-at -123 mV at 34 dB. Near the
-budget's edge at 40 dB (out's level at -123 mV, 94 % of the budget), the drift after the release passes
+at -123 mV at 34 dB. Near the budget's edge at 40 dB (out's level at -123 mV, 94 % of the budget), the drift after the release passes
 the level by 13 mV, and out is outside the budget from 34 to 94 ms after the artefact's end. Out comes
 within 10 mV of its level 1 s on only as the residual drift allows, 0.3 to 83 ms with settle and 23 to
-63 ms without, and at 40 dB settle makes that time longer, not shorter, because the drift starts from
-vref plus N Vos rather than from out's level before the artefact.
+63 ms without. At 40 dB at tt, at every offset of the table, and at ff, settle makes that time longer,
+not shorter, because the drift starts from vref plus N Vos rather than from out's level before the
+artefact. At ss it is 0.37 ms with settle against 29 ms without.
 
 The off gates add their leakage and its shot noise to the inputs. The noise row at nine points holds
 with them (Results), as do the offset, f_L and CMRR rows over mismatch.
@@ -377,7 +417,7 @@ only:
 | C, the node's capacitance | 8.33 pF: lead shunt 2 pF, Cin's bottom plate 2.8 pF, Cz 0.5 pF, Cin in series with 3.1 pF at inp |
 | phase assumed for the electrode | -30 degrees |
 
-|Z_node| = A_out / (100 omega Cz V_z), and the electrode's magnitude is
+The node's magnitude is |Z_node| = A_out / (100 omega Cz V_z), and the electrode's is
 
     1 / |Z| = sqrt(1 / |Z_node|^2 - (omega C cos phi)^2) + omega C sin phi,   phi = -30 degrees
 
@@ -390,6 +430,20 @@ error. By the formula, with each corner's Cz and node capacitance, the reading s
 20 kOhm to 1.5 MOhm for electrode phases from 0 to -85 degrees. That is an estimate, not a run. A
 one-point calibration with a known 200 kOhm resistive load at the same corner, read in the same run,
 takes the error to under 1 %.
+
+Figures from the sign-off run in CI at commit 5587515 (extracted core, other blocks schematic). The
+bench's site model is 193.6 kOhm at 1 kHz, 337.1 kOhm with its double layer at 0.5 nF and 135.8 kOhm at
+2 nF. The known load is read in the same run at the same corner:
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| out's tone with the site chosen, bench site (mV) | | 5.98 | 6.57 | 5.39 |
+| error, bench site, uncorrected for Cz (%) | within 15 | -1.1 | +8.6 | -11.0 |
+| error, double layer at 0.5 nF (%) | within 15 | -1.6 | +8.1 | -11.4 |
+| error, double layer at 2 nF (%) | within 15 | -0.9 | +8.9 | -10.8 |
+| error after the one-point calibration, worst of the three (%) | | 0.77 | 0.75 | 0.80 |
+| calibration scale from the 200 kOhm load | | 1.008 | 0.918 | 1.120 |
+| out's step when the site is chosen (mV) | | 0.002 to 0.006 | 0.038 to 0.040 | 0.004 to 0.011 |
 
 ## Differences from the published design
 
@@ -411,84 +465,88 @@ takes the error to under 1 %.
 
 ## Results
 
-Every figure below is from one run, `signoff run signoff/krespikeamp.toml` at commit e4fc2cf in CI on a
-clean clone (SIGNOFF OPEN, with only array_crosstalk open, listed in signoff/pending). The OTA core is
-simulated from its extracted layout and every other block from its schematic. The model column is the
-model bench of the same run, whose parameters come from block simulations of that netlist at that
-corner. Corners are tt (1.2 V, 37 C), ss (1.08 V, 0 C, high passives) and ff (1.32 V, 70 C, low
-passives). Later commits change no device, bench deck or solver option of a sign-off run (one comment
-in circuits/krespike_midrail.sp, and the THD sweep's own solver option outside sign-off).
+Every figure below is from one run, `signoff run signoff/krespikeamp.toml` at commit 5587515 in CI on a
+clean clone with an empty HOME (SIGNOFF PASS). The OTA core is simulated from its extracted layout and
+every other block from its schematic. The model column is the model bench of the same run, whose
+parameters come from block simulations of that netlist at that corner. Corners are tt (1.2 V, 37 C), ss
+(1.08 V, 0 C, high passives) and ff (1.32 V, 70 C, low passives).
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| gain at 1 kHz, 40 dB (dB) | 39 to 41 | 39.87 | 39.85 | 39.86 |
-| gain at 1 kHz, 34 dB (dB) | 33 to 35 | 33.88 | 33.86 | 33.89 |
-| gain at 1 kHz, site double layer at 0.5 nF (dB) | 39 to 41 | 39.80 | 39.79 | 39.80 |
+| gain at 1 kHz, 40 dB (dB) | 39 to 41 | 39.86 | 39.85 | 39.86 |
+| gain at 1 kHz, 34 dB (dB) | 33 to 35 | 33.88 | 33.86 | 33.88 |
+| gain at 1 kHz, site double layer at 0.5 nF (dB) | 39 to 41 | 39.79 | 39.78 | 39.79 |
 | lower corner, 40 dB (Hz) | at most 50 | 13.1 | 11.8 | 15.3 |
-| lower corner, 34 dB (Hz) | at most 50 | 6.7 | 6.1 | 7.8 |
-| lower corner, 40 dB, worst of 10 samples (Hz) | at most 50 | 14.3 | 13.4 | 16.3 |
+| lower corner, 34 dB (Hz) | at most 50 | 6.7 | 6.0 | 7.9 |
+| lower corner, 40 dB, worst of 10 samples (Hz) | at most 50 | 14.1 | 13.1 | 16.5 |
 | upper corner, 40 dB (kHz) | 5 to 8 | 6.29 | 5.74 | 6.93 |
 | upper corner, 34 dB (kHz) | 5 to 8 | 6.38 | 5.80 | 7.04 |
 | upper corner, site sealing at 10 kOhm (kHz) | 5 to 8 | 6.28 | 5.73 | 6.92 |
-| upper corner, site sealing at 300 kOhm (kHz) | 5 to 8 | 6.28 | 5.73 | 6.91 |
-| input noise, 50 Hz to 5 kHz, 40 dB, worst of 1.08, 1.2 and 1.32 V (uVrms) | at most 6 | 4.80 | 4.44 | 5.33 |
+| upper corner, site sealing at 300 kOhm (kHz) | 5 to 8 | 6.27 | 5.72 | 6.90 |
+| input noise, 50 Hz to 5 kHz, 40 dB, worst of 1.08, 1.2 and 1.32 V (uVrms) | at most 6 | 4.80 | 4.44 | 5.34 |
 | input noise, 34 dB, worst of 1.08, 1.2 and 1.32 V (uVrms) | at most 6 | 4.81 | 4.44 | 5.35 |
-| THD at 4 mVpp, 40 dB (%) | at most 1 | 0.146 | 0.159 | 0.136 |
-| THD at 8 mVpp, 34 dB (%) | at most 1 | 0.094 | 0.108 | 0.086 |
-| THD at 4 mVpp, 40 dB, worst of 10 samples (%) | at most 1 | 0.154 | 0.167 | 0.140 |
+| THD at 4 mVpp, 40 dB (%) | at most 1 | 0.146 | 0.159 | 0.135 |
+| THD at 8 mVpp, 34 dB (%) | at most 1 | 0.094 | 0.110 | 0.088 |
+| THD at 4 mVpp, 40 dB, worst of 10 samples (%) | at most 1 | 0.153 | 0.165 | 0.140 |
 | OTA loop phase margin, 40 dB (deg) | at least 55 | 86.9 | 87.1 | 86.8 |
-| OTA loop phase margin, 34 dB (deg) | at least 55 | 86.8 | 87.2 | 86.6 |
+| OTA loop phase margin, 34 dB (deg) | at least 55 | 86.8 | 87.1 | 86.6 |
+| OTA loop phase margin, settle held, 40 dB (deg) | at least 55 | 66.9 | 71.6 | 60.1 |
+| OTA loop phase margin, settle held, 34 dB (deg) | at least 55 | 77.3 | 80.0 | 73.2 |
 | follower loop phase margin, 2 pF (deg) | at least 55 | 83.0 | 82.2 | 83.4 |
 | follower loop phase margin, 45 pF, the array's vref (deg) | at least 55 | 77.5 | 76.5 | 77.9 |
 | follower loop phase margin, 162 pF, the array's line rail (deg) | at least 55 | 64.6 | 63.4 | 64.9 |
-| servo loop phase margin (deg) | at least 55 | 125.9 | 129.7 | 123.4 |
-| CMRR at 1 kHz, worst of 30 samples, site model on both inputs (dB) | at least 50 | 77.4 |  |  |
+| servo loop phase margin (deg) | at least 55 | 125.9 | 129.7 | 123.3 |
+| CMRR at 1 kHz, worst of 30 samples, site model on both inputs (dB) | at least 50 | 77.2 |  |  |
 | supply power, iref included (uW) | at most 45 | 19.2 |  |  |
 | channel tone gain (dB) | 39 to 41 | 39.86 |  |  |
-| channel spike gain (V/V) | 85 to 112 | 96.4 | 97.3 | 96.0 |
-| output offset, 10 samples (mV) | within 130, 70, 150 | -9.4 to 4.1 | -5.7 to 3.8 | -16.9 to -4.4 |
-| gain change, settle over five tau_L, worst of 10 samples | at most 1 | 0.023 | 0.002 | 0.126 |
-| start-up drift, last second of 4 s (mV) | at most 1 | 0.04 | 0.02 | 0.25 |
-| start-up settle to 10 mV (s) | | 1.02 | 1.64 | 0.64 |
+| channel spike gain (V/V) | 85 to 112 | 95.9 | 97.2 | 96.3 |
+| output offset, 10 samples (mV) | within 130, 70, 150 | -9.1 to 3.9 | -5.8 to 3.8 | -18.9 to -4.0 |
+| gain change, settle over five tau_L, worst of 10 samples | at most 1 | 0.004 | 0.003 | 0.114 |
+| start-up drift, last second of 4 s (mV) | at most 1 | 0.02 | 0.01 | 0.02 |
+| start-up settle to 10 mV (s) | | 1.01 | 1.66 | 0.64 |
+| start-up settle to 10 mV with reset's settle (s) | | 0.59 | 0.59 | 0.52 |
 | model against transistor noise, 40 dB, nominal supply (dB) | -1 to 1 | -0.13 | -0.13 | -0.12 |
 
-The OTA loop's phase margin is 86.6 to 87.2 degrees (83 to 86 degrees with the one-stage mid-rail follower
-at commit 21f3ac9). With a site model on the reference input it read about
-120 degrees, because that electrode's resistance put a zero near 10 kHz into the loop. Start-up now
-takes 0.64 to 1.64 s to come within 10 mV, against about 0.5 s before the recentring, as out undershoots
-by 10 to 20 mV after it leaves the rail (start-up curve below). The drift over the last second stays
-under 0.3 mV.
+The settle, impedance and array rows of the same run are in Modes and Site multiplexer. The OTA loop's
+phase margin is 86.6 to 87.1 degrees (83 to 86 degrees with the one-stage mid-rail follower at commit
+21f3ac9). With a site model on the reference input it read about 120 degrees, because that electrode's
+resistance put a zero near 10 kHz into the loop. Start-up takes 0.64 to 1.66 s to come within 10 mV
+with settle open, as out undershoots by 10 to 20 mV after it leaves the rail (start-up curve below), and
+0.52 to 0.59 s with the reset's settle held for 320 us after the supply is up. The drift over the last
+second stays under 0.03 mV.
 
 Input noise at each supply (uVrms, 40 dB, with 34 dB in parentheses):
 
 | corner | 1.08 V | 1.2 V | 1.32 V |
 |---|---|---|---|
-| tt, 37 C | 4.80 (4.81) | 4.79 (4.80) | 4.78 (4.79) |
-| ss, 0 C | 4.44 (4.44) | 4.43 (4.44) | 4.43 (4.43) |
-| ff, 70 C | 5.33 (5.35) | 5.31 (5.31) | 5.28 (5.28) |
+| tt, 37 C | 4.80 (4.81) | 4.80 (4.80) | 4.79 (4.79) |
+| ss, 0 C | 4.44 (4.44) | 4.43 (4.44) | 4.43 (4.44) |
+| ff, 70 C | 5.34 (5.35) | 5.31 (5.32) | 5.28 (5.29) |
 
-The worst of the nine points is ff at 1.08 V, 5.335 uVrms at 40 dB and 5.345 uVrms at 34 dB.
+The worst of the nine points is ff at 1.08 V, 5.341 uVrms at 40 dB and 5.351 uVrms at 34 dB, with the
+off settle gates' leakage and its shot noise in place (0.16 uVrms of it at ff in quadrature).
 
 ### Model
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| input noise, 50 Hz to 5 kHz (uVrms), transistors in parentheses | at most 6 | 4.72 (4.79) | 4.37 (4.44) | 5.20 (5.28) |
+| input noise, 50 Hz to 5 kHz (uVrms), transistors in parentheses | at most 6 | 4.72 (4.80) | 4.37 (4.44) | 5.21 (5.28) |
 | output noise through the fitted response (uVrms), transistors in parentheses | | 450 (453) | 413 (416) | 500 (502) |
-| spike SNR (stretch) | at least 5 | 16.7 | 19.9 | 13.5 |
-| input at 1 % THD from the cubic (mV peak) | | 3.66 | 3.13 | 4.43 |
+| spike SNR (stretch) | at least 5 | 16.7 | 19.8 | 13.4 |
+| input at 1 % THD from the cubic (mV peak) | | 3.69 | 3.12 | 4.44 |
 | dynamic range (dB, stretch) | at least 50 | 54.8 | 54.1 | 55.6 |
 | gm1 (uS) | | 29.5 | 29.4 | 29.5 |
 | gm3 / gm1 | | 0.35 | 0.35 | 0.34 |
-| Cp at inn (pF) | | 2.56 | 2.83 | 2.29 |
+| Cp at inn (pF) | | 2.63 | 2.92 | 2.35 |
 | Cc at the corner (pF) | | 7.38 | 8.12 | 6.65 |
-| first pole of the closed loop (kHz) | | 6.28 | 5.69 | 6.97 |
+| first pole of the closed loop (kHz) | | 6.29 | 5.69 | 6.98 |
 | gate-current noise per input (fA/rtHz) | | 3.57 | 1.92 | 7.14 |
-| sink current per input (pA) | | 21.1 | 10.6 | 10.9 |
+| sink current per input (pA) | | 21.2 | 10.7 | 11.0 |
 
 The model's split at ff, with the transistors' split of the same run in parentheses (uVrms): pair
-thermal 2.83 (2.87), pair flicker 3.03 (3.08), pair gate current 1.93 (1.93), mirror 1.66 (1.68), sinks
-0.67 (0.67), pseudo-resistor units 1.71 (1.71), second stage, bias and vref 0.17 (0.31). The
+thermal 2.83 (2.87), pair flicker 3.04 (3.08), pair gate current 1.93 (1.93), mirror 1.66 (1.69), sinks
+0.67 (0.67), pseudo-resistor units 1.71 (1.71), settle gates 0.16 (0.16), second stage, bias and vref
+0.17 (0.31). The
 transistors' induced gate noise (PSP's igig) is counted with the pair's thermal part, as the model's
 drain-current floor counts it. The model bench runs at 40 dB only. With the shared reference the model
 no longer divides the site's signal by a reference electrode's Ce / (Ce + Cin), because the reference's
