@@ -262,7 +262,8 @@ for -60 dB at 2 kHz with Cin at 140 pF, Z_ref must stay under 570 Ohm. The IP's 
 at tt with the reference electrode scaled by 10^6, about 0.14 Ohm at 2 kHz (`signoff sim
 signoff/krespikeamp.toml array_crosstalk --corner tt_1v20_37C --at reference_scale=1e6`, commit 5587515,
 outside CI): -80.9 to -83.2 dB in the seven victims. The two shares do not add in phase. With the bench's
-reference the victims read -75.7 to -77.0 dB at tt, between the electrodes' share alone and their sum.
+reference the victims read -75.7 to -77.0 dB at tt, under the electrodes' share alone, so the IP's part
+partly cancels it there.
 So the array's own paths (vref, vc, vpr, the line and the supply) stay 20 dB under the row, and a probe
 whose reference electrode is larger than the bench's moves the figure by its own Z_ref omega Cin.
 
