@@ -6,23 +6,27 @@ TEMP_FLAG := $(if $(TEMP),--temp $(TEMP))
 IREF_FLAG := $(if $(IREF),--iref-scale $(IREF))
 GAIN_FLAG := $(if $(GAIN_LOW),--gain-low $(GAIN_LOW))
 GDS := build/layout/krespike_ota_core.gds
+STAGE_GDS := build/layout/krespike_ota_stage2.gds
 COSIM := build/cosim/krespike_sequencer.vvp
 PACKAGES := build/requirements.stamp
-DRAW := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/krespike_ota_core.py
+DRAW := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
 .PHONY: all cosim timing array-gates channel noise model sequencer flow thd-sweep bench crossings electrodes plots recovery devices sizing area test signoff layout pex rules clean
 
 all: test
 
-# Every target that simulates the drawn core builds its layout first, and every Python step installs
+# Every target that simulates a drawn leaf builds its layout first, and every Python step installs
 # the packages of requirements.txt once.
 $(PACKAGES): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	mkdir -p build
 	touch $@
 
-$(GDS): layout/krespike_ota_core.py
-	$(DRAW)
+$(GDS): layout/krespike_ota_core.py layout/drawing.py
+	$(DRAW) layout/krespike_ota_core.py
+
+$(STAGE_GDS): layout/krespike_ota_stage2.py layout/drawing.py
+	$(DRAW) layout/krespike_ota_stage2.py
 
 # The sequencer's RTL for the array bench's d_cosim
 $(COSIM): rtl/krespike_sequencer.sv benches/krespike_sequencer_cosim.sv
@@ -35,7 +39,7 @@ cosim: $(COSIM)
 timing: $(PACKAGES)
 	$(PYTHON) -m krespike.timing
 
-channel: $(GDS) $(PACKAGES)
+channel: $(GDS) $(STAGE_GDS) $(PACKAGES)
 	signoff sim signoff/krespikeamp.toml channel --corner tt_1v20_37C
 
 noise: $(PACKAGES)
@@ -97,17 +101,20 @@ array-gates: $(GDS) $(PACKAGES)
 test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-# Always redrawn, because the layout fault patches the script in a copy whose GDS may look newer
+# Always redrawn, because a layout fault patches a script in a copy whose GDS may look newer
 layout:
-	$(DRAW)
+	$(DRAW) layout/krespike_ota_core.py
+	$(DRAW) layout/krespike_ota_stage2.py
 
-pex: $(GDS)
+pex: $(GDS) $(STAGE_GDS)
 	signoff extract signoff/krespike_ota_core.toml
+	signoff extract signoff/krespike_ota_stage2.toml
 
-rules: $(GDS) $(PACKAGES)
+rules: $(GDS) $(STAGE_GDS) $(PACKAGES)
 	$(PYTHON) -m krespike.layout_rules $(GDS)
+	$(PYTHON) -m krespike.layout_rules $(STAGE_GDS)
 
-signoff: $(GDS) $(COSIM) $(PACKAGES)
+signoff: $(GDS) $(STAGE_GDS) $(COSIM) $(PACKAGES)
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

@@ -2,6 +2,7 @@ krespikeamp ac response, site source to output
 .include circuits/krespike_input.sp
 .include circuits/krespike_settle_drive.sp
 .include circuits/krespike_ota_core.sp
+.include circuits/krespike_ota_stage2.sp
 .include circuits/krespike_ota.sp
 .include circuits/krespike_servo.sp
 .include circuits/krespike_bias.sp

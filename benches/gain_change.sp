@@ -2,6 +2,7 @@ krespikeamp gain change, 40 dB to 34 dB and back
 .include circuits/krespike_input.sp
 .include circuits/krespike_settle_drive.sp
 .include circuits/krespike_ota_core.sp
+.include circuits/krespike_ota_stage2.sp
 .include circuits/krespike_ota.sp
 .include circuits/krespike_servo.sp
 .include circuits/krespike_bias.sp

@@ -2,6 +2,7 @@ krespikeamp OTA loop gain, broken at the gate of the inverting input
 .include circuits/krespike_input.sp
 .include circuits/krespike_settle_drive.sp
 .include circuits/krespike_ota_core.sp
+.include circuits/krespike_ota_stage2.sp
 .include circuits/krespike_ota.sp
 .include circuits/krespike_servo.sp
 .include circuits/krespike_bias.sp

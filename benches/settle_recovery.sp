@@ -2,6 +2,7 @@ krespikeamp artefact recovery, a 100 mV site step followed by settle
 .include circuits/krespike_input.sp
 .include circuits/krespike_settle_drive.sp
 .include circuits/krespike_ota_core.sp
+.include circuits/krespike_ota_stage2.sp
 .include circuits/krespike_ota.sp
 .include circuits/krespike_servo.sp
 .include circuits/krespike_bias.sp

@@ -2,6 +2,7 @@ krespikeamp distortion at 0.4 Vpp output and 1 kHz
 .include circuits/krespike_input.sp
 .include circuits/krespike_settle_drive.sp
 .include circuits/krespike_ota_core.sp
+.include circuits/krespike_ota_stage2.sp
 .include circuits/krespike_ota.sp
 .include circuits/krespike_servo.sp
 .include circuits/krespike_bias.sp

@@ -8,12 +8,23 @@ import zlib
 import klayout.lay as lay
 
 LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-SHOWN = {"Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "NWell", "pSD"}
+SHOWN = {"Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Metal3", "NWell", "pSD"}
+OUTLINED = {"MIM", "TopMetal1"}   # capacitors over the devices, drawn hollow
+HOLLOW = 1                        # index of KLayout's hollow stipple
 
 
 def text_chunk(keyword, text):
     data = keyword.encode("latin-1") + b"\0" + text.encode("latin-1")
     return struct.pack(">I", len(data)) + b"tEXt" + data + struct.pack(">I", zlib.crc32(b"tEXt" + data))
+
+
+def choose_layers(view):
+    """Show the drawing layers of SHOWN, and those of OUTLINED as outlines."""
+    for node in view.each_layer():
+        layer = node.name.split(".")[0]
+        node.visible = layer in SHOWN | OUTLINED and node.name.endswith(".drawing")
+        if layer in OUTLINED:
+            node.dither_pattern = HOLLOW
 
 
 def main(argv=None):
@@ -30,8 +41,7 @@ def main(argv=None):
     view.set_config("grid-visible", "false")
     view.load_layout(args.gds)
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], LAYER_PROPERTIES))
-    for node in view.each_layer():
-        node.visible = node.name.split(".")[0] in SHOWN and node.name.endswith(".drawing")
+    choose_layers(view)
     view.max_hier()
     box = view.cellview(0).layout().top_cell().dbbox()
     height = int(args.width * box.height() / box.width())

@@ -21,7 +21,8 @@ from krespike.measure import MeasureError
 from krespike.rawfile import RawFileError, read_raw
 
 ROOT = spice.ROOT
-CELLS = ("krespike_input", "krespike_ota_core", "krespike_servo", "krespike_bias", "krespike_midrail")
+CELLS = ("krespike_input", "krespike_ota_core", "krespike_ota_stage2", "krespike_servo", "krespike_bias",
+         "krespike_midrail")
 SWITCH_GATES = ("settle", "settle_n", "settle_inn", "settle_inn_n")     # gate nets of krespike_input's settle gates
 COMPOSITES = ("circuits/krespike_ota.sp", "circuits/krespike_settle_drive.sp", "circuits/krespike_channel.sp")
 WORKERS = 2
@@ -52,7 +53,7 @@ CHANNEL_NODES = {
     "cs": "xbench.xchannel.xota.xcore.cs",
     "d1": "xbench.xchannel.xota.d1",
     "d2": "xbench.xchannel.xota.xcore.d2",
-    "src7": "xbench.xchannel.xota.src7",
+    "src7": "xbench.xchannel.xota.xstage2.src7",
     "vbp": "xbench.xchannel.vbp",
     "vbpc": "xbench.xchannel.vbpc",
     "vdd": "vdd",
@@ -121,6 +122,17 @@ def area(chosen):
         except (KeyError, argparse.ArgumentTypeError) as error:
             raise ModelBenchError(f"device {words[0]} has no plain w and l ({error})") from error
     return total
+
+
+def stage_devices(path):
+    """Device lines of krespike_ota_stage2 in its schematic."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelBenchError(f"{path}: missing")
+    stage = subcircuits(path.read_text(), path).get("krespike_ota_stage2")
+    if stage is None:
+        raise ModelBenchError(f"{path}: no subcircuit krespike_ota_stage2")
+    return stage
 
 
 # SETTING
@@ -393,24 +405,20 @@ def device_groups(setting):
     for cell in ("krespike_ota_core", "krespike_input"):
         if cell not in cells:
             raise ModelBenchError(f"{setting.netlist}: no subcircuit {cell}")
-    ota_path = ROOT / "circuits" / "krespike_ota.sp"
-    if not ota_path.is_file():
-        raise ModelBenchError(f"{ota_path}: missing")
-    ota = subcircuits(ota_path.read_text(), ota_path).get("krespike_ota")
-    if ota is None:
-        raise ModelBenchError(f"{ota_path}: no subcircuit krespike_ota")
+    stage_path = ROOT / "circuits" / "krespike_ota_stage2.sp"
+    stage = stage_devices(stage_path)
 
     core = mos_lines(cells["krespike_ota_core"])
     inputs = mos_lines(cells["krespike_input"])
-    second = mos_lines(ota)
+    second = mos_lines(stage)
     source = setting.netlist
     groups = {
         "pair_p": pick(core, source, "input device at inp", kind="pmos", gate="inp"),
         "pair_n": pick(core, source, "input device at inn", kind="pmos", gate="inn"),
         "load_1": pick(core, source, "mirror device at d1", kind="nmos", gate="d2", drain="d1"),
         "load_2": pick(core, source, "mirror diode", kind="nmos", gate="d2", drain="d2"),
-        "stage_6": pick(second, ota_path, "second-stage device", kind="nmos", drain="out"),
-        "stage_7": pick(second, ota_path, "second-stage source", kind="pmos", drain="src7"),
+        "stage_6": pick(second, stage_path, "second-stage device", kind="nmos", drain="out"),
+        "stage_7": pick(second, stage_path, "second-stage source", kind="pmos", drain="src7"),
     }
 
     # Every device with a terminal on an input node, each on its own: sinks, units, recovery units and the
@@ -550,17 +558,12 @@ def run_devices(setting, bias, response):
 
 # MILLER CAPACITOR
 
-def compensation_size(path=ROOT / "circuits" / "krespike_ota.sp"):
-    """w and l of XCc in krespike_ota, as written in the netlist."""
+def compensation_size(path=ROOT / "circuits" / "krespike_ota_stage2.sp"):
+    """w and l of XCc in krespike_ota_stage2, as written in the netlist."""
     path = Path(path)
-    if not path.is_file():
-        raise ModelBenchError(f"{path}: missing")
-    ota = subcircuits(path.read_text(), path).get("krespike_ota")
-    if ota is None:
-        raise ModelBenchError(f"{path}: no subcircuit krespike_ota")
-    found = [words for words in ota if words[0].lower() == "xcc"]
+    found = [words for words in stage_devices(path) if words[0].lower() == "xcc"]
     if len(found) != 1:
-        raise ModelBenchError(f"{path}: {len(found)} instances XCc in krespike_ota, not one")
+        raise ModelBenchError(f"{path}: {len(found)} instances XCc in krespike_ota_stage2, not one")
     words = found[0]
     if not any(word.lower() == "cap_cmim" for word in words[1:]):
         raise ModelBenchError(f"{path}: XCc is not a cap_cmim")

@@ -97,14 +97,24 @@ def test_amplifier_corner_is_gm_beta_over_two_pi_cc():
 
 def test_miller_capacitor_size_is_read_from_the_ota(tmp_path):
     assert modelbench.compensation_size() == ("70.1u", "70.1u")
-    ota = tmp_path / "krespike_ota.sp"
-    ota.write_text(".subckt krespike_ota inp inn out vbp vbpc gain_low vdd vss\n"
-                   "XM6 out d1 vss vss sg13_lv_nmos w=16u l=40u ng=16\n"
-                   "XCc2 d1 ccplate cap_cmim w=70.1u l=70.1u\n.ends krespike_ota\n")
-    with pytest.raises(modelbench.ModelBenchError, match="krespike_ota.sp: 0 instances XCc"):
-        modelbench.compensation_size(ota)
+    stage = tmp_path / "krespike_ota_stage2.sp"
+    stage.write_text(".subckt krespike_ota_stage2 d1 out vbp vbpc gain_low vdd vss\n"
+                     "XM6 out d1 vss vss sg13_lv_nmos w=16u l=40u ng=16\n"
+                     "XCc2 d1 ccplate cap_cmim w=70.1u l=70.1u\n.ends krespike_ota_stage2\n")
+    with pytest.raises(modelbench.ModelBenchError, match="krespike_ota_stage2.sp: 0 instances XCc"):
+        modelbench.compensation_size(stage)
     with pytest.raises(modelbench.ModelBenchError, match="none.sp: missing"):
         modelbench.compensation_size(tmp_path / "none.sp")
+
+
+def test_second_stage_devices_come_from_the_stage_schematic(tmp_path):
+    second = modelbench.mos_lines(modelbench.stage_devices(modelbench.ROOT / "circuits" / "krespike_ota_stage2.sp"))
+    assert [words[0] for words, *_ in modelbench.pick(second, "stage", "M6", kind="nmos", drain="out")] == ["XM6"]
+    assert [words[0] for words, *_ in modelbench.pick(second, "stage", "M7", kind="pmos", drain="src7")] == ["XM7"]
+    ota = tmp_path / "krespike_ota.sp"
+    ota.write_text(".subckt krespike_ota inp inn out vbp vbpc gain_low vdd vss\n.ends krespike_ota\n")
+    with pytest.raises(modelbench.ModelBenchError, match="krespike_ota.sp: no subcircuit krespike_ota_stage2"):
+        modelbench.stage_devices(ota)
 
 
 INPUT = """* krespike_input

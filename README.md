@@ -16,8 +16,9 @@ Neural Probe (Section II.2). Its main figure is 6 uVrms input-referred noise fro
                                           |  pseudo-resistors, sinks     |
                                           |     inp, inn         out     |
                                           +--> krespike_ota -------------+
-                                          (drawn krespike_ota_core,
-                                           second stage, Cc, switched Cc2)
+                                          (drawn krespike_ota_core, and drawn
+                                           krespike_ota_stage2: second stage,
+                                           Cc, switched Cc2)
  gain_low (1 for 34 dB) --> krespike_input, krespike_ota
  settle, settle_inn --> krespike_settle_drive --> settle gates (inp to vref, inn to the tap) in krespike_input
  ztest, zpark, zsel --> Cz selector in krespike_input --> 0.5 pF Cz into the electrode node (impedance check)
@@ -122,7 +123,7 @@ The project needs these tools on PATH:
 | ngspice 45 | every bench, with the kit's OSDI models |
 | IHP SG13G2 under $PDK_ROOT | models for sg13_lv MOS, cap_cmim and rhigh |
 | python3 with the packages of requirements.txt | measurement code, model, layout rules and tests |
-| KLayout with Python | the drawn core, from the kit's PCells |
+| KLayout with Python | the drawn core and second stage, from the kit's PCells and standard cells |
 | Icarus Verilog 13 (iverilog, vvp, and ngspice's ivlng) | the sequencer's testbench and reset test, and its RTL inside the array bench through d_cosim |
 | OpenROAD flow scripts at $FLOW_HOME, with Yosys (read_slang) and OpenROAD | the sequencer's place and route |
 
@@ -143,9 +144,9 @@ More targets:
 | make sizing | the model sweep and its plot (needs the device grid at ff) |
 | make plots | the datasheet's curves (krespike.noisedensity, schematic, and krespike.curves, extracted core), into doc/plots/ |
 | make recovery | recovery from a site step against out's offset, with and without settle, tt, extracted core, outside CI, into doc/plots/settle_recovery.png |
-| make layout | the OTA core's GDS in build/layout/ (never committed) |
-| make pex | `signoff extract` of the drawn core |
-| make rules | LU.b and the wide-line spacing rules measured on the drawn core |
+| make layout | the GDS of the OTA core and of the second stage in build/layout/ (never committed) |
+| make pex | `signoff extract` of both drawn leaves |
+| make rules | LU.b and the wide-line spacing rules measured on both drawn leaves |
 | make crossings | each block's shortest bench at the crossings, both gain settings, extracted core, outside CI, into doc/crossings.md |
 | make electrodes | gain and f_H against the site electrode, the local reference and CMRR with the shared reference, extracted core, outside CI, into doc/electrodes.md |
 | make area | the channel's area: drawn core from its GDS, capacitors from their sizes, the rest estimated |
@@ -169,10 +170,10 @@ signoff/pending.
 | rtl/ | the sequencer in SystemVerilog, with its testbench and reset test in rtl/tb/ |
 | constraint/ | the sequencer's SDC |
 | flow/ | the sequencer's OpenROAD flow configuration and its slack script |
-| layout/ | the KLayout script that draws the OTA core |
+| layout/ | the KLayout scripts that draw the OTA core and the second stage, and their shared helpers |
 | benches/ | the sign-off decks, bench-only parts (electrode, reference current, multiplexer) and block checks |
 | devices/ | single-device decks of the input pair and the mirror load |
 | krespike/ | runner, measurement code, post scripts, device fits, noise model and its bench, sweeps and plot generators |
-| signoff/ | the configurations (channel and array, drawn core), the locked limits and the pending list |
+| signoff/ | the configurations (channel and array, and one for each drawn leaf), the locked limits and the pending list |
 | tests/ | pytest tests and the planted faults (tests/faults/) |
 | doc/ | datasheet, sizing, design review, failure notes and plots |

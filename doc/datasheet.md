@@ -29,7 +29,8 @@ noise over 50 Hz to 5 kHz is 5.35 uVrms at worst (ff, 70 C, 1.08 V, 5.341 at 40 
 |---|---|---|
 | krespike_input | 2 x 140 pF Cin, 2 x 1.37 pF Cf1, 2 x 1.37 pF Cf2 (the inn one switched from vref to out at 34 dB), two pseudo-resistor units per input gated from vpr, inn units on a tap at a tenth of out - vref (9 + 1 MOhm rhigh), two recovery units on inp, two PMOS gate-current sinks (2u/20u), four lv transmission gates and a kit inverter for the gain, two settle gates (inn's through 3.5 MOhm rhigh), Cz of 0.5 pF with its two-way selector and a dummy Cz on the reference input | nA |
 | krespike_ota_core (drawn) | PMOS pair 200u/3u (600 um2 each, 16 fingers) in weak inversion in its own well on the common source, NMOS mirror 8u/40u, 60u/2u tail | 2 uA |
-| krespike_ota | the core, NMOS second stage at the mirror's density, cascoded PMOS source, 7.4 pF Miller capacitor Cc, 7.4 pF Cc2 switched in parallel at 34 dB and parked on vss at 40 dB, four lv transmission gates and a kit inverter | 2 uA |
+| krespike_ota_stage2 (drawn) | NMOS second stage at the mirror's density, cascoded PMOS source, 7.4 pF Miller capacitor Cc, 7.4 pF Cc2 switched in parallel at 34 dB and parked on vss at 40 dB, four lv transmission gates and a kit inverter | 2 uA |
+| krespike_ota | the core and the second stage, joined at d1 | |
 | krespike_servo | copy of one input device with copies of the mirror diode and of a sink, 2 pF integrating node, weak-inversion amplifier driving vc; a 1280-unit PMOS diode at vref fed 16 nA, whose gate is vpr | 2 uA |
 | krespike_settle_drive | the settle gates' drives and complements, two kit inverters and a nor2 for inn; one a channel, one for the array's eight sites | |
 | krespike_bias | cascoded PMOS diode for iref, vbpc and vbn branches | 4.2 uA with iref |
@@ -622,6 +623,10 @@ against gate current.
 
 ## Layout
 
-The OTA core is drawn from the kit's PCells (doc/layout.md), 9855 um2 at 150.6 by 65.4 um.
+The OTA core and the second stage are drawn from the kit's PCells (doc/layout.md). The core takes
+9855 um2 at 150.6 by 65.4 um. The second stage takes 10,367 um2 at 145.4 by 71.3 um, the footprint of Cc
+and Cc2, with its devices under Cc.
 
 ![layout of krespike_ota_core](plots/krespike_ota_core_layout.png)
+
+![layout of krespike_ota_stage2](plots/krespike_ota_stage2_layout.png)
