@@ -1,4 +1,4 @@
-"""Area of the channel: the drawn core from its GDS, capacitors from their sizes, and an estimate for the rest."""
+"""Area of the channel, the drawn core from its GDS, capacitors from their sizes and an estimate for the rest, and the MIM of a site and of the array."""
 
 import argparse
 import sys
@@ -18,7 +18,18 @@ GDS = ROOT / "build" / "layout" / f"{DRAWN}.gds"
 MOS_FACTOR = 4.0
 RESISTOR_FACTOR = 2.0
 ROUTING_FACTOR = 1.25
-CELL_AREA_UM2 = {"sg13g2_inv_1": 1.44 * 3.78}      # kit standard-cell footprint (LEF size)
+CELL_AREA_UM2 = {                                  # kit standard-cell footprints (LEF size)
+    "sg13g2_inv_1": 1.44 * 3.78, "sg13g2_inv_2": 1.92 * 3.78, "sg13g2_nor2_1": 1.92 * 3.78, "sg13g2_buf_2": 2.4 * 3.78,
+}
+
+# MIM RULES
+# MIM.g bounds each device and MIM.gR, a recommended rule that signoff's DRC holds, the whole chip. A site
+# (input network and OTA) is held to SITE_MIM_UM2, so that one site leaves some room under MIM.gR.
+SITE = ("krespike_input", "krespike_ota")
+ARRAY = "krespike_array"
+MIM_DEVICE_UM2 = 5625
+MIM_CHIP_UM2 = 174800
+SITE_MIM_UM2 = 170000
 
 
 class AreaError(RuntimeError):
@@ -83,6 +94,40 @@ def tally(cells, name, totals, drawn, count=1):
     return totals
 
 
+def mim(cells, name, count=1, found=None):
+    """Every cap_cmim below a subcircuit: (area in um2, count) by its own size, copies counted."""
+    if name not in cells:
+        raise AreaError(f"no subcircuit {name}")
+    found = {} if found is None else found
+    for words in cells[name]:
+        kind = instance_kind(words)
+        if kind == "cap_cmim":
+            area = size(words, "w") * size(words, "l")
+            found[area] = found.get(area, 0) + count
+        elif kind in cells:
+            mim(cells, kind, count, found)
+    return found
+
+
+def mim_figures(cells):
+    site = {}
+    for name in SITE:
+        mim(cells, name, found=site)
+    array = mim(cells, ARRAY)
+    site_um2 = sum(area * count for area, count in site.items())
+    array_um2 = sum(area * count for area, count in array.items())
+    return {
+        "site_mim_um2": site_um2,
+        "site_mim_budget_um2": SITE_MIM_UM2,
+        "largest_site_mim_device_um2": max(site),
+        "mim_device_limit_um2": MIM_DEVICE_UM2,
+        "largest_array_mim_device_um2": max(array),
+        "array_mim_um2": array_um2,
+        "mim_chip_recommended_um2": MIM_CHIP_UM2,
+        "array_over_recommended": array_um2 / MIM_CHIP_UM2,
+    }
+
+
 def drawn_area(path):
     from krespike import layout_rules
 
@@ -116,11 +161,16 @@ def main(argv=None):
         cells = netlist(paths)
         cells.pop(DRAWN, None)
         figures = channel_area(cells, drawn_area(args.gds))
+        figures.update(mim_figures(cells))
     except AreaError as error:
         print(f"area: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.0f}")
+        print(f"{name} = {value:.0f}" if value >= 10 else f"{name} = {value:.3f}")
+    if figures["site_mim_um2"] > SITE_MIM_UM2 or figures["largest_site_mim_device_um2"] > MIM_DEVICE_UM2:
+        print(f"area: the site holds {figures['site_mim_um2']:.0f} um2 of MIM (at most {SITE_MIM_UM2}) and its largest "
+              f"device {figures['largest_site_mim_device_um2']:.0f} um2 (at most {MIM_DEVICE_UM2})", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -70,3 +70,37 @@ def test_missing_or_empty_gds_fails(tmp_path):
     (tmp_path / "empty.gds").write_bytes(b"")
     with pytest.raises(area.AreaError, match="empty.gds: file is empty"):
         area.drawn_area(tmp_path / "empty.gds")
+
+
+MIM_NETLIST = """
+.subckt krespike_input a b vss
+XC1 a b cap_cmim w=10u l=20u
+XC2 a vss cap_cmim w=10u l=10u
+.ends krespike_input
+
+.subckt krespike_ota a b vss
+XCc a b cap_cmim w=70u l=70u
+.ends krespike_ota
+
+.subckt krespike_array a b vss
+Xsite0 a b vss krespike_input
+Xsite1 a b vss krespike_input
+Xota0 a b vss krespike_ota
+Xline a vss cap_cmim w=300u l=300u
+.ends krespike_array
+"""
+
+
+def test_site_and_array_mim_count_every_copy(tmp_path):
+    figures = area.mim_figures(area.netlist([write(tmp_path, MIM_NETLIST)]))
+    assert figures["site_mim_um2"] == pytest.approx(300.0 + 4900.0)
+    assert figures["largest_site_mim_device_um2"] == pytest.approx(4900.0)
+    assert figures["largest_array_mim_device_um2"] == pytest.approx(90000.0)
+    assert figures["array_mim_um2"] == pytest.approx(2 * 300.0 + 4900.0 + 90000.0)
+    assert figures["array_over_recommended"] == pytest.approx(95500.0 / area.MIM_CHIP_UM2)
+
+
+def test_mim_needs_the_site_blocks(tmp_path):
+    text = MIM_NETLIST.replace("krespike_ota a b vss\nXCc", "krespike_other a b vss\nXCc")
+    with pytest.raises(area.AreaError, match="no subcircuit krespike_ota"):
+        area.mim_figures(area.netlist([write(tmp_path, text)]))

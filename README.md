@@ -149,7 +149,7 @@ More targets:
 | make rules | LU.b and the wide-line spacing rules measured on both drawn leaves |
 | make crossings | each block's shortest bench at the crossings, both gain settings, extracted core, outside CI, into doc/crossings.md |
 | make electrodes | gain and f_H against the site electrode, the local reference and CMRR with the shared reference, extracted core, outside CI, into doc/electrodes.md |
-| make area | the channel's area: drawn core from its GDS, capacitors from their sizes, the rest estimated |
+| make area | the channel's area (drawn core from its GDS, capacitors from their sizes, the rest estimated), and the MIM of a site and of the array against the kit's MIM.g and MIM.gR; exits 1 while the site is over its budget |
 | make sequencer | the sequencer's testbench and its reset test in Icarus, printing failures and unknown_outputs |
 | make flow | the sequencer through the kit's stock OpenROAD flow into build/flow: routing violations and worst slack at the slow and fast corners |
 | make cosim | the sequencer's RTL compiled for the array bench's d_cosim (build/cosim/) |

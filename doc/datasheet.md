@@ -625,7 +625,8 @@ against gate current.
 
 The OTA core and the second stage are drawn from the kit's PCells (doc/layout.md). The core takes
 9855 um2 at 150.6 by 65.4 um. The second stage takes 10,367 um2 at 145.4 by 71.3 um, the footprint of Cc
-and Cc2, with its devices under Cc.
+and Cc2, with its devices under Cc, and passes its own DRC (recommended rules included) and LVS. The
+results above simulate the core extracted and the stage from its schematic (signoff/pending).
 
 ![layout of krespike_ota_core](plots/krespike_ota_core_layout.png)
 

@@ -158,12 +158,14 @@ Each figure below is from the extracted layout.
 | Metal2 to Metal5 wide-line margin (mn_e_margin_um) | 0.360 um over 3 pairs | `make rules` |
 | 10 um rules and TopMetal2 | no pair in the search window | `make rules` |
 
-The stage's wire estimates (170 fF on out, 160 fF on ccplate) have been removed from its schematic,
-since its layout key in signoff/krespikeamp.toml makes every channel and array row simulate the
-extracted stage. The extraction gives out 39 fF and ccplate 45 fF to vss. d1 has 142 fF to vss, mostly
-in XM6's 16 long fingers and its gate bar, as d2 has 125 fF in the core's mirror. With both leaves
-extracted, the channel at ss (`signoff sim signoff/krespikeamp.toml ac loop --corner ss_1v08_0C -j 1`)
-reads as follows.
+The stage's wire estimates (170 fF on out, 160 fF on ccplate) have been removed from its schematic, which
+its LVS compares against. The extraction gives out 39 fF and ccplate 45 fF to vss. d1 has 142 fF to vss,
+mostly in XM6's 16 long fingers and its gate bar, as d2 has 125 fF in the core's mirror. The channel's and
+the array's rows still simulate the stage from its schematic, without those loads, because with the stage
+extracted the array_noise bench lost its released operating point at ff
+(doc/failures/array_noise_released_point.md). With both leaves extracted, the channel at ss (`signoff sim
+signoff/krespikeamp.toml ac loop --corner ss_1v08_0C -j 1`, with the stage's layout key in a copy of the
+configuration) reads as follows.
 
 | figure at ss | stage extracted | stage schematic with wire estimates |
 |---|---|---|

@@ -302,3 +302,32 @@ Noise over the nine points (uVrms, same run, 34 dB in parentheses):
 | ff, 70 C | 5.34 (5.34) | 5.31 (5.31) | 5.28 (5.28) |
 
 The worst point is still ff at 1.08 V, 5.336 uVrms at 40 dB and 5.341 at 34 dB.
+
+## Input capacitors within the kit's MIM rules, attempts on a copy
+
+The kit allows at most 5625 um2 per MIM device (MIM.g) and recommends at most 174,800 um2 of MIM per
+chip (MIM.gR), which signoff's DRC holds. The site holds 200,201 um2 (`make area`), and each Cin is one
+93,025 um2 device. A site of at most 170,000 um2 leaves room for Cin of 117.4 pF a side in 25 units of
+55.9 um (4.70 pF), with Cf at 27.74 um (1.16 pF) so that Cin / Cf, the gain and Cc stay as they are
+(169,809 um2 in all). Each row below is the noise bench at ff, 70 C, 1.08 V with the core extracted
+(`signoff sim signoff/krespikeamp.toml noise --corner ff_1v32_70C --at vdd=1.08`), on a copy of commit
+eaad178 with the change of the row.
+
+| attempt | change | noise at ff, 1.08 V (uVrms) |
+|---|---|---|
+| start | Cin 140 pF, one device a side | 5.341 |
+| 13 | Cin 117.4 pF in 25 units, Cf 1.16 pF | 5.616 |
+| 14 | one pseudo-resistor unit a side removed | 5.422 |
+| 15 | both units kept, vpr fed 8 nA in place of 16 nA | 5.479 |
+| 16 | vpr fed 12 nA | 5.547 |
+
+- At attempt 13 the split was the pair and mirror 5.01, the sinks 1.13 and 1.02, the four units 1.02,
+  1.02, 0.92 and 0.92, and the recovery units 0.24 and 0.21 uVrms. A current at an input refers to the
+  site as i / (omega Cin), so the sinks and units cost more with the smaller Cin, and their conductance
+  was the lever left.
+- At attempt 15 one of the ten ss mismatch samples of the ac bench found no operating point of its own.
+  At attempt 16 all ten converged, and every channel row met at the three corners (`signoff sim` of every
+  channel bench), with f_L at 10.3 to 15.0 Hz and the worst offset over 30 samples -14.1 mV.
+- The array bench met its rows at ss with the units, but array_noise found no released operating point
+  at any corner (doc/failures/array_noise_released_point.md), so the units are not in the design yet and
+  the site's MIM stands in signoff/pending.
