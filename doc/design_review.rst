@@ -408,7 +408,10 @@ multiplexer, the sequencer and the array bench are built.
      - serious
      - Planned with the drawn site: Cin of about 115 pF a side in units of at most 5625 um2, the
        pair re-sized for it, the noise row's cap at 5.7 uVrms at nine points.
-     - DRC of krespike_input and of the site tile; noise at nine points
+     - DRC of krespike_input and of the site tile; noise at nine points. make area prints the
+       site's MIM (200,201 um2) and fails while it is over the budget. On a copy, Cin in 25 units of
+       4.70 pF met the noise cap (5.547 uVrms at ff, 1.08 V), but array_noise lost its released
+       operating point (doc/failures/array_noise_released_point.md, signoff/pending site_mim)
      - no, not drawn yet
    * - 35
      - The impedance check has no margin against the MIM corners. omega Cz V is absolute, and the

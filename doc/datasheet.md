@@ -229,23 +229,23 @@ the last site's level into vline. So the mid-rail follower has a second stage, w
 at 0.5 to 2 kHz is a few hundred Ohm where the first cut's was 117 kOhm
 (doc/failures/shared_vref_crosstalk.md).
 
-Figures of the array benches from the sign-off run in CI at commit 5587515 (OTA cores extracted in all
+Figures of the array benches from the sign-off run in CI at commit 3420d8f (OTA cores extracted in all
 eight sites, every other block from its schematic, the sequencer's RTL in Icarus through d_cosim, the
 shared reference of the channel benches). The array bench runs 1.8 ms from the operating point with
 eight site electrodes carrying tones of 1 mV peak at 1.0, 1.4, 1.1, 1.6, 1.2, 1.75, 1.3 and 1.85 kHz.
 Reset holds settle until 323 us, the tones start at that release, and the records start at 0.45 ms.
-The array bench took 21.4 to 22.1 minutes a corner and array_crosstalk 17.5 to 18.3, six runs side by
-side on 8 cores with the rest of sign-off, and the whole of CI 24 minutes:
+The array bench took 23.8 to 25.0 minutes a corner and array_crosstalk 19.2 to 20.9, six runs side by
+side on 8 cores with the rest of sign-off, and the whole of CI 27 minutes:
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| site 0's 1 kHz tone rebuilt from its samples (dB) | 39 to 41 | 39.87 | 39.84 | 39.87 |
+| site 0's 1 kHz tone rebuilt from its samples (dB) | 39 to 41 | 39.87 | 39.85 | 39.87 |
 | gain farthest from 40 dB, each site's own tone (dB) | 39 to 41 | 39.60 | 39.52 | 39.65 |
-| crosstalk, site 3 driven at 2 kHz, worst of seven quiet victims (dB) | at most -60 | -75.7 | -72.6 | -79.3 |
-| the same fit at 7 kHz, where no tone lies, the method's floor (dB) | | -103.2 | -100.0 | -97.8 |
-| crosstalk, each tone in every other site's samples, worst pair, printed only (dB) | | -53.1 | -51.6 | -54.5 |
+| crosstalk, site 3 driven at 2 kHz, worst of seven quiet victims (dB) | at most -60 | -75.5 | -72.8 | -79.1 |
+| the same fit at 7 kHz, where no tone lies, the method's floor (dB) | | -102.1 | -99.6 | -98.8 |
+| crosstalk, each tone in every other site's samples, worst pair, printed only (dB) | | -52.9 | -51.6 | -54.5 |
 | least time from one gate opening to the next closing (ns) | at least 100 | 312.3 | 312.3 | 312.4 |
-| error at the hold, the eight sites, 0.1 V peak (mV) | | -0.44 to -0.63 | -0.64 to -0.82 | -0.43 to -0.64 |
+| error at the hold, the eight sites, 0.1 V peak (mV) | | -0.42 to -0.62 | -0.61 to -0.80 | -0.43 to -0.63 |
 | supply power per site, bias, rails, servo and drivers shared (uW) | at most 8 at tt | 7.49 | 5.84 | 9.33 |
 | input noise of site 0 through its closed gate with sampling's folding, an estimate (uVrms) | at most 6 | 5.05 | 4.65 | 5.58 |
 | the same without folding (uVrms) | | 4.79 | 4.43 | 5.28 |
@@ -263,7 +263,7 @@ for -60 dB at 2 kHz with Cin at 140 pF, Z_ref must stay under 570 Ohm. The IP's 
 at tt with the reference electrode scaled by 10^6, about 0.14 Ohm at 2 kHz (`signoff sim
 signoff/krespikeamp.toml array_crosstalk --corner tt_1v20_37C --at reference_scale=1e6`, commit 5587515,
 outside CI): -80.9 to -83.2 dB in the seven victims. The two shares do not add in phase. With the bench's
-reference the victims read -75.7 to -77.0 dB at tt, under the electrodes' share alone, so the IP's part
+reference the victims read -75.5 to -77.1 dB at tt, under the electrodes' share alone, so the IP's part
 partly cancels it there.
 So the array's own paths (vref, vc, vpr, the line and the supply) stay 20 dB under the row, and a probe
 whose reference electrode is larger than the bench's moves the figure by its own Z_ref omega Cin.
@@ -332,7 +332,7 @@ its offset budget around vref and stays there. A signal present at the release i
 too: Cin holds the electrode's value at that moment, which decays through the inp pole
 (doc/failures/settle_release_tone.md).
 
-Figures from the sign-off run in CI at commit 5587515 (extracted core, other blocks schematic). The
+Figures from the sign-off run in CI at commit 3420d8f (extracted core, other blocks schematic). The
 settle_recovery bench steps the site source by -100 mV for 1 ms, through the site electrode, and holds
 settle for 320 us from the step's end. The gain_change_settle bench puts out near its offset budget with
 equal currents out of inp and into inn (-112 to -114, -61 to -62 and -128 to -129 mV at tt, ss and ff) and holds settle_inn for
@@ -343,14 +343,14 @@ equal currents out of inp and into inn (-112 to -114, -61 to -62 and -128 to -12
 | out back inside its offset budget after the step, settle, 40 dB (ms) | at most 1 | 0.18 | 0.26 | 0.13 |
 | the same, 34 dB (ms) | at most 1 | 0.21 | 0.31 | 0.16 |
 | the same without settle, 40 / 34 dB (ms) | | 4.9 / 0.06 | 5.9 / 0.08 | 7.8 / 5.4 |
-| out within 10 mV of its level 1 s on, settle, 40 / 34 dB (ms) | | 48 / 14 | 0.37 / 35 | 39 / 0.32 |
+| out within 10 mV of its level 1 s on, settle, 40 / 34 dB (ms) | | 49 / 14 | 0.37 / 35 | 39 / 0.32 |
 | the same without settle, 40 / 34 dB (ms) | | 29 / 44 | 29 / 39 | 29 / 48 |
 | out back inside its budget after a gain edge, settle_inn, worst edge (ms) | at most 1 | 0.16 | 0.24 | 0.12 |
-| the same edge without settle_inn (ms) | | 32.6 | 32.6 | 27.4 |
-| out within 10 mV of its level after the gain edges, settle_inn, to 34 / 40 dB (ms) | | 40 / 19 | 30 / 6.6 | 23 / 11 |
-| the same without settle_inn (ms) | | 52 / 44 | 38 / 29 | 44 / 37 |
-| OTA loop phase margin, settle held, 40 / 34 dB (deg) | at least 55 | 66.9 / 77.3 | 71.6 / 80.0 | 60.1 / 73.2 |
-| start-up to within 10 mV, with the reset's settle / without (s) | | 0.59 / 1.01 | 0.59 / 1.66 | 0.52 / 0.64 |
+| the same edge without settle_inn (ms) | | 32.4 | 32.6 | 27.4 |
+| out within 10 mV of its level after the gain edges, settle_inn, to 34 / 40 dB (ms) | | 40 / 18 | 30 / 6.3 | 23 / 11 |
+| the same without settle_inn (ms) | | 52 / 39 | 38 / 29 | 44 / 37 |
+| OTA loop phase margin, settle held, 40 / 34 dB (deg) | at least 55 | 67.0 / 77.4 | 71.7 / 80.0 | 60.2 / 73.3 |
+| start-up to within 10 mV, with the reset's settle / without (s) | | 0.59 / 1.02 | 0.59 / 0.36 | 0.53 / 0.64 |
 
 The worst edge is the one into 40 dB, where the offset jumps by about its whole value. In the array the
 sequencer holds settle_inn at every gain change, so readings after a change need blanking only for the
@@ -433,7 +433,7 @@ error. By the formula, with each corner's Cz and node capacitance, the reading s
 one-point calibration with a known 200 kOhm resistive load at the same corner, read in the same run,
 takes the error to under 1 %.
 
-Figures from the sign-off run in CI at commit 5587515 (extracted core, other blocks schematic). The
+Figures from the sign-off run in CI at commit 3420d8f (extracted core, other blocks schematic). The
 bench's site model is 193.6 kOhm at 1 kHz, 337.1 kOhm with its double layer at 0.5 nF and 135.8 kOhm at
 2 nF. The known load is read in the same run at the same corner:
 
@@ -445,7 +445,7 @@ bench's site model is 193.6 kOhm at 1 kHz, 337.1 kOhm with its double layer at 0
 | error, double layer at 2 nF (%) | within 15 | -0.9 | +8.9 | -10.8 |
 | error after the one-point calibration, worst of the three (%) | | 0.77 | 0.75 | 0.80 |
 | calibration scale from the 200 kOhm load | | 1.008 | 0.918 | 1.120 |
-| out's step when the site is chosen (mV) | | 0.002 to 0.006 | 0.038 to 0.040 | 0.004 to 0.011 |
+| out's step when the site is chosen (mV) | | 0.002 to 0.005 | 0.016 to 0.041 | 0.022 to 0.077 |
 
 ## Differences from the published design
 
@@ -467,9 +467,9 @@ bench's site model is 193.6 kOhm at 1 kHz, 337.1 kOhm with its double layer at 0
 
 ## Results
 
-Every figure below is from one run, `signoff run signoff/krespikeamp.toml` at commit 5587515 in CI on a
+Every figure below is from one run, `signoff run signoff/krespikeamp.toml` at commit 3420d8f in CI on a
 clean clone with an empty HOME (SIGNOFF PASS). The OTA core is simulated from its extracted layout and
-every other block from its schematic. The model column is the model bench of the same run, whose
+every other block from its schematic, the drawn second stage too (signoff/pending). The model column is the model bench of the same run, whose
 parameters come from block simulations of that netlist at that corner. Corners are tt (1.2 V, 37 C), ss
 (1.08 V, 0 C, high passives) and ff (1.32 V, 70 C, low passives).
 
@@ -481,19 +481,19 @@ parameters come from block simulations of that netlist at that corner. Corners a
 | lower corner, 40 dB (Hz) | at most 50 | 13.1 | 11.8 | 15.3 |
 | lower corner, 34 dB (Hz) | at most 50 | 6.7 | 6.0 | 7.9 |
 | lower corner, 40 dB, worst of 10 samples (Hz) | at most 50 | 14.1 | 13.1 | 16.5 |
-| upper corner, 40 dB (kHz) | 5 to 8 | 6.29 | 5.74 | 6.93 |
-| upper corner, 34 dB (kHz) | 5 to 8 | 6.38 | 5.80 | 7.04 |
-| upper corner, site sealing at 10 kOhm (kHz) | 5 to 8 | 6.28 | 5.73 | 6.92 |
+| upper corner, 40 dB (kHz) | 5 to 8 | 6.29 | 5.73 | 6.92 |
+| upper corner, 34 dB (kHz) | 5 to 8 | 6.37 | 5.79 | 7.04 |
+| upper corner, site sealing at 10 kOhm (kHz) | 5 to 8 | 6.28 | 5.73 | 6.91 |
 | upper corner, site sealing at 300 kOhm (kHz) | 5 to 8 | 6.27 | 5.72 | 6.90 |
 | input noise, 50 Hz to 5 kHz, 40 dB, worst of 1.08, 1.2 and 1.32 V (uVrms) | at most 6 | 4.80 | 4.44 | 5.34 |
 | input noise, 34 dB, worst of 1.08, 1.2 and 1.32 V (uVrms) | at most 6 | 4.81 | 4.44 | 5.35 |
 | THD at 4 mVpp, 40 dB (%) | at most 1 | 0.146 | 0.159 | 0.135 |
 | THD at 8 mVpp, 34 dB (%) | at most 1 | 0.094 | 0.110 | 0.088 |
 | THD at 4 mVpp, 40 dB, worst of 10 samples (%) | at most 1 | 0.153 | 0.165 | 0.140 |
-| OTA loop phase margin, 40 dB (deg) | at least 55 | 86.9 | 87.1 | 86.8 |
-| OTA loop phase margin, 34 dB (deg) | at least 55 | 86.8 | 87.1 | 86.6 |
-| OTA loop phase margin, settle held, 40 dB (deg) | at least 55 | 66.9 | 71.6 | 60.1 |
-| OTA loop phase margin, settle held, 34 dB (deg) | at least 55 | 77.3 | 80.0 | 73.2 |
+| OTA loop phase margin, 40 dB (deg) | at least 55 | 87.0 | 87.1 | 86.8 |
+| OTA loop phase margin, 34 dB (deg) | at least 55 | 86.9 | 87.2 | 86.7 |
+| OTA loop phase margin, settle held, 40 dB (deg) | at least 55 | 67.0 | 71.7 | 60.2 |
+| OTA loop phase margin, settle held, 34 dB (deg) | at least 55 | 77.4 | 80.0 | 73.3 |
 | follower loop phase margin, 2 pF (deg) | at least 55 | 83.0 | 82.2 | 83.4 |
 | follower loop phase margin, 45 pF, the array's vref (deg) | at least 55 | 77.5 | 76.5 | 77.9 |
 | follower loop phase margin, 162 pF, the array's line rail (deg) | at least 55 | 64.6 | 63.4 | 64.9 |
@@ -501,21 +501,21 @@ parameters come from block simulations of that netlist at that corner. Corners a
 | CMRR at 1 kHz, worst of 30 samples, site model on both inputs (dB) | at least 50 | 77.2 |  |  |
 | supply power, iref included (uW) | at most 45 | 19.2 |  |  |
 | channel tone gain (dB) | 39 to 41 | 39.86 |  |  |
-| channel spike gain (V/V) | 85 to 112 | 95.9 | 97.2 | 96.3 |
+| channel spike gain (V/V) | 85 to 112 | 95.9 | 97.2 | 96.4 |
 | output offset, 10 samples (mV) | within 130, 70, 150 | -9.1 to 3.9 | -5.8 to 3.8 | -18.9 to -4.0 |
-| gain change, settle over five tau_L, worst of 10 samples | at most 1 | 0.004 | 0.003 | 0.114 |
-| start-up drift, last second of 4 s (mV) | at most 1 | 0.02 | 0.01 | 0.02 |
-| start-up settle to 10 mV (s) | | 1.01 | 1.66 | 0.64 |
-| start-up settle to 10 mV with reset's settle (s) | | 0.59 | 0.59 | 0.52 |
+| gain change, settle over five tau_L, worst of 10 samples | at most 1 | 0.026 | 0.003 | 0.115 |
+| start-up drift, last second of 4 s (mV) | at most 1 | 0.03 | 0.10 | 0.28 |
+| start-up settle to 10 mV (s) | | 1.02 | 0.36 | 0.64 |
+| start-up settle to 10 mV with reset's settle (s) | | 0.59 | 0.59 | 0.53 |
 | model against transistor noise, 40 dB, nominal supply (dB) | -1 to 1 | -0.13 | -0.13 | -0.12 |
 
 The settle, impedance and array rows of the same run are in Modes and Site multiplexer. The OTA loop's
-phase margin is 86.6 to 87.1 degrees (83 to 86 degrees with the one-stage mid-rail follower at commit
+phase margin is 86.7 to 87.2 degrees (83 to 86 degrees with the one-stage mid-rail follower at commit
 21f3ac9). With a site model on the reference input it read about 120 degrees, because that electrode's
-resistance put a zero near 10 kHz into the loop. Start-up takes 0.64 to 1.66 s to come within 10 mV
+resistance put a zero near 10 kHz into the loop. Start-up takes 0.36 to 1.02 s to come within 10 mV
 with settle open, as out undershoots by 10 to 20 mV after it leaves the rail (start-up curve below), and
-0.52 to 0.59 s with the reset's settle held for 320 us after the supply is up. The drift over the last
-second stays under 0.03 mV.
+0.53 to 0.59 s with the reset's settle held for 320 us after the supply is up. The drift over the last
+second stays under 0.3 mV.
 
 Input noise at each supply (uVrms, 40 dB, with 34 dB in parentheses):
 
@@ -541,7 +541,7 @@ off settle gates' leakage and its shot noise in place (0.16 uVrms of it at ff in
 | gm3 / gm1 | | 0.35 | 0.35 | 0.34 |
 | Cp at inn (pF) | | 2.63 | 2.92 | 2.35 |
 | Cc at the corner (pF) | | 7.38 | 8.12 | 6.65 |
-| first pole of the closed loop (kHz) | | 6.29 | 5.69 | 6.98 |
+| first pole of the closed loop (kHz) | | 6.28 | 5.69 | 6.97 |
 | gate-current noise per input (fA/rtHz) | | 3.57 | 1.92 | 7.14 |
 | sink current per input (pA) | | 21.2 | 10.7 | 11.0 |
 
