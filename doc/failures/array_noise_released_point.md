@@ -32,7 +32,7 @@ point's files (ngspice 45, sparse solver):
 | gminsteps = 300, srcsteps = 200 | failed |
 | pivrel = 0.1 and 0.5, pivtol = 1e-20 | failed |
 | rshunt = 1e14 and 1e15 | failed |
-| KLU | ignores the nodesets and wrote no point |
+| KLU, with the nodesets and without them (gminfactor 10) | ignores the nodesets; without them gmin, source stepping and the transient failed |
 | settle swept from vdd to 0 V in 20 mV DC steps from the held point | gmin stepping at each step, stopped after 7 minutes |
 
 ## Status
