@@ -5,7 +5,6 @@ import sys
 import time
 from dataclasses import dataclass
 
-import numpy as np
 
 from krespike import bench, crossings, curves, post, spice
 from krespike.measure import MeasureError
@@ -75,24 +74,21 @@ def print_table(rows):
 
 # PLOT
 
+PANELS = (("out inside its offset budget", "settle_recovery_ms", "settle_recovery_plain_ms"),
+          ("out within 10 mV of its level 1 s on", "recovery_10mv_settle_ms", "recovery_10mv_plain_ms"))
+
+
 def draw(plt, rows):
     figure, panels = plt.subplots(1, 2, figsize=curves.SIZE, sharey=True)
-    for axes, key, title in ((panels[0], "inside", "out inside its offset budget"),
-                             (panels[1], "10mv", "out within 10 mV of its level 1 s on")):
+    for axes, (title, with_settle, without) in zip(panels, PANELS):
         for gain_low, style in ((0, "-"), (1, "--")):
-            chosen = [(found["recovery_level_mv"], found) for low, _, found in rows if low == gain_low]
-            level = np.array([value for value, _ in chosen])
-            if key == "inside":
-                settle = [found["settle_recovery_ms"] for _, found in chosen]
-                plain = [found["settle_recovery_plain_ms"] for _, found in chosen]
-            else:
-                settle = [found["recovery_10mv_settle_ms"] for _, found in chosen]
-                plain = [found["recovery_10mv_plain_ms"] for _, found in chosen]
+            chosen = [found for low, _, found in rows if low == gain_low]
+            level = [found["recovery_level_mv"] for found in chosen]
             label = "34 dB" if gain_low else "40 dB"
-            axes.semilogy(level, settle, style, marker="o", markersize=3, color="tab:blue",
-                          label=f"settle, {label}")
-            axes.semilogy(level, plain, style, marker="s", markersize=3, color="tab:red",
-                          label=f"no settle, {label}")
+            axes.semilogy(level, [found[with_settle] for found in chosen], style, marker="o", markersize=3,
+                          color="tab:blue", label=f"settle, {label}")
+            axes.semilogy(level, [found[without] for found in chosen], style, marker="s", markersize=3,
+                          color="tab:red", label=f"no settle, {label}")
         axes.set_title(title, fontsize=8)
         axes.set_xlabel("out's level 1 s after the step, less vref (mV)", fontsize=8)
         axes.grid(True, which="both", alpha=0.3)
