@@ -5,7 +5,6 @@ import sys
 import time
 from dataclasses import dataclass
 
-
 from krespike import bench, crossings, curves, post, spice
 from krespike.measure import MeasureError
 from krespike.rawfile import RawFileError
