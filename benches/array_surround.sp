@@ -48,7 +48,7 @@ Xiref iref vdd 0 krespike_bench_iref
 * ELECTRODES
 * Every tone starts from zero where reset's settle releases the sites, eight frames after the first
 * frame start (3.125 us). A tone running through the hold would leave its input capacitor charged by
-* the gate's share of it, which out then carries as a level that decays with tau_L.
+* the tone's value at the release, which out then carries as a level that decays with the inp pole.
 .param settle_release=323.125u
 vbath bath 0 dc 0
 Xreference bath reference 0 krespike_bench_electrode scale={reference_scale} rseal={reference_rseal} ce={reference_ce}
