@@ -37,10 +37,10 @@ def cells_of(netlist):
     return set(re.findall(r"^\.subckt\s+(\S+)", netlist.read_text(), flags=re.MULTILINE | re.IGNORECASE))
 
 
-def body(text, cells, source):
+def body(text, cells, source, needed_lines=(CLOSED, SETTLE_OPEN)):
     """The deck's lines after its title, with the blocks that the netlist defines left out."""
     lines = text.splitlines()
-    for needed in (CLOSED, SETTLE_OPEN):
+    for needed in needed_lines:
         if not lines or needed not in text:
             raise ArrayNoiseError(f"{source}: no title or no line '{needed.strip()}'")
     kept = []
@@ -98,21 +98,27 @@ def run():
     return spice.run(start + released + ".end\n", folder, "released", init=False)
 
 
-def main():
+def command(label, measured):
+    """Print the figures that measured() returns, or its error, as a sign-off command does."""
     try:
-        log = run()
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        found = array.noise(folder, log)
+        found = measured()
     except (ArrayNoiseError, spice.SpiceError, PostError, RawFileError) as error:
-        print(f"arraynoise: {error}", file=sys.stderr)
+        print(f"{label}: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():
         if not np.isfinite(value):
-            print(f"arraynoise: figure {name} is not finite ({value})", file=sys.stderr)
+            print(f"{label}: figure {name} is not finite ({value})", file=sys.stderr)
             return 1
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main():
+    def measured():
+        log = run()
+        return array.noise(environment()[2], log)
+    return command("arraynoise", measured)
 
 
 if __name__ == "__main__":

@@ -273,6 +273,11 @@ def corners_3db(f, gain_db, f_mid):
     return f_low, f_high
 
 
+def middlebrook(voltage_ratio, current_ratio):
+    """Loop gain from Middlebrook's voltage and current return ratios at one break point."""
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
 def phase_margin(f, loop_gain):
     """Phase margin in degrees at the first frequency where |T| falls through 1.
 
@@ -294,6 +299,34 @@ def phase_margin(f, loop_gain):
     except MeasureError as error:
         raise MeasureError(f"|T| never falls through 1 inside the sweep: {error}") from error
     return float(180 + np.interp(log_unity, log_f, phase_deg))
+
+
+def least_margin(f, loop_gain):
+    """Least distance in degrees of angle(T) from 180 at every frequency where |T| passes through 1.
+
+    The angle is read modulo 360 degrees. When the network with the loop opened has right-half-plane
+    poles, the phase of T rises by 180 degrees through them, and the angle unwrapped from the first
+    point no longer gives the margin, but its distance from 180 degrees does, once the closed loop is
+    known to be stable. Returns the margin and its frequency.
+    """
+    f, loop_gain = frequency_samples(f, loop_gain)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if np.any(loop_gain == 0):
+        raise MeasureError("loop gain is zero at some frequency")
+    magnitude_db = 20 * np.log10(np.abs(loop_gain))
+    above = magnitude_db > 0
+    found = np.flatnonzero(above[:-1] != above[1:])
+    if not len(found):
+        raise MeasureError(f"|T| never passes through 1 between {f[0]:g} and {f[-1]:g} Hz")
+    margins = []
+    for i in found:
+        share = magnitude_db[i] / (magnitude_db[i] - magnitude_db[i + 1])
+        step = np.angle(loop_gain[i + 1] / loop_gain[i])
+        angle = np.degrees(np.angle(loop_gain[i]) + share * step)
+        angle = (angle + 180) % 360 - 180
+        unity = f[i] * (f[i + 1] / f[i]) ** share
+        margins.append((180 - abs(angle), float(unity)))
+    return min(margins)
 
 
 # WORST CASE

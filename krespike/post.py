@@ -128,29 +128,38 @@ def check_operating_point(log, path):
 
 # LOOP
 
-def loop(folder, log):
-    """Phase margin of the OTA loop from Middlebrook's voltage and current injections."""
-    voltage_path = folder / "loop_voltage.raw"
-    current_path = folder / "loop_current.raw"
+def injected_gain(voltage_path, current_path, returned, forward, through):
+    """Frequencies and loop gain from Middlebrook's voltage and current injections.
+
+    returned and forward are the nodes on either side of the voltage source, through its current."""
     voltage = plot_holding(voltage_path, "frequency")
     current = plot_holding(current_path, "frequency")
     frequency = np.real(vector(voltage, "frequency", voltage_path))
     if not np.array_equal(frequency, np.real(vector(current, "frequency", current_path))):
         raise PostError(f"{voltage_path} and {current_path} hold different frequencies")
-    returned = vector(voltage, "v(xbench.xchannel.inn)", voltage_path)
-    forward = vector(voltage, "v(xbench.xchannel.gate)", voltage_path)
-    through = vector(current, "i(v.xbench.xchannel.vinject)", current_path)
+    returned = vector(voltage, returned, voltage_path)
+    forward = vector(voltage, forward, voltage_path)
+    through = vector(current, through, current_path)
     if np.any(forward == 0) or np.any(through == -1):
         raise PostError(f"{voltage_path}: an injection ratio has a zero denominator")
-    voltage_ratio = -returned / forward
-    current_ratio = -through / (1 + through)
-    gain = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+    return frequency, measure.middlebrook(-returned / forward, -through / (1 + through))
+
+
+def injected_loop(voltage_path, current_path, returned, forward, through):
+    """Phase margin and unity-gain frequency from Middlebrook's voltage and current injections."""
+    frequency, gain = injected_gain(voltage_path, current_path, returned, forward, through)
     try:
         margin = measure.phase_margin(frequency, gain)
         unity = 10 ** measure.crossing(np.log10(frequency), 20 * np.log10(np.abs(gain)), 0.0, "falling")
     except MeasureError as error:
         raise PostError(f"{voltage_path}: {error}") from error
     return {"phase_margin_deg": margin, "unity_gain_hz": unity}
+
+
+def loop(folder, log):
+    """Phase margin of the OTA loop, broken at the gate of the inverting input."""
+    return injected_loop(folder / "loop_voltage.raw", folder / "loop_current.raw", "v(xbench.xchannel.inn)",
+                         "v(xbench.xchannel.gate)", "i(v.xbench.xchannel.vinject)")
 
 
 # THD

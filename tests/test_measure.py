@@ -212,6 +212,52 @@ def test_phase_margin_without_unity_crossing_raises():
         measure.phase_margin(frequency, loop(frequency, 0.5, (10.0,)))
 
 
+def test_least_margin_agrees_with_phase_margin_on_an_ordinary_loop():
+    frequency = np.logspace(0, 9, 451)
+    poles = (10.0, 1e5)
+    margin, unity = measure.least_margin(frequency, loop(frequency, 1e4, poles))
+    assert margin == pytest.approx(measure.phase_margin(frequency, loop(frequency, 1e4, poles)), abs=0.2)
+    assert unity == pytest.approx(brentq(lambda f: abs(loop(np.array([f]), 1e4, poles)[0]) - 1, 10, 1e9),
+                                  rel=0.01)
+
+
+def test_least_margin_reads_the_angle_modulo_360_through_right_half_plane_poles():
+    def gain(frequency):
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        resonance = 2 * np.pi * 4e3
+        unstable_pair = resonance ** 2 / (s ** 2 - 0.05 * resonance * s + resonance ** 2)
+        return 1e4 / (1 + s / (2 * np.pi * 10)) * unstable_pair / (1 + s / (2 * np.pi * 3e4))
+
+    frequency = np.logspace(0, 7, 561)
+    margin, unity = measure.least_margin(frequency, gain(frequency))
+    exact = brentq(lambda f: abs(gain(f)) - 1, 4.5e3, 1e7)
+    assert unity == pytest.approx(exact, rel=0.01)
+    assert margin == pytest.approx(180 - abs(np.degrees(np.angle(gain(exact)))), abs=0.5)
+    assert measure.phase_margin(frequency, gain(frequency)) > 180
+
+
+def test_least_margin_takes_the_worst_of_several_crossings():
+    def gain(frequency):
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        notch = 2 * np.pi * 1e3
+        return 3 * (1 + s / (5 * notch) + (s / notch) ** 2) / ((1 + s / (2 * np.pi * 5e3)) ** 2
+                                                                * (1 + s / (2 * np.pi * 2e4)))
+
+    fine = np.logspace(0, 8, 200001)
+    magnitude = np.abs(gain(fine))
+    crossings = np.flatnonzero((magnitude[:-1] > 1) != (magnitude[1:] > 1))
+    assert len(crossings) == 3
+    exact = min(180 - abs(np.degrees(np.angle(gain(fine[i])))) for i in crossings)
+    frequency = np.logspace(0, 8, 801)
+    assert measure.least_margin(frequency, gain(frequency))[0] == pytest.approx(exact, abs=1.0)
+
+
+def test_least_margin_without_unity_crossing_raises():
+    frequency = np.logspace(0, 6, 61)
+    with pytest.raises(MeasureError, match="never passes through 1"):
+        measure.least_margin(frequency, loop(frequency, 0.5, (10.0,)))
+
+
 # WORST CASE
 
 @pytest.mark.parametrize("values", [[3.0, 1.5, 7.25], [7.25, 1.5, 3.0]])
