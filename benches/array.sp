@@ -7,6 +7,7 @@ krespikeamp array of eight sites through the site multiplexer, 1.8 ms with the s
 .include circuits/krespike_servo.sp
 .include circuits/krespike_bias.sp
 .include circuits/krespike_midrail.sp
+.include circuits/krespike_foot_follower.sp
 .include circuits/krespike_mux.sp
 .include circuits/krespike_array.sp
 .include benches/parts.sp

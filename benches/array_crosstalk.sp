@@ -7,6 +7,7 @@ krespikeamp array crosstalk, site 3 driven and seven quiet victims, 1.5 ms with 
 .include circuits/krespike_servo.sp
 .include circuits/krespike_bias.sp
 .include circuits/krespike_midrail.sp
+.include circuits/krespike_foot_follower.sp
 .include circuits/krespike_mux.sp
 .include circuits/krespike_array.sp
 .include benches/parts.sp

@@ -1,4 +1,4 @@
-krespikeamp mid-rail follower loop in the array, with every site's settle gates held
+krespikeamp mid-rail followers' loops in the array, with every site's settle gates held
 .include circuits/krespike_input.sp
 .include circuits/krespike_settle_drive.sp
 .include circuits/krespike_ota_core.sp
@@ -7,6 +7,7 @@ krespikeamp mid-rail follower loop in the array, with every site's settle gates 
 .include circuits/krespike_servo.sp
 .include circuits/krespike_bias.sp
 .include circuits/krespike_midrail.sp
+.include circuits/krespike_foot_follower.sp
 .include circuits/krespike_mux.sp
 .include circuits/krespike_array.sp
 .include benches/parts.sp
@@ -85,22 +86,22 @@ Xarray electrode0 electrode1 electrode2 electrode3 electrode4 electrode5 electro
 + vref iref vdd 0 krespike_array
 Xadc line held sample clk adc_vdd 0 krespike_bench_adc
 
-* krespike/arrayloop.py opens the follower's loop of the array's vref rail between vref and the
-* follower's feedback gate, with the injection sources Vinject and Iinject there.
+* krespike/arrayloop.py opens the loop of the vref or the vfoot follower between its rail and its
+* feedback gate, at xarray.fb_open, with the injection sources Vinject and Iinject there.
 .control
 op
 write follower_op.raw all
-alter @v.xarray.xmidrail.vinject[acmag] = 1
+alter @v.xarray.vinject[acmag] = 1
 ac dec 40 1 1g
-write follower_voltage.raw v(vref) v(xarray.xmidrail.fb)
-alter @v.xarray.xmidrail.vinject[acmag] = 0
-alter @i.xarray.xmidrail.iinject[acmag] = 1
+write follower_voltage.raw v(vref) v(xarray.vfoot) v(xarray.fb_open)
+alter @v.xarray.vinject[acmag] = 0
+alter @i.xarray.iinject[acmag] = 1
 ac dec 40 1 1g
-write follower_current.raw i(v.xarray.xmidrail.vinject)
+write follower_current.raw i(v.xarray.vinject)
 
 * The closed loop's answer to Vinject's 1 mV step. The largest step of 0.5 us sets the accuracy, and
 * reltol at 1e-5 gave the same ring at ff, where its operating point failed at ss.
 tran 0.5u 400u
-write follower_step.raw v(vref)
+write follower_step.raw v(vref) v(xarray.vfoot)
 .endc
 .end

@@ -7,6 +7,7 @@ krespikeamp gain change, 40 dB to 34 dB and back
 .include circuits/krespike_servo.sp
 .include circuits/krespike_bias.sp
 .include circuits/krespike_midrail.sp
+.include circuits/krespike_foot_follower.sp
 .include circuits/krespike_channel.sp
 .include benches/parts.sp
 .include benches/opcheck.sp

@@ -7,6 +7,7 @@ krespikeamp OTA loop gain, broken at the gate of the inverting input
 .include circuits/krespike_servo.sp
 .include circuits/krespike_bias.sp
 .include circuits/krespike_midrail.sp
+.include circuits/krespike_foot_follower.sp
 .include benches/parts.sp
 
 * CHANNEL WITH THE OTA LOOP OPENED
@@ -16,7 +17,8 @@ krespikeamp OTA loop gain, broken at the gate of the inverting input
 .subckt loop_channel electrode reference out vref iref gain_low vdd vss
 Xbias iref vbp vbpc vbn vdd vss krespike_bias
 Xmidrail vref vbn vdd vss krespike_midrail
-Xinput electrode reference inp inn out vref vc vpr gain_low inp_gate inp_gate_n inn_gate inn_gate_n
+Xfoot vref vfoot vfoot vbn vdd vss krespike_foot_follower
+Xinput electrode reference inp inn out vref vfoot vc vpr gain_low inp_gate inp_gate_n inn_gate inn_gate_n
 + ztest zpark zsel_gate zsel_gate_n vdd vss krespike_input
 Xota inp gate out vbp vbpc gain_low vdd vss krespike_ota
 Xservo vref vc vpr vbp vbn vdd vss krespike_servo

@@ -7,6 +7,7 @@ krespikeamp gate-current servo loop gain
 .include circuits/krespike_servo.sp
 .include circuits/krespike_bias.sp
 .include circuits/krespike_midrail.sp
+.include circuits/krespike_foot_follower.sp
 .include benches/parts.sp
 
 * SERVO WITH ITS LOOP OPENED
@@ -22,7 +23,8 @@ Vinject replica_vc vc dc 0 ac 1
 .subckt servo_channel electrode reference out vref iref gain_low vdd vss
 Xbias iref vbp vbpc vbn vdd vss krespike_bias
 Xmidrail vref vbn vdd vss krespike_midrail
-Xinput electrode reference inp inn out vref vc vpr gain_low inp_gate inp_gate_n inn_gate inn_gate_n
+Xfoot vref vfoot vfoot vbn vdd vss krespike_foot_follower
+Xinput electrode reference inp inn out vref vfoot vc vpr gain_low inp_gate inp_gate_n inn_gate inn_gate_n
 + ztest zpark zsel_gate zsel_gate_n vdd vss krespike_input
 Xota inp inn out vbp vbpc gain_low vdd vss krespike_ota
 Xservo vref vc vpr vbp vbn vdd vss servo_opened

@@ -7,6 +7,7 @@ krespikeamp start-up from a supply ramp
 .include circuits/krespike_servo.sp
 .include circuits/krespike_bias.sp
 .include circuits/krespike_midrail.sp
+.include circuits/krespike_foot_follower.sp
 .include circuits/krespike_channel.sp
 .include benches/parts.sp
 

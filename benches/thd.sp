@@ -7,6 +7,7 @@ krespikeamp distortion at 0.4 Vpp output and 1 kHz
 .include circuits/krespike_servo.sp
 .include circuits/krespike_bias.sp
 .include circuits/krespike_midrail.sp
+.include circuits/krespike_foot_follower.sp
 .include circuits/krespike_channel.sp
 .include benches/parts.sp
 .include benches/opcheck.sp

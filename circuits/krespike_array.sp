@@ -6,6 +6,7 @@
 * SHARED BIAS
 Xbias iref vbp vbpc vbn vdd vss krespike_bias
 Xmidrail vref vbn vdd vss krespike_midrail
+Xfoot vref vfoot vfoot vbn vdd vss krespike_foot_follower
 Xservo vref vc vpr vbp vbn vdd vss krespike_servo
 
 * LINE RAIL
@@ -16,28 +17,28 @@ Xline_rail vline vbn vdd vss krespike_midrail
 XCline vline vss cap_cmim w=326u l=326u                    ; 160 pF, a dump of 0.2 V from 2 pF moves vline by 2.5 mV
 
 * SITES
-Xinput0 electrode0 reference inp0 inn0 out0 vref vc vpr gain_low inp_gate inp_gate_n inn_gate
+Xinput0 electrode0 reference inp0 inn0 out0 vref vfoot vc vpr gain_low inp_gate inp_gate_n inn_gate
 + inn_gate_n ztest zpark zsel_gate0 zsel_gate_n0 vdd vss krespike_input
 Xota0 inp0 inn0 out0 vbp vbpc gain_low vdd vss krespike_ota
-Xinput1 electrode1 reference inp1 inn1 out1 vref vc vpr gain_low inp_gate inp_gate_n inn_gate
+Xinput1 electrode1 reference inp1 inn1 out1 vref vfoot vc vpr gain_low inp_gate inp_gate_n inn_gate
 + inn_gate_n ztest zpark zsel_gate1 zsel_gate_n1 vdd vss krespike_input
 Xota1 inp1 inn1 out1 vbp vbpc gain_low vdd vss krespike_ota
-Xinput2 electrode2 reference inp2 inn2 out2 vref vc vpr gain_low inp_gate inp_gate_n inn_gate
+Xinput2 electrode2 reference inp2 inn2 out2 vref vfoot vc vpr gain_low inp_gate inp_gate_n inn_gate
 + inn_gate_n ztest zpark zsel_gate2 zsel_gate_n2 vdd vss krespike_input
 Xota2 inp2 inn2 out2 vbp vbpc gain_low vdd vss krespike_ota
-Xinput3 electrode3 reference inp3 inn3 out3 vref vc vpr gain_low inp_gate inp_gate_n inn_gate
+Xinput3 electrode3 reference inp3 inn3 out3 vref vfoot vc vpr gain_low inp_gate inp_gate_n inn_gate
 + inn_gate_n ztest zpark zsel_gate3 zsel_gate_n3 vdd vss krespike_input
 Xota3 inp3 inn3 out3 vbp vbpc gain_low vdd vss krespike_ota
-Xinput4 electrode4 reference inp4 inn4 out4 vref vc vpr gain_low inp_gate inp_gate_n inn_gate
+Xinput4 electrode4 reference inp4 inn4 out4 vref vfoot vc vpr gain_low inp_gate inp_gate_n inn_gate
 + inn_gate_n ztest zpark zsel_gate4 zsel_gate_n4 vdd vss krespike_input
 Xota4 inp4 inn4 out4 vbp vbpc gain_low vdd vss krespike_ota
-Xinput5 electrode5 reference inp5 inn5 out5 vref vc vpr gain_low inp_gate inp_gate_n inn_gate
+Xinput5 electrode5 reference inp5 inn5 out5 vref vfoot vc vpr gain_low inp_gate inp_gate_n inn_gate
 + inn_gate_n ztest zpark zsel_gate5 zsel_gate_n5 vdd vss krespike_input
 Xota5 inp5 inn5 out5 vbp vbpc gain_low vdd vss krespike_ota
-Xinput6 electrode6 reference inp6 inn6 out6 vref vc vpr gain_low inp_gate inp_gate_n inn_gate
+Xinput6 electrode6 reference inp6 inn6 out6 vref vfoot vc vpr gain_low inp_gate inp_gate_n inn_gate
 + inn_gate_n ztest zpark zsel_gate6 zsel_gate_n6 vdd vss krespike_input
 Xota6 inp6 inn6 out6 vbp vbpc gain_low vdd vss krespike_ota
-Xinput7 electrode7 reference inp7 inn7 out7 vref vc vpr gain_low inp_gate inp_gate_n inn_gate
+Xinput7 electrode7 reference inp7 inn7 out7 vref vfoot vc vpr gain_low inp_gate inp_gate_n inn_gate
 + inn_gate_n ztest zpark zsel_gate7 zsel_gate_n7 vdd vss krespike_input
 Xota7 inp7 inn7 out7 vbp vbpc gain_low vdd vss krespike_ota
 

@@ -1,5 +1,5 @@
 * krespike_input
-.subckt krespike_input electrode reference inp inn out vref vc vpr gain_low settle settle_n settle_inn
+.subckt krespike_input electrode reference inp inn out vref vfoot vc vpr gain_low settle settle_n settle_inn
 + settle_inn_n ztest zpark zsel zsel_n vdd vss
 
 * COUPLING AND FEEDBACK CAPACITORS
@@ -38,7 +38,7 @@ XMrecn vref vref inp vref sg13_lv_pmos w=0.15u l=40u ng=1  ; pulls inp down, wel
 
 * TAP DIVIDER
 XRtop out tap vss rhigh w=0.5u l=3044u                     ; 9 MOhm
-XRbottom tap vref vss rhigh w=0.5u l=338u                  ; 1 MOhm, tap at a tenth of out - vref
+XRbottom tap vfoot vss rhigh w=0.5u l=338u                 ; 1 MOhm, tap at a tenth of out - vfoot, vfoot following vref
 
 * SETTLE GATES
 * Closed in parallel with the units after an artefact: inp to vref, inn to the tap. The inn gate closes

@@ -14,9 +14,9 @@ XMP1 mirror mirror vdd vdd sg13_lv_pmos w=3u l=14u ng=1  ; Vsg about 0.58 V at 0
 XMP2 stage mirror vdd vdd sg13_lv_pmos w=3u l=14u ng=1   ; matches XMP1
 
 * OUTPUT STAGE
-* Eight sites return their tap dividers' currents (about 10 nA each at 0.1 V) into vref, and the
-* line's resets return the line's charge into vline. With one stage the output resistance was 1/gm of
-* the pair, 117 kOhm, which put every site's tone on vref. Two stages divide 1/gm6 by the loop gain.
+* The line's resets return the line's charge into vline, and every site's settle gate charges its Cin
+* from vref. With one stage the output resistance was 1/gm of the pair, 117 kOhm, which put every
+* site's tone on vref through its tap divider. Two stages divide 1/gm6 by the loop gain.
 XMP6 out stage vdd vdd sg13_lv_pmos w=8u l=1u ng=2       ; short, so that its pole sits above the unity gain
 XMN7 out vbn vss vss sg13_lv_nmos w=20u l=8u ng=4        ; four vbn units, 4 uA
 XCc stage out cap_cmim w=129u l=129u                     ; 25 pF, unity gain near 23 kHz, under gm6 over the line rail's 162 pF

@@ -485,3 +485,10 @@ multiplexer, the sequencer and the array bench are built.
        datasheet gives the stored signal as a property of settle (doc/failures/settle_release_tone.md).
      - the array and array_crosstalk benches at every corner
      - yes
+   * - 43
+     - With settle held, each OTA amplified vref's motion into its tap divider, whose foot returned
+       it to vref: 45.4 degrees at ff.
+     - fails a locked row
+     - Feet on vfoot, a follower of vref (doc/failures/follower_settle_loop.md).
+     - follower_phase_margin_array_settle, foot_follower_phase_margin
+     - yes

@@ -22,7 +22,7 @@ from krespike.rawfile import RawFileError, read_raw
 
 ROOT = spice.ROOT
 CELLS = ("krespike_input", "krespike_ota_core", "krespike_ota_stage2", "krespike_servo", "krespike_bias",
-         "krespike_midrail")
+         "krespike_midrail", "krespike_foot_follower")
 SWITCH_GATES = ("settle", "settle_n", "settle_inn", "settle_inn_n")     # gate nets of krespike_input's settle gates
 COMPOSITES = ("circuits/krespike_ota.sp", "circuits/krespike_settle_drive.sp", "circuits/krespike_channel.sp")
 WORKERS = 2
@@ -273,7 +273,8 @@ vgain gain_drive 0 dc 0
 Xsurround site bath electrode reference out sample iref gain_drive gain_low vdd 0 krespike_bench_surround
 Xbias iref vbp vbpc vbn vdd 0 krespike_bias
 Xmidrail vref vbn vdd 0 krespike_midrail
-Xinput electrode reference inp inn_node out vref vc vpr gain_low 0 vdd 0 vdd zquiet zquiet 0 vdd vdd 0
+Xfoot vref vfoot vfoot vbn vdd 0 krespike_foot_follower
+Xinput electrode reference inp inn_node out vref vfoot vc vpr gain_low 0 vdd 0 vdd zquiet zquiet 0 vdd vdd 0
 + krespike_input
 vzquiet zquiet 0 {vdd/2}
 vseries inn_node inn dc 0 ac 0

@@ -118,7 +118,7 @@ def test_second_stage_devices_come_from_the_stage_schematic(tmp_path):
 
 
 INPUT = """* krespike_input
-.subckt krespike_input electrode reference inp inn out vref vc vpr gain_low settle settle_n settle_inn
+.subckt krespike_input electrode reference inp inn out vref vfoot vc vpr gain_low settle settle_n settle_inn
 + settle_inn_n ztest zpark zsel zsel_n vdd vss
 XMprp1 inp vpr vref vref sg13_lv_pmos w=0.15u l=40u ng=1
 XMprn1 inn vpr tap tap sg13_lv_pmos w=0.15u l=40u ng=1

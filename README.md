@@ -25,6 +25,7 @@ Neural Probe (Section II.2). Its main figure is 6 uVrms input-referred noise fro
                            vc, vpr <-- krespike_servo (replica of one input held at vref, pseudo-resistor bias)
  iref (1 uA PTAT, sunk) --> krespike_bias --> vbp, vbpc, vbn
                             krespike_midrail (rhigh divider, follower) --> vref (mid-rail)
+                            krespike_foot_follower (follows vref) --> vfoot (tap dividers' foot)
 ```
 
 Eight channels make krespike_array, behind one site multiplexer (krespike_mux) on one line to the

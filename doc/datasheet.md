@@ -27,7 +27,7 @@ noise over 50 Hz to 5 kHz is 5.35 uVrms at worst (ff, 70 C, 1.08 V, 5.341 at 40 
 
 | block | contents | current at tt |
 |---|---|---|
-| krespike_input | 2 x 140 pF Cin, 2 x 1.37 pF Cf1, 2 x 1.37 pF Cf2 (the inn one switched from vref to out at 34 dB), two pseudo-resistor units per input gated from vpr, inn units on a tap at a tenth of out - vref (9 + 1 MOhm rhigh), two recovery units on inp, two PMOS gate-current sinks (2u/20u), four lv transmission gates and a kit inverter for the gain, two settle gates (inn's through 3.5 MOhm rhigh), Cz of 0.5 pF with its two-way selector and a dummy Cz on the reference input | nA |
+| krespike_input | 2 x 140 pF Cin, 2 x 1.37 pF Cf1, 2 x 1.37 pF Cf2 (the inn one switched from vref to out at 34 dB), two pseudo-resistor units per input gated from vpr, inn units on a tap at a tenth of out - vfoot (9 + 1 MOhm rhigh), two recovery units on inp, two PMOS gate-current sinks (2u/20u), four lv transmission gates and a kit inverter for the gain, two settle gates (inn's through 3.5 MOhm rhigh), Cz of 0.5 pF with its two-way selector and a dummy Cz on the reference input | nA |
 | krespike_ota_core (drawn) | PMOS pair 200u/3u (600 um2 each, 16 fingers) in weak inversion in its own well on the common source, NMOS mirror 8u/40u, 60u/2u tail | 2 uA |
 | krespike_ota_stage2 (drawn) | NMOS second stage at the mirror's density, cascoded PMOS source, 7.4 pF Miller capacitor Cc, 7.4 pF Cc2 switched in parallel at 34 dB and parked on vss at 40 dB, four lv transmission gates and a kit inverter | 2 uA |
 | krespike_ota | the core and the second stage, joined at d1 | |
@@ -35,6 +35,7 @@ noise over 50 Hz to 5 kHz is 5.35 uVrms at worst (ff, 70 C, 1.08 V, 5.341 at 40 
 | krespike_settle_drive | the settle gates' drives and complements, two kit inverters and a nor2 for inn; one a channel, one for the array's eight sites | |
 | krespike_bias | cascoded PMOS diode for iref, vbpc and vbn branches | 4.2 uA with iref |
 | krespike_midrail | 2 x 600 kOhm rhigh, 1.5 pF tap filter, two-stage follower (NMOS pair at 0.25 uA, PMOS output stage at 4 uA, 25 pF Miller capacitor) | 5.76 uA (over its 3 uA budget, doc/blocks/bias_midrail.md) |
+| krespike_foot_follower | the mid-rail follower's pair, tail and mirror, PMOS output stage at 1 uA, 5 pF Miller capacitor; drives vfoot, the tap dividers' foot, from vref | 1.46 uA |
 
 ## Electrodes and band
 
@@ -224,10 +225,12 @@ settles it. Each site's error at the hold (the held level against the site's own
 closed, moved on by its tone) is -0.42 to -0.82 mV at a 0.1 V peak tone, 0.4 to 0.8 % of the
 excursion, largest at ss.
 
-The eight tap dividers return their sites' signal currents into vref, and every line reset returns
-the last site's level into vline. So the mid-rail follower has a second stage, whose output impedance
-at 0.5 to 2 kHz is a few hundred Ohm where the first cut's was 117 kOhm
-(doc/failures/shared_vref_crosstalk.md).
+Every line reset returns the last site's level into vline, and the eight tap dividers return their
+sites' signal currents into vfoot, which the foot follower drives from vref. The mid-rail follower has
+a second stage, whose output impedance at 0.5 to 2 kHz is a few hundred Ohm where the first cut's was
+117 kOhm (doc/failures/shared_vref_crosstalk.md). The dividers' feet are off vref because, with the
+settle gates held, every inp follows vref, and their return into vref made a second loop around its
+follower (doc/failures/follower_settle_loop.md).
 
 Figures of the array benches from the sign-off run in CI at commit 3420d8f (OTA cores extracted in all
 eight sites, every other block from its schematic, the sequencer's RTL in Icarus through d_cosim, the

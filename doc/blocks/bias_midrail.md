@@ -26,7 +26,11 @@ The cascoded vbp unit keeps 99 % of its current up to a drain voltage of about v
 
 Two rhigh resistors of 600 kOhm divide vdd, and a 1.5 pF cap_cmim filters the tap. A two-stage follower drives `vref` from the tap. Its first stage is an NMOS pair (w=10u l=32u) with a PMOS mirror load (w=3u l=14u) and a quarter vbn unit (w=5u l=32u) as its 0.25 uA tail. We used an NMOS pair because a PMOS pair at 0.54 V (vdd/2 at 1.08 V) leaves no room for its tail. The second stage is a PMOS common source (w=8u l=1u ng=2) with four vbn units (4 uA) as its sink, and a 25 pF cap_cmim Miller capacitor from the first stage's output to vref. The output stage inverts, so the loop closes on the mirror diode's side of the pair.
 
-The first cut was a single stage with a 1 uA tail and a 3 pF load capacitor. In the array, eight sites return their tap dividers' currents into vref (about 10 nA each at a 0.1 V tone), and that follower's output resistance, 1/gm of its pair, put 117 kOhm under them, so every site's tone reached every other site through vref (doc/failures/shared_vref_crosstalk.md). The second stage divides 1/gm6 by the loop gain. The same block holds the array's line reset level vline with 160 pF of decoupling, so its loop is held with 2 pF (one channel), 45 pF (the array's vref) and 162 pF (the line rail).
+The first cut was a single stage with a 1 uA tail and a 3 pF load capacitor. Its output resistance, 1/gm of its pair, was 117 kOhm, and in the array every site's tone reached every other site through vref (doc/failures/shared_vref_crosstalk.md). The second stage divides 1/gm6 by the loop gain. The same block holds the array's line reset level vline with 160 pF of decoupling, so its loop is held with 2 pF (one channel), 45 pF (the array's vref) and 162 pF (the line rail), and in the whole array with every site's settle gates held (array_follower_loop).
+
+## Foot follower
+
+Each site's tap divider returns (out - vfoot) / 10 MOhm, about 10 nA at a 0.1 V tone, into its own rail `vfoot` and not into vref. While the settle gates tie every inp to vref, each OTA amplifies vref's motion, so the same return into vref closes a second loop around the vref follower (doc/failures/follower_settle_loop.md). `krespike_foot_follower in fb out vbn vdd vss` drives vfoot from vref, one a channel and one for the array. It has the vref follower's pair, tail and mirror, a PMOS output stage (w=1.5u l=1u) on one vbn unit (1 uA) and a 5 pF cap_cmim Miller capacitor. The output stage runs at the mirror's Vsg, which keeps vfoot within 0.25 mV of vref. vfoot's offset reaches out nine times over. Its own motion reaches inn only through the pseudo-resistors and the settle path, both held by Cin, so its loop gain of 38 dB, set by the eight feet's 125 kOhm, is enough.
 
 The systematic offset of this follower comes from the drain voltages of the pair. The mirror is sized for a Vsg near vdd/2 (0.57 V at tt), so that both pair drains sit near `vref`, and the long pair keeps the resulting offset within 0.5 mV. In the sizing runs of the first cut a wider mirror (w=6u l=16u with a w=10u l=24u pair) gave 3.4 mV at ff, and a narrower one (w=3u l=30u) gave -28 mV at ss and 70 C.
 
@@ -38,9 +42,11 @@ The follower is its own subcircuit, `krespike_midrail_follower in fb out vbn vdd
 | vbn | tail bias from krespike_bias |
 | vdd, vss | supply |
 
+The foot follower's ports are `in` (vref), `fb` and `out` (both vfoot in use), `vbn`, `vdd` and `vss`.
+
 ## Operating point
 
-All figures below are schematic simulations with the kit models and the wire estimates, run through the project runner with the header of each corner. The bias rows are from the first cut's runs, whose bias block is unchanged. The mid-rail rows are from `python3 -m krespike.bench blocks/midrail_check --corner C` on the two-stage follower at commit e4fc2cf.
+All figures below are schematic simulations with the kit models and the wire estimates, run through the project runner with the header of each corner. The bias rows are from the first cut's runs, whose bias block is unchanged. The mid-rail rows are from `python3 -m krespike.bench blocks/midrail_check --corner C` on the two-stage follower at commit e4fc2cf, and the foot follower's from the same deck at the commit that adds it.
 
 | figure | tt_1v20_37C | ss_1v08_0C | ff_1v32_70C | deck |
 |---|---|---|---|---|
@@ -56,6 +62,7 @@ All figures below are schematic simulations with the kit models and the wire est
 | bias supply, iref included (uA) | 4.17 | 3.62 | 4.68 | benches/blocks/bias_check.sp |
 | vref (V) | 0.6004 | 0.5405 | 0.6602 | benches/blocks/midrail_check.sp |
 | mid-rail supply, divider and follower (uA) | 5.76 | 4.82 | 6.89 | benches/blocks/midrail_check.sp |
+| foot follower supply (uA) | 1.46 | 1.31 | 1.60 | benches/blocks/midrail_check.sp |
 
 Both unit ratios hold to within 1e-4 over the supply sweep from 1.08 to 1.32 V at each corner.
 
@@ -70,13 +77,14 @@ Both unit ratios hold to within 1e-4 over the supply sweep from 1.08 to 1.32 V a
 | DC loop gain (dB) | | 68.7 | 68.0 | 69.4 | benches/follower_loop.sp |
 | vref - vdd/2 (mV) | within 5 | +0.35 | +0.49 | +0.24 | benches/blocks/midrail_check.sp |
 | follower offset, vref - tap (mV) | | +0.35 | +0.49 | +0.26 | benches/blocks/midrail_check.sp |
+| foot follower offset, vfoot - vref, 1.25 MOhm of feet (mV) | | +0.10 | +0.24 | +0.01 | benches/blocks/midrail_check.sp |
 | vref noise, 50 Hz to 5 kHz (uVrms) | under 100 | 12.4 | 11.6 | 13.0 | benches/blocks/midrail_check.sp |
 | bias supply (uA) | at most 5 at tt | 4.17 | | | benches/blocks/bias_check.sp |
 | mid-rail supply (uA) | at most 3 at tt | 5.76 | | | benches/blocks/midrail_check.sp |
 
-The phase margins are the sign-off rows follower_phase_margin, follower_phase_margin_array and follower_phase_margin_line of `signoff run signoff/krespikeamp.toml` at commit 89fdeed. The other follower and mid-rail figures are from `python3 -m krespike.bench follower_loop --corner C` and `python3 -m krespike.bench blocks/midrail_check --corner C` at commit e4fc2cf.
+The phase margins are the sign-off rows follower_phase_margin, follower_phase_margin_array and follower_phase_margin_line of `signoff run signoff/krespikeamp.toml` at commit 89fdeed. The other follower and mid-rail figures are from `python3 -m krespike.bench follower_loop --corner C` and `python3 -m krespike.bench blocks/midrail_check --corner C` at commit e4fc2cf. The datasheet gives both followers' loops in the array with settle held.
 
-The mid-rail block misses its budget of 3 uA at tt (architecture, Budgets): the second stage's 4 uA carries the array's tap currents and line resets. In the array one follower serves eight sites (0.72 uA a site), and the channel alone draws 16.0 uA (19.2 uW at tt), inside the total target of 25 uA.
+The mid-rail block misses its budget of 3 uA at tt (architecture, Budgets): the second stage's 4 uA holds vref's impedance down and carries the line resets. With the foot follower it draws 7.2 uA at tt. In the array one of each serves eight sites (0.90 uA a site).
 
 The loop bench opens the loop between the follower output and the gate of the inverting input. It combines a voltage and a current injection (Middlebrook) because the large pair gate is not a light load on the output at the crossing. On the first cut the voltage injection alone read about 9 degrees high (81.8 deg at tt). The bench keeps the divider and tap filter at the non-inverting input, since the pair couples the tail node into that high-impedance node. An ideal source there read 79.4 deg at tt on the first cut. Every meas result starts at a value that the deck rejects, and the deck exits with an error and prints no `phase_margin_deg` when a crossing is missing.
 
