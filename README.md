@@ -44,8 +44,8 @@ datasheet's "Modes" section gives their ports, timing and figures.
 
 ## Results
 
-Every figure is from one run, `signoff run signoff/krespikeamp.toml` at commit 3420d8f in CI on a clean
-clone with an empty HOME, which ended SIGNOFF PASS (50 of 50 rows, 4 of 4 faults caught). The OTA core
+Every figure is from one run, `signoff run signoff/krespikeamp.toml` at commit da7e767 in CI on a clean
+clone with an empty HOME, which ended SIGNOFF PASS (52 of 52 rows, 4 of 4 faults caught). The OTA core
 is simulated from its extracted layout and the other blocks from their schematics, the second stage too
 (signoff/pending), in the channel
 benches and in all eight sites of the array benches. The site electrode model drives the site input and
@@ -57,48 +57,51 @@ of their fixed-seed samples. Corners are tt (1.2 V, 37 C), ss (1.08 V, 0 C) and 
 | row | limit | tt | ss | ff | model (tt / ss / ff) | status |
 |---|---|---|---|---|---|---|
 | gain, 40 / 34 dB (dB) | 39 to 41, 33 to 35 | 39.86 / 33.88 | 39.85 / 33.86 | 39.86 / 33.88 |  | met |
-| lower corner, 40 / 34 dB (Hz) | at most 50 | 13.1 / 6.7 | 11.8 / 6.0 | 15.3 / 7.9 |  | met |
-| upper corner, 40 / 34 dB (kHz) | 5 to 8 | 6.29 / 6.37 | 5.73 / 5.79 | 6.92 / 7.04 | 6.29 / 5.71 / 6.99 (gm1 beta / 2 pi Cc) | met |
-| upper corner, site sealing at 10 / 300 kOhm (kHz) | 5 to 8 | 6.28 / 6.27 | 5.73 / 5.72 | 6.91 / 6.90 |  | met |
+| lower corner, 40 / 34 dB (Hz) | at most 50 | 13.1 / 6.7 | 11.8 / 6.1 | 15.4 / 7.9 |  | met |
+| upper corner, 40 / 34 dB (kHz) | 5 to 8 | 6.28 / 6.37 | 5.73 / 5.79 | 6.92 / 7.03 | 6.29 / 5.71 / 6.99 (gm1 beta / 2 pi Cc) | met |
+| upper corner, site sealing at 10 / 300 kOhm (kHz) | 5 to 8 | 6.27 / 6.27 | 5.72 / 5.72 | 6.91 / 6.90 |  | met |
 | gain, site double layer at 0.5 nF (dB) | 39 to 41 | 39.79 | 39.78 | 39.79 |  | met |
-| input noise, worst of 1.08, 1.2, 1.32 V, 40 / 34 dB (uVrms) | at most 6 | 4.80 / 4.81 | 4.44 / 4.44 | 5.34 / 5.35 | 4.72 / 4.37 / 5.21 (nominal supply) | met |
+| input noise, worst of 1.08, 1.2, 1.32 V, 40 / 34 dB (uVrms) | at most 6 | 4.80 / 4.81 | 4.44 / 4.45 | 5.34 / 5.35 | 4.72 / 4.37 / 5.21 (nominal supply) | met |
 | model against transistor noise (dB) | -1 to 1 | -0.13 | -0.13 | -0.12 |  | met |
 | spike SNR, stretch | at least 5 | | | | 16.7 / 19.8 / 13.4 | met |
-| dynamic range (dB), stretch | at least 50 | | | | 54.8 / 54.1 / 55.6 | met |
-| THD, 4 mVpp at 40 dB / 8 mVpp at 34 dB (%) | at most 1 | 0.146 / 0.094 | 0.159 / 0.110 | 0.135 / 0.088 |  | met |
-| OTA phase margin, 40 / 34 dB (deg) | at least 55 | 87.0 / 86.9 | 87.1 / 87.2 | 86.8 / 86.7 |  | met |
-| OTA phase margin with settle held, 40 / 34 dB (deg) | at least 55 | 67.0 / 77.4 | 71.7 / 80.0 | 60.2 / 73.3 |  | met |
+| dynamic range (dB), stretch | at least 50 | | | | 54.8 / 54.0 / 55.6 | met |
+| THD, 4 mVpp at 40 dB / 8 mVpp at 34 dB (%) | at most 1 | 0.145 / 0.093 | 0.160 / 0.110 | 0.136 / 0.085 |  | met |
+| OTA phase margin, 40 / 34 dB (deg) | at least 55 | 86.9 / 86.9 | 87.1 / 87.2 | 86.8 / 86.7 |  | met |
+| OTA phase margin with settle held, 40 / 34 dB (deg) | at least 55 | 67.3 / 77.6 | 72.0 / 80.3 | 60.7 / 73.6 |  | met |
 | follower phase margin, 2 / 45 / 162 pF (deg) | at least 55 | 83.0 / 77.5 / 64.6 | 82.2 / 76.5 / 63.4 | 83.4 / 77.9 / 64.9 |  | met |
-| servo phase margin (deg) | at least 55 | 125.9 | 129.7 | 123.3 |  | met |
-| CMRR, worst of 30 samples (dB) | at least 50 | 77.2 |  |  |  | met |
-| power (uW) | at most 45 | 19.2 |  |  |  | met |
-| channel tone gain (dB) | 39 to 41 | 39.86 |  |  |  | met |
-| channel spike gain (V/V) | 85 to 112 | 95.9 | 97.2 | 96.4 |  | met |
-| start-up drift, last second of 4 s (mV) | at most 1 | 0.03 | 0.10 | 0.28 |  | met |
-| lower corner, worst of 10 samples (Hz) | at most 50 | 14.1 | 13.1 | 16.5 |  | met |
-| output offset, worst of 10 samples (mV) | within 130, 70, 150 | -9.1 | -5.8 | -18.9 | | met |
-| THD, worst of 10 samples (%) | at most 1 | 0.153 | 0.165 | 0.140 |  | met |
-| gain change, settle over five tau_L, worst of 10 samples | at most 1 | 0.026 | 0.003 | 0.115 |  | met |
-| settle recovery after a 100 mV, 1 ms site step, 40 / 34 dB (ms) | at most 1 | 0.18 / 0.21 | 0.26 / 0.31 | 0.13 / 0.16 |  | met |
-| gain change with settle_inn near the offset budget, worst edge (ms) | at most 1 | 0.16 | 0.24 | 0.12 |  | met |
-| impedance check error, site / 0.5 nF / 2 nF double layer (%) | at most 15 | 1.1 / 1.6 / 0.9 | 8.6 / 8.1 / 8.9 | 11.0 / 11.4 / 10.8 |  | met |
+| vref / vfoot follower phase margin in the array, settle held (deg) | at least 55 | 68.4 / 64.0 | 75.4 / 61.6 | 67.4 / 65.7 |  | met |
+| servo phase margin (deg) | at least 55 | 125.8 | 129.6 | 123.3 |  | met |
+| CMRR, worst of 30 samples (dB) | at least 50 | 76.0 |  |  |  | met |
+| power (uW) | at most 45 | 21.0 |  |  |  | met |
+| channel tone gain (dB) | 39 to 41 | 39.85 |  |  |  | met |
+| channel spike gain (V/V) | 85 to 112 | 95.4 | 97.8 | 96.3 |  | met |
+| start-up drift, last second of 4 s (mV) | at most 1 | 0.01 | 0.10 | 0.06 |  | met |
+| lower corner, worst of 10 samples (Hz) | at most 50 | 15.1 | 14.1 | 16.6 |  | met |
+| output offset, worst of 10 samples (mV) | within 130, 70, 150 | 16.1 | 11.9 | -15.0 | | met |
+| THD, worst of 10 samples (%) | at most 1 | 0.155 | 0.169 | 0.142 |  | met |
+| gain change, settle over five tau_L, worst of 10 samples | at most 1 | 0.064 | 0.007 | 0.120 |  | met |
+| settle recovery after a 100 mV, 1 ms site step, 40 / 34 dB (ms) | at most 1 | 0.18 / 0.21 | 0.26 / 0.30 | 0.14 / 0.16 |  | met |
+| gain change with settle_inn near the offset budget, worst edge (ms) | at most 1 | 0.16 | 0.25 | 0.12 |  | met |
+| impedance check error, site / 0.5 nF / 2 nF double layer (%) | at most 15 | 1.1 / 1.6 / 0.9 | 8.6 / 8.1 / 8.9 | 11.0 / 11.5 / 10.8 |  | met |
 | array, site 0's tone rebuilt from its samples (dB) | 39 to 41 | 39.87 |  |  |  | met |
 | array, gain farthest from 40 dB over the eight sites (dB) | 39 to 41 | 39.60 | 39.52 | 39.65 |  | met |
-| array, crosstalk, site 3 driven, worst quiet victim (dB) | at most -60 | -75.5 | -72.8 | -79.1 |  | met |
+| array, crosstalk, site 3 driven, worst quiet victim (dB) | at most -60 | -73.3 | -71.7 | -76.1 |  | met |
 | array, least gap between gates (ns) | at least 100 | 312.3 | 312.3 | 312.4 |  | met |
-| array, power per site (uW) | at most 8 | 7.49 |  |  |  | met |
+| array, power per site (uW) | at most 8 | 7.71 |  |  |  | met |
 | array, site 0's noise with sampling's folding, an estimate (uVrms) | at most 6 | 5.05 | 4.65 | 5.58 |  | met |
 | sequencer testbench failures / reset test unknown outputs | 0 | 0 / 0 | | | | met |
 | sequencer flow: route violations / slack slow / slack fast (ns) | 0, at least 0 | 0 / 0.349 / 0.115 | | | | met |
 
-The worst noise point of the nine is ff at 1.08 V, 5.341 uVrms at 40 dB and 5.351 uVrms at 34 dB,
+The worst noise point of the nine is ff at 1.08 V, 5.345 uVrms at 40 dB and 5.348 uVrms at 34 dB,
 against a target of 5.4 and the limit of 6, with the settle gates' leakage in place. The drawn core
 passes its own sign-off (`signoff run signoff/krespike_ota_core.toml`: zero DRC errors, LVS match, and
 the planted layout fault is caught), and the channel's three planted circuit faults and the sequencer's
 planted logic fault are caught, and so is the drawn second stage's planted LVS fault in its own sign-off
 (`signoff run signoff/krespike_ota_stage2.toml`, SIGNOFF PASS, DRC with the recommended rules clean). The
-array bench took 25.0 minutes at its longest corner and the quiet-victim bench 20.9, all corners side by
-side, and the whole of CI 27 minutes on 8 cores, with 181 minutes of bench time in all (91 on two cores).
+array bench took 36.8 minutes at its longest corner and the quiet-victim bench 30.5, all corners side by
+side, and the whole of CI 39 minutes on 8 cores, with 279 minutes of bench time in all (139 on two
+cores), over the aim of 30 minutes. The circuit is not the cause: on the same machine, the first 400 us
+of array_crosstalk at tt took 438 s with the foot follower and 442 s with the dividers' feet on vref.
 
 Four items stay open in signoff/pending. The site holds 200,201 um2 of MIM, over its budget under the
 kit's MIM.gR, and the rows simulate the drawn second stage from its schematic, because with either the
@@ -107,11 +110,11 @@ point (doc/failures/array_noise_released_point.md). The all-schematic netlist fi
 two ss mismatch samples, which its three ss sample rows therefore lack
 (doc/failures/ss_schematic_sample.md). The array bench on the flow's gate netlist of the sequencer
 (make array-gates, outside CI) stopped with 'timestep too small' 78 us into its 2 ms (doc/array_gates.md).
-The mid-rail block draws 5.76 uA at tt, over its budget of 3 uA in the architecture, because its second
-stage carries the array's tap currents (doc/blocks/bias_midrail.md). The array's pairwise crosstalk
-figure, each of eight simultaneous tones fitted in every other site, is printed and not held; it reads
--51.6 to -54.5 dB because tones 100 to 150 Hz apart are not resolved in the 1.35 ms record (datasheet,
-Site multiplexer).
+The mid-rail block draws 5.76 uA at tt, over its budget of 3 uA in the architecture, and the foot
+follower that takes the tap dividers' returns off vref draws 1.46 uA more (doc/blocks/bias_midrail.md).
+The array's pairwise crosstalk figure, each of eight simultaneous tones fitted in every other site, is
+printed and not held; it reads -50.9 to -52.5 dB because tones 100 to 150 Hz apart are not resolved in
+the 1.35 ms record (datasheet, Site multiplexer).
 The design notes are in doc/: the datasheet (doc/datasheet.md, with both electrode models, the band
 against the site electrode, the local reference, the gain setting's blanking times, the site
 multiplexer, the modes, area and noise efficiency), the sizing (doc/sizing.md), the layout

@@ -222,36 +222,37 @@ entering 34 dB and 85 ms entering 40 dB, as for the channel (Gain setting).
 Each channel's own second stage drives the line and the ADC's 2 pF while its gate is closed. Charge
 sharing pulls out by about a third of its excursion from vline, and the Miller stage's local loop
 settles it. Each site's error at the hold (the held level against the site's own output as its gate
-closed, moved on by its tone) is -0.42 to -0.82 mV at a 0.1 V peak tone, 0.4 to 0.8 % of the
+closed, moved on by its tone) is -0.41 to -0.79 mV at a 0.1 V peak tone, 0.4 to 0.8 % of the
 excursion, largest at ss.
 
 Every line reset returns the last site's level into vline, and the eight tap dividers return their
-sites' signal currents into vfoot, which the foot follower drives from vref. The mid-rail follower has
-a second stage, whose output impedance at 0.5 to 2 kHz is a few hundred Ohm where the first cut's was
-117 kOhm (doc/failures/shared_vref_crosstalk.md). The dividers' feet are off vref because, with the
-settle gates held, every inp follows vref, and their return into vref made a second loop around its
-follower (doc/failures/follower_settle_loop.md).
+sites' signal currents into vfoot, which the foot follower drives from vref (doc/blocks/bias_midrail.md).
+The mid-rail follower has a second stage, whose output impedance at 0.5 to 2 kHz is a few hundred Ohm
+where the first cut's was 117 kOhm (doc/failures/shared_vref_crosstalk.md).
 
-Figures of the array benches from the sign-off run in CI at commit 3420d8f (OTA cores extracted in all
+Figures of the array benches from the sign-off run in CI at commit da7e767 (OTA cores extracted in all
 eight sites, every other block from its schematic, the sequencer's RTL in Icarus through d_cosim, the
 shared reference of the channel benches). The array bench runs 1.8 ms from the operating point with
 eight site electrodes carrying tones of 1 mV peak at 1.0, 1.4, 1.1, 1.6, 1.2, 1.75, 1.3 and 1.85 kHz.
 Reset holds settle until 323 us, the tones start at that release, and the records start at 0.45 ms.
-The array bench took 23.8 to 25.0 minutes a corner and array_crosstalk 19.2 to 20.9, six runs side by
-side on 8 cores with the rest of sign-off, and the whole of CI 27 minutes:
+The array bench took 36.7 to 36.8 minutes a corner and array_crosstalk 28.7 to 30.5, six runs side by
+side on 8 cores with the rest of sign-off, and the whole of CI 39 minutes:
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| site 0's 1 kHz tone rebuilt from its samples (dB) | 39 to 41 | 39.87 | 39.85 | 39.87 |
+| site 0's 1 kHz tone rebuilt from its samples (dB) | 39 to 41 | 39.87 | 39.85 | 39.88 |
 | gain farthest from 40 dB, each site's own tone (dB) | 39 to 41 | 39.60 | 39.52 | 39.65 |
-| crosstalk, site 3 driven at 2 kHz, worst of seven quiet victims (dB) | at most -60 | -75.5 | -72.8 | -79.1 |
-| the same fit at 7 kHz, where no tone lies, the method's floor (dB) | | -102.1 | -99.6 | -98.8 |
-| crosstalk, each tone in every other site's samples, worst pair, printed only (dB) | | -52.9 | -51.6 | -54.5 |
+| crosstalk, site 3 driven at 2 kHz, worst of seven quiet victims (dB) | at most -60 | -73.3 | -71.7 | -76.1 |
+| the same fit at 7 kHz, where no tone lies, the method's floor (dB) | | -102.1 | -98.3 | -97.7 |
+| crosstalk, each tone in every other site's samples, worst pair, printed only (dB) | | -51.8 | -50.9 | -52.5 |
 | least time from one gate opening to the next closing (ns) | at least 100 | 312.3 | 312.3 | 312.4 |
-| error at the hold, the eight sites, 0.1 V peak (mV) | | -0.42 to -0.62 | -0.61 to -0.80 | -0.43 to -0.63 |
-| supply power per site, bias, rails, servo and drivers shared (uW) | at most 8 at tt | 7.49 | 5.84 | 9.33 |
+| error at the hold, the eight sites, 0.1 V peak (mV) | | -0.41 to -0.60 | -0.61 to -0.79 | -0.42 to -0.62 |
+| supply power per site, bias, rails, servo and drivers shared (uW) | at most 8 at tt | 7.71 | 6.02 | 9.60 |
 | input noise of site 0 through its closed gate with sampling's folding, an estimate (uVrms) | at most 6 | 5.05 | 4.65 | 5.58 |
 | the same without folding (uVrms) | | 4.79 | 4.43 | 5.28 |
+| mid-rail follower loop phase margin, every site's settle gates held (deg) | at least 55 | 68.4 | 75.4 | 67.4 |
+| vref's overshoot after a 1 mV step in that loop (%) | | 8.7 | 5.4 | 9.0 |
+| foot follower loop phase margin, every site's settle gates held (deg) | at least 55 | 64.0 | 61.6 | 65.7 |
 
 Crosstalk is read as datasheets state it, with one site driven and the others quiet. The array_crosstalk
 bench drives site 3, which has a neighbour on each side on the line, with 1 mV peak at 2 kHz from
@@ -264,12 +265,12 @@ signal, flows through the shared reference electrode, so every victim sees Z_ref
 aggressor at its reference input. With the bench's reference (135 Ohm at 2 kHz) that is -72.5 dB, and
 for -60 dB at 2 kHz with Cin at 140 pF, Z_ref must stay under 570 Ohm. The IP's own share was read by the same bench
 at tt with the reference electrode scaled by 10^6, about 0.14 Ohm at 2 kHz (`signoff sim
-signoff/krespikeamp.toml array_crosstalk --corner tt_1v20_37C --at reference_scale=1e6`, commit 5587515,
-outside CI): -80.9 to -83.2 dB in the seven victims. The two shares do not add in phase. With the bench's
-reference the victims read -75.5 to -77.1 dB at tt, under the electrodes' share alone, so the IP's part
-partly cancels it there.
-So the array's own paths (vref, vc, vpr, the line and the supply) stay 20 dB under the row, and a probe
-whose reference electrode is larger than the bench's moves the figure by its own Z_ref omega Cin.
+signoff/krespikeamp.toml array_crosstalk --corner tt_1v20_37C --at reference_scale=1e6`, commit da7e767,
+outside CI): -94.5 to -102.3 dB in the seven victims, against that run's fit floor of -101.1 dB. With the
+bench's reference the victims read -73.3 to -74.0 dB at tt, close to the electrodes' share alone. So the
+array's own paths (vref, vfoot, vc, vpr, the line and the supply) stay more than 30 dB under the row,
+and a probe whose reference electrode is larger than the bench's moves the figure by its own
+Z_ref omega Cin.
 
 The array bench keeps its pairwise figure, each of the eight simultaneous tones fitted in every other
 site's samples, as printed and not held. Tones 100 to 150 Hz apart are not resolved in a record of
@@ -279,7 +280,7 @@ tones, with a gain of 1.6 to 3.1 over the earlier 1.8 ms record. A synthetic rec
 dfebae0, 45 samples a site). So the pairwise figure reads about 20 dB above the quiet-victim one, and the
 difference is the method's.
 
-Sampling at 25 kS/s folds the white part of the held level's noise into the band, 10.5 to 11.8 % more
+Sampling at 25 kS/s folds the white part of the held level's noise into the band, 10.6 to 11.9 % more
 noise power, so the array's noise is given as an estimate from .noise of site 0 with its gate closed and
 the ADC tracking, plus every image up to 10 MHz.
 
@@ -335,25 +336,25 @@ its offset budget around vref and stays there. A signal present at the release i
 too: Cin holds the electrode's value at that moment, which decays through the inp pole
 (doc/failures/settle_release_tone.md).
 
-Figures from the sign-off run in CI at commit 3420d8f (extracted core, other blocks schematic). The
+Figures from the sign-off run in CI at commit da7e767 (extracted core, other blocks schematic). The
 settle_recovery bench steps the site source by -100 mV for 1 ms, through the site electrode, and holds
 settle for 320 us from the step's end. The gain_change_settle bench puts out near its offset budget with
-equal currents out of inp and into inn (-112 to -114, -61 to -62 and -128 to -129 mV at tt, ss and ff) and holds settle_inn for
+equal currents out of inp and into inn (-114 to -115, -64 and -128 to -130 mV at tt, ss and ff) and holds settle_inn for
 320 us from each gain edge.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| out back inside its offset budget after the step, settle, 40 dB (ms) | at most 1 | 0.18 | 0.26 | 0.13 |
-| the same, 34 dB (ms) | at most 1 | 0.21 | 0.31 | 0.16 |
-| the same without settle, 40 / 34 dB (ms) | | 4.9 / 0.06 | 5.9 / 0.08 | 7.8 / 5.4 |
-| out within 10 mV of its level 1 s on, settle, 40 / 34 dB (ms) | | 49 / 14 | 0.37 / 35 | 39 / 0.32 |
-| the same without settle, 40 / 34 dB (ms) | | 29 / 44 | 29 / 39 | 29 / 48 |
-| out back inside its budget after a gain edge, settle_inn, worst edge (ms) | at most 1 | 0.16 | 0.24 | 0.12 |
-| the same edge without settle_inn (ms) | | 32.4 | 32.6 | 27.4 |
-| out within 10 mV of its level after the gain edges, settle_inn, to 34 / 40 dB (ms) | | 40 / 18 | 30 / 6.3 | 23 / 11 |
-| the same without settle_inn (ms) | | 52 / 39 | 38 / 29 | 44 / 37 |
-| OTA loop phase margin, settle held, 40 / 34 dB (deg) | at least 55 | 67.0 / 77.4 | 71.7 / 80.0 | 60.2 / 73.3 |
-| start-up to within 10 mV, with the reset's settle / without (s) | | 0.59 / 1.02 | 0.59 / 0.36 | 0.53 / 0.64 |
+| out back inside its offset budget after the step, settle, 40 dB (ms) | at most 1 | 0.18 | 0.26 | 0.14 |
+| the same, 34 dB (ms) | at most 1 | 0.21 | 0.30 | 0.16 |
+| the same without settle, 40 / 34 dB (ms) | | 4.8 / 0.06 | 5.6 / 0.08 | 7.7 / 5.4 |
+| out within 10 mV of its level 1 s on, settle, 40 / 34 dB (ms) | | 50 / 14 | 0.37 / 35 | 38 / 0.32 |
+| the same without settle, 40 / 34 dB (ms) | | 29 / 44 | 29 / 40 | 29 / 48 |
+| out back inside its budget after a gain edge, settle_inn, worst edge (ms) | at most 1 | 0.16 | 0.25 | 0.12 |
+| the same edge without settle_inn (ms) | | 33.5 | 37.4 | 26.9 |
+| out within 10 mV of its level after the gain edges, settle_inn, to 34 / 40 dB (ms) | | 46 / 19 | 28 / 6.1 | 22 / 11 |
+| the same without settle_inn (ms) | | 58 / 40 | 36 / 30 | 44 / 37 |
+| OTA loop phase margin, settle held, 40 / 34 dB (deg) | at least 55 | 67.3 / 77.6 | 72.0 / 80.3 | 60.7 / 73.6 |
+| start-up to within 10 mV, with the reset's settle / without (s) | | 0.59 / 1.01 | 0.59 / 1.63 | 0.52 / 0.63 |
 
 The worst edge is the one into 40 dB, where the offset jumps by about its whole value. In the array the
 sequencer holds settle_inn at every gain change, so readings after a change need blanking only for the
@@ -436,7 +437,7 @@ error. By the formula, with each corner's Cz and node capacitance, the reading s
 one-point calibration with a known 200 kOhm resistive load at the same corner, read in the same run,
 takes the error to under 1 %.
 
-Figures from the sign-off run in CI at commit 3420d8f (extracted core, other blocks schematic). The
+Figures from the sign-off run in CI at commit da7e767 (extracted core, other blocks schematic). The
 bench's site model is 193.6 kOhm at 1 kHz, 337.1 kOhm with its double layer at 0.5 nF and 135.8 kOhm at
 2 nF. The known load is read in the same run at the same corner:
 
@@ -444,11 +445,11 @@ bench's site model is 193.6 kOhm at 1 kHz, 337.1 kOhm with its double layer at 0
 |---|---|---|---|---|
 | out's tone with the site chosen, bench site (mV) | | 5.98 | 6.57 | 5.39 |
 | error, bench site, uncorrected for Cz (%) | within 15 | -1.1 | +8.6 | -11.0 |
-| error, double layer at 0.5 nF (%) | within 15 | -1.6 | +8.1 | -11.4 |
+| error, double layer at 0.5 nF (%) | within 15 | -1.6 | +8.1 | -11.5 |
 | error, double layer at 2 nF (%) | within 15 | -0.9 | +8.9 | -10.8 |
-| error after the one-point calibration, worst of the three (%) | | 0.77 | 0.75 | 0.80 |
+| error after the one-point calibration, worst of the three (%) | | 0.78 | 0.75 | 0.80 |
 | calibration scale from the 200 kOhm load | | 1.008 | 0.918 | 1.120 |
-| out's step when the site is chosen (mV) | | 0.002 to 0.005 | 0.016 to 0.041 | 0.022 to 0.077 |
+| out's step when the site is chosen (mV) | | 0.003 to 0.010 | 0.001 to 0.021 | 0.013 to 0.023 |
 
 ## Differences from the published design
 
@@ -470,7 +471,7 @@ bench's site model is 193.6 kOhm at 1 kHz, 337.1 kOhm with its double layer at 0
 
 ## Results
 
-Every figure below is from one run, `signoff run signoff/krespikeamp.toml` at commit 3420d8f in CI on a
+Every figure below is from one run, `signoff run signoff/krespikeamp.toml` at commit da7e767 in CI on a
 clean clone with an empty HOME (SIGNOFF PASS). The OTA core is simulated from its extracted layout and
 every other block from its schematic, the drawn second stage too (signoff/pending). The model column is the model bench of the same run, whose
 parameters come from block simulations of that netlist at that corner. Corners are tt (1.2 V, 37 C), ss
@@ -481,51 +482,51 @@ parameters come from block simulations of that netlist at that corner. Corners a
 | gain at 1 kHz, 40 dB (dB) | 39 to 41 | 39.86 | 39.85 | 39.86 |
 | gain at 1 kHz, 34 dB (dB) | 33 to 35 | 33.88 | 33.86 | 33.88 |
 | gain at 1 kHz, site double layer at 0.5 nF (dB) | 39 to 41 | 39.79 | 39.78 | 39.79 |
-| lower corner, 40 dB (Hz) | at most 50 | 13.1 | 11.8 | 15.3 |
-| lower corner, 34 dB (Hz) | at most 50 | 6.7 | 6.0 | 7.9 |
-| lower corner, 40 dB, worst of 10 samples (Hz) | at most 50 | 14.1 | 13.1 | 16.5 |
-| upper corner, 40 dB (kHz) | 5 to 8 | 6.29 | 5.73 | 6.92 |
-| upper corner, 34 dB (kHz) | 5 to 8 | 6.37 | 5.79 | 7.04 |
-| upper corner, site sealing at 10 kOhm (kHz) | 5 to 8 | 6.28 | 5.73 | 6.91 |
+| lower corner, 40 dB (Hz) | at most 50 | 13.1 | 11.8 | 15.4 |
+| lower corner, 34 dB (Hz) | at most 50 | 6.7 | 6.1 | 7.9 |
+| lower corner, 40 dB, worst of 10 samples (Hz) | at most 50 | 15.1 | 14.1 | 16.6 |
+| upper corner, 40 dB (kHz) | 5 to 8 | 6.28 | 5.73 | 6.92 |
+| upper corner, 34 dB (kHz) | 5 to 8 | 6.37 | 5.79 | 7.03 |
+| upper corner, site sealing at 10 kOhm (kHz) | 5 to 8 | 6.27 | 5.72 | 6.91 |
 | upper corner, site sealing at 300 kOhm (kHz) | 5 to 8 | 6.27 | 5.72 | 6.90 |
 | input noise, 50 Hz to 5 kHz, 40 dB, worst of 1.08, 1.2 and 1.32 V (uVrms) | at most 6 | 4.80 | 4.44 | 5.34 |
-| input noise, 34 dB, worst of 1.08, 1.2 and 1.32 V (uVrms) | at most 6 | 4.81 | 4.44 | 5.35 |
-| THD at 4 mVpp, 40 dB (%) | at most 1 | 0.146 | 0.159 | 0.135 |
-| THD at 8 mVpp, 34 dB (%) | at most 1 | 0.094 | 0.110 | 0.088 |
-| THD at 4 mVpp, 40 dB, worst of 10 samples (%) | at most 1 | 0.153 | 0.165 | 0.140 |
-| OTA loop phase margin, 40 dB (deg) | at least 55 | 87.0 | 87.1 | 86.8 |
+| input noise, 34 dB, worst of 1.08, 1.2 and 1.32 V (uVrms) | at most 6 | 4.81 | 4.45 | 5.35 |
+| THD at 4 mVpp, 40 dB (%) | at most 1 | 0.145 | 0.160 | 0.136 |
+| THD at 8 mVpp, 34 dB (%) | at most 1 | 0.093 | 0.110 | 0.085 |
+| THD at 4 mVpp, 40 dB, worst of 10 samples (%) | at most 1 | 0.155 | 0.169 | 0.142 |
+| OTA loop phase margin, 40 dB (deg) | at least 55 | 86.9 | 87.1 | 86.8 |
 | OTA loop phase margin, 34 dB (deg) | at least 55 | 86.9 | 87.2 | 86.7 |
-| OTA loop phase margin, settle held, 40 dB (deg) | at least 55 | 67.0 | 71.7 | 60.2 |
-| OTA loop phase margin, settle held, 34 dB (deg) | at least 55 | 77.4 | 80.0 | 73.3 |
+| OTA loop phase margin, settle held, 40 dB (deg) | at least 55 | 67.3 | 72.0 | 60.7 |
+| OTA loop phase margin, settle held, 34 dB (deg) | at least 55 | 77.6 | 80.3 | 73.6 |
 | follower loop phase margin, 2 pF (deg) | at least 55 | 83.0 | 82.2 | 83.4 |
 | follower loop phase margin, 45 pF, the array's vref (deg) | at least 55 | 77.5 | 76.5 | 77.9 |
 | follower loop phase margin, 162 pF, the array's line rail (deg) | at least 55 | 64.6 | 63.4 | 64.9 |
-| servo loop phase margin (deg) | at least 55 | 125.9 | 129.7 | 123.3 |
-| CMRR at 1 kHz, worst of 30 samples, site model on both inputs (dB) | at least 50 | 77.2 |  |  |
-| supply power, iref included (uW) | at most 45 | 19.2 |  |  |
-| channel tone gain (dB) | 39 to 41 | 39.86 |  |  |
-| channel spike gain (V/V) | 85 to 112 | 95.9 | 97.2 | 96.4 |
-| output offset, 10 samples (mV) | within 130, 70, 150 | -9.1 to 3.9 | -5.8 to 3.8 | -18.9 to -4.0 |
-| gain change, settle over five tau_L, worst of 10 samples | at most 1 | 0.026 | 0.003 | 0.115 |
-| start-up drift, last second of 4 s (mV) | at most 1 | 0.03 | 0.10 | 0.28 |
-| start-up settle to 10 mV (s) | | 1.02 | 0.36 | 0.64 |
-| start-up settle to 10 mV with reset's settle (s) | | 0.59 | 0.59 | 0.53 |
+| servo loop phase margin (deg) | at least 55 | 125.8 | 129.6 | 123.3 |
+| CMRR at 1 kHz, worst of 30 samples, site model on both inputs (dB) | at least 50 | 76.0 |  |  |
+| supply power, iref included (uW) | at most 45 | 21.0 |  |  |
+| channel tone gain (dB) | 39 to 41 | 39.85 |  |  |
+| channel spike gain (V/V) | 85 to 112 | 95.4 | 97.8 | 96.3 |
+| output offset, 10 samples (mV) | within 130, 70, 150 | -12.0 to 16.1 | -7.2 to 11.9 | -15.0 to 0.4 |
+| gain change, settle over five tau_L, worst of 10 samples | at most 1 | 0.064 | 0.007 | 0.120 |
+| start-up drift, last second of 4 s (mV) | at most 1 | 0.01 | 0.10 | 0.06 |
+| start-up settle to 10 mV (s) | | 1.01 | 1.63 | 0.63 |
+| start-up settle to 10 mV with reset's settle (s) | | 0.59 | 0.59 | 0.52 |
 | model against transistor noise, 40 dB, nominal supply (dB) | -1 to 1 | -0.13 | -0.13 | -0.12 |
 
 The settle, impedance and array rows of the same run are in Modes and Site multiplexer. The OTA loop's
 phase margin is 86.7 to 87.2 degrees (83 to 86 degrees with the one-stage mid-rail follower at commit
 21f3ac9). With a site model on the reference input it read about 120 degrees, because that electrode's
-resistance put a zero near 10 kHz into the loop. Start-up takes 0.36 to 1.02 s to come within 10 mV
+resistance put a zero near 10 kHz into the loop. Start-up takes 0.63 to 1.63 s to come within 10 mV
 with settle open, as out undershoots by 10 to 20 mV after it leaves the rail (start-up curve below), and
-0.53 to 0.59 s with the reset's settle held for 320 us after the supply is up. The drift over the last
-second stays under 0.3 mV.
+0.52 to 0.59 s with the reset's settle held for 320 us after the supply is up. The drift over the last
+second is at most 0.10 mV.
 
 Input noise at each supply (uVrms, 40 dB, with 34 dB in parentheses):
 
 | corner | 1.08 V | 1.2 V | 1.32 V |
 |---|---|---|---|
 | tt, 37 C | 4.80 (4.81) | 4.80 (4.80) | 4.79 (4.79) |
-| ss, 0 C | 4.44 (4.44) | 4.43 (4.44) | 4.43 (4.44) |
+| ss, 0 C | 4.44 (4.45) | 4.43 (4.44) | 4.43 (4.43) |
 | ff, 70 C | 5.34 (5.35) | 5.31 (5.32) | 5.28 (5.29) |
 
 The worst of the nine points is ff at 1.08 V, 5.341 uVrms at 40 dB and 5.351 uVrms at 34 dB, with the
@@ -583,10 +584,10 @@ The figures are printed by `make area` (krespike/area.py, commit e4fc2cf). The t
 um2, 64 % of the channel. The mid-rail follower's 25 pF Miller capacitor takes 16,641 um2; in the array
 one follower serves eight sites.
 
-The noise efficiency factor NEF = v_ni sqrt(2 I_tot / (pi U_T 4 k T BW)), with v_ni = 4.79 uVrms over
-BW = 4.95 kHz (50 Hz to 5 kHz) at tt, 1.2 V and 37 C from the run above, is 10.16 for the whole
-channel's 16.0 uA (19.2 uW at 1.2 V, bias, mid-rail, servo and reference current included) and 5.08 for
-the OTA's own 4 uA (tail and second stage). With the one-stage mid-rail follower the channel drew
+The noise efficiency factor NEF = v_ni sqrt(2 I_tot / (pi U_T 4 k T BW)), with v_ni = 4.795 uVrms over
+BW = 4.95 kHz (50 Hz to 5 kHz) at tt, 1.2 V and 37 C from the run above, is 10.62 for the whole
+channel's 17.5 uA (21.0 uW at 1.2 V, bias, mid-rail, foot follower, servo and reference current
+included) and 5.08 for the OTA's own 4 uA (tail and second stage). With the one-stage mid-rail follower the channel drew
 12.25 uA (NEF 8.89, commit 21f3ac9).
 
 ## Curves

@@ -39,6 +39,19 @@ Attempts, all at ff on copies of the sign-off netlist:
 | feet on a follower of vref, output stage 4u/1u at 1 uA | 67.4 | vfoot 1.04 mV above vref at tt, 9 mV at out |
 | the same with the output stage at 1.5u/1u | 67.4 | Vsg matches the mirror's, vfoot within 0.25 mV of vref |
 
-The last is built. vfoot's offset from vref reaches out nine times over, and the output offset rows
-hold it over mismatch. The foot follower's own loop is held by foot_follower_phase_margin in the same
-array bench.
+The last is built. In the sign-off run in CI at commit da7e767, follower_phase_margin_array_settle
+reads 68.4, 75.4 and 67.4 degrees at tt, ss and ff, and foot_follower_phase_margin, the foot follower's
+own loop in the same array, 64.0, 61.6 and 65.7 degrees near 100 kHz. The fix has its costs, all inside
+their rows:
+
+| figure | before (CI at 3420d8f) | after (CI at da7e767) |
+|---|---|---|
+| output offset over 10 samples, tt / ss / ff (mV) | -9.1 to 3.9 / -5.8 to 3.8 / -18.9 to -4.0 | -12.0 to 16.1 / -7.2 to 11.9 / -15.0 to 0.4 |
+| channel power at tt (uW) | 19.2 | 21.0 |
+| array power per site at tt (uW) | 7.49 | 7.71 |
+| array crosstalk, tt / ss / ff (dB) | -75.5 / -72.8 / -79.1 | -73.3 / -71.7 / -76.1 |
+| the IP's own share at tt, reference scaled by 10^6, outside CI (dB) | -80.9 to -83.2 (5587515) | -94.5 to -102.3 |
+
+vfoot's offset from vref reaches out nine times over, which widens the offset spread. The returns had
+also been the IP's main crosstalk path: off vref, its share fell by about 14 dB, and it no longer
+partly cancels the electrodes' share of -72.5 dB, so the row reads 1 to 3 dB closer to that share.
