@@ -46,7 +46,7 @@ The foot follower's ports are `in` (vref), `fb` and `out` (both vfoot in use), `
 
 ## Operating point
 
-All figures below are schematic simulations with the kit models and the wire estimates, run through the project runner with the header of each corner. The bias rows are from the first cut's runs, whose bias block is unchanged. The mid-rail rows are from `python3 -m krespike.bench blocks/midrail_check --corner C` on the two-stage follower at commit e4fc2cf, and the foot follower's from the same deck at the commit that adds it.
+All figures below are schematic simulations with the kit models and the wire estimates, run through the project runner with the header of each corner. The bias rows are from the first cut's runs, whose bias block is unchanged. The mid-rail rows are from `python3 -m krespike.bench blocks/midrail_check --corner C` on the two-stage follower at commit e4fc2cf, and the foot follower's from the same deck at commit da7e767.
 
 | figure | tt_1v20_37C | ss_1v08_0C | ff_1v32_70C | deck |
 |---|---|---|---|---|
